@@ -1,0 +1,104 @@
+# ----------------------------------------------------------------------------
+# cells.py  Generator parameters and the tap and fill cells
+# ----------------------------------------------------------------------------
+
+import tomllib
+from pathlib import Path
+
+from poise.devices import Rect, tie
+from poise.layout import add_wells, new_cell
+from poise.rules import RuleError
+
+PARAMETERS = {
+    "generator": str,
+    "template": str,
+    "ports": list,
+    "sites": int,
+    "about": str,
+}
+
+
+# ============================================================================
+# Parameters
+# ============================================================================
+
+def load_parameters(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise RuleError(f"{path}: cannot read the cell parameters ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise RuleError(f"{path}: not a valid parameter file ({error})") from None
+    for key in data:
+        if key not in PARAMETERS:
+            raise RuleError(f"{path}: unknown key {key}")
+    for key, kind in PARAMETERS.items():
+        if key not in data:
+            raise RuleError(f"{path}: missing key {key}")
+        if not isinstance(data[key], kind) or isinstance(data[key], bool):
+            raise RuleError(f"{path}: {key} must be a {kind.__name__}")
+    if data["generator"] not in GENERATORS:
+        raise RuleError(f"{path}: unknown generator {data['generator']!r}")
+    data["name"] = path.stem
+    data["source"] = str(path)
+    return data
+
+
+# ============================================================================
+# Generators
+# ============================================================================
+
+def build_fill(rules, params):
+    cell = new_cell(rules, params["name"], params["sites"], params["ports"], "CORE SPACER")
+    add_wells(rules, cell)
+    return cell
+
+
+def build_tap(rules, params):
+    """Substrate tie to VGND below the well edge, well tie to VPWR above it.
+
+    Each tie is as tall as its implant island allows: the island keeps the
+    row's own implant band at the cell edge and beside the well edge at
+    least one implant width tall, so abutted and flipped rows stay clean.
+    """
+    cell = new_cell(rules, params["name"], params["sites"], params["ports"], "CORE WELLTAP")
+    rule = rules.rule
+    height = cell.height
+    overhang = rules.wells["overhang"]
+    split = rules.wells["implant_split"]
+    nwell = rules.wells["nwell_bottom"]
+
+    # tie extents
+    ptap = (overhang + rule["psd.5b"], split - rule["nsd.1"] - rule["psd.5b"])
+    ntap = (split + rule["psd.1"] + rule["nsd.5b"], height - overhang - rule["nsd.5b"])
+    if nwell - ptap[1] < rule["difftap.11"]:
+        raise RuleError(f"{cell.name}: the substrate tie is closer to the nwell than difftap.11")
+    if ntap[0] - nwell < rule["difftap.10"]:
+        raise RuleError(f"{cell.name}: the nwell encloses the well tie by less than difftap.10")
+    licon = rule["licon.1"]
+    left = (cell.width - licon) // 2
+    if left < rule["difftap.3"] - rule["difftap.3"] // 2:
+        raise RuleError(f"{cell.name}: the tie lies closer to the cell side than half of difftap.3")
+
+    # ties and their straps to the rails
+    islands = []
+    for kind, (low, high), net, rail in (("ptap", ptap, "VGND", 0), ("ntap", ntap, "VPWR", height)):
+        shapes = tie(rules, kind, left, low, left + licon, high, net)
+        implant = next(shape for shape in shapes if shape.layer in ("nsdm", "psdm"))
+        islands.append((implant.layer, implant.y0, implant.y1))
+        cell.add([shape for shape in shapes if shape.layer not in ("nsdm", "psdm", "li1")])
+        strap = next(shape for shape in shapes if shape.layer == "li1")
+        cell.add([Rect("li1", strap.x0, min(rail, strap.y0), strap.x1, max(rail, strap.y1), net)])
+    add_wells(rules, cell, islands)
+    return cell
+
+
+GENERATORS = {
+    "fill": build_fill,
+    "tap": build_tap,
+}
+
+
+def build(rules, params):
+    return GENERATORS[params["generator"]](rules, params)
