@@ -7,6 +7,7 @@ from pathlib import Path
 
 from poise.devices import Rect, tie
 from poise.layout import add_wells, new_cell
+from poise.netlist import TEMPLATES
 from poise.rules import RuleError
 
 PARAMETERS = {
@@ -40,6 +41,8 @@ def load_parameters(path):
             raise RuleError(f"{path}: {key} must be a {kind.__name__}")
     if data["generator"] not in GENERATORS:
         raise RuleError(f"{path}: unknown generator {data['generator']!r}")
+    if data["template"] not in TEMPLATES.list_templates():
+        raise RuleError(f"{path}: no template {data['template']!r} in poise/templates")
     data["name"] = path.stem
     data["source"] = str(path)
     return data

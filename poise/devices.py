@@ -27,9 +27,6 @@ class Rect:
     def height(self):
         return self.y1 - self.y0
 
-    def moved(self, dx, dy):
-        return Rect(self.layer, self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy, self.net)
-
 
 def snap_down(value):
     return value - value % GRID_NM

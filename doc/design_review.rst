@@ -1,0 +1,257 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  Findings of the design reviews and their coverage
+.. ----------------------------------------------------------------------------
+
+============================
+poise-register design review
+============================
+
+The central flop of poise-register is a transmission-gate master-slave D
+flip-flop with low-active SET_B and RESET_B. Its master keeper mf drives ma
+directly, and its devices are placed in one N row and one P row of the 5.44 um
+``pomx_tall`` site, joined by a channel router. The plan of this design, given
+in the architecture of poise-register, was examined in two design reviews.
+Each finding below is kept with its failing case, its severity, the change to
+the design and the test or run that covers it.
+
+Where the last column names a file or a command, that item exists now.
+Elsewhere it names the part that will carry the test once that part is built.
+
+1. Findings
+===========
+
+The first design review looked for three kinds of fault across the plan:
+ordinary operation, limits and mode changes, and budgets (Design review of the
+architecture, section 1). A margin is judged at 20 points, which are the five
+corners tt, ss, ff, sf and fs, each at 1.60 and 1.95 V and at -40 and 100 C.
+Section numbers in the fix column refer to the architecture of poise-register.
+The findings of the first review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 33 9 29 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 1
+     - The write margin was taken in clock overlap through the switched
+       keeper T2, whose nfet then acts as a source follower. At sf it stayed
+       between 445 and 545 mV for any keeper pull-up width, and the planted
+       pull-up fault could not fail it.
+     - serious
+     - mf drives ma directly, and every master write is ratioed and measured
+       in the transparent state (sections 5 and 6). A check run gave 545 to
+       904 mV over the 20 points, and 67 mV at sf with a 16 um pull-up.
+     - The write_margin row and the keeper pull-up fault, when pomx_dfbbp_1
+       is drawn. The second-method check, in the margin study.
+   * - 2
+     - Two adjacent met1 or li1 tracks merged into one wire make legal
+       geometry. DRC passes, and a fault judged by drc alone is not caught.
+     - serious
+     - The router fault moves one trunk onto its neighbour and leaves its
+       vias and li1 in place. LVS then sees the short and DRC the bare mcons
+       (section 10).
+     - The router merge fault, which must fail drc and lvs, when the channel
+       router is built.
+   * - 3
+     - ``signoff extract`` stops on a cell that fails LVS. A fault rebuilt
+       through the whole ``make`` ends as a failed build, which is no catch.
+     - serious
+     - A fault that breaks LVS rebuilds GDS and LEF only. ``signoff run``
+       writes its own netlist from the labels and simulates it (section 10).
+     - The GDS and LEF builds of the router merge fault, with the channel
+       router, and of the SET_B and RESET_B exchange, with pomx_dfbbp_1.
+   * - 4
+     - The CI budget ended at the core configuration (57 min on 2 cores). A
+       full landing with the other cells, counter16 and a second sign-off
+       would need about 120 to 150 min.
+     - serious
+     - The pomx_extra configuration holds only the cells outside the core,
+       ``make`` builds each view once, and the budget totals 50 min on 2
+       cores. Measured times replace the estimates as cells are added.
+       Drives 2 and 8, the spread report and Monte Carlo stay out of
+       per-landing CI (section 10).
+     - The stage times printed by ``.ci/run``, and the CI budget table of
+       the poise-register README, section 5.
+   * - 5
+     - Exchanged master clock phases make a latch that is transparent while
+       CLK is high. A bench that steps D only before rising edges passes
+       every row.
+     - serious
+     - The truth-table bench also changes D while CLK is high and while it is
+       low, and Q and Q_N must hold (section 8).
+     - The truth_table row and the clock-phase fault, when pomx_dfbbp_1 is
+       drawn.
+   * - 6
+     - One Liberty file per corner holding every cell breaks the core-first
+       order, because a configuration judges whole Liberty files.
+     - moderate
+     - The central cells are written to pomx_core Liberty files and the other
+       cells to pomx_extra files (section 7).
+     - The liberty check of each configuration, when the characteriser
+       writes Liberty.
+   * - 7
+     - With the widest fingers that the nwell edge allows, the channel is
+       0.52 um. One gate contact needs about 0.6 um, a split-gate column
+       about 1.14 um and the master's seven nets about 2.4 um of trunks.
+     - moderate
+     - The channel is as tall as the cell's router needs, never below a
+       stated minimum, and the finger widths follow from it (section 3).
+     - ``channel.min_height = 1.15`` um in rules/sky130_tall.toml, which
+       poise/rules.py requires. A router test on the flop's net count, and
+       drc and abutment of routed cells, when the channel router is built.
+   * - 8
+     - At the contacted gate pitch of 0.46 um the li1 straps on diffusion
+       leave 0.29 um, and a pin needs 0.51 um.
+     - moderate
+     - The placer reserves a strap-free column for each pin, and every pin
+       has a stated access point (section 3).
+     - A test of the pin access points in the LEF, and the routed blocks,
+       when the placer and the channel router are built.
+   * - 9
+     - A 10% width change of a master device moved the write margin by 3.5
+       to 6 mV, less than the 5 mV bisection step. The setting device would
+       then be chosen by rounding.
+     - moderate
+     - Sensitivities are read from a DC sweep interpolated to 0.1 mV
+       (section 6).
+     - The spread report's test against a case with a known answer, in the
+       margin study.
+
+pomx_tap and pomx_fill_1 pass drc, abutment, lvs, pex and lef under
+``signoff run signoff/pomx_core.toml``. They contain no transistors and no
+channel, and they do not yet exercise findings 2, 3, 7 or 8.
+
+2. Feasibility trial
+====================
+
+After the fixes above, a schematic trial of the flop with the kit's models and
+1 fF on each internal node passed the truth table, both asynchronous inputs
+low included, and the divide-by-two at every corner. It met both margin bounds
+at the 20 points (Design review of the architecture, section 2). The trial
+corrected the plan in three places, which are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 33 9 29 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 10
+     - The hard write is writing a 1, not writing a 0 at sf. At ss, 1.60 V,
+       -40 C it gave 116 mV with a 0.42/1.0 um keeper, 16 mV above the
+       100 mV bound, which mismatch would erase.
+     - serious
+     - Section 6 names the case. With the RESET_B nfet placed next to ma at
+       L = 2.0 um the trial gave 272 mV.
+     - The write_margin row, when pomx_dfbbp_1 is drawn, and the Monte Carlo
+       run of the margin study.
+   * - 11
+     - With CLK high the master is forced only through the weak keeper. A
+       1.0 ns RESET_B pulse at ss, 1.60 V, 100 C was lost on release, and Q
+       returned to 1.
+     - serious
+     - Section 5 states the cost. The keeper's RESET_B pull-up is off in
+       normal operation and can be sized for speed. The shortest pulse is
+       given in Liberty and the datasheet.
+     - The minimum pulse widths in Liberty, simulated again by the arcs
+       check, when the characteriser writes Liberty.
+   * - 12
+     - With SET_B or RESET_B asserted and CLK low, the fight current is 12 to
+       50 uA rather than a few microamperes.
+     - moderate
+     - Section 5 gives the trial's figures, and Liberty carries the state as
+       leakage.
+     - The leakage states in Liberty, simulated again by sign-off, when the
+       characteriser writes Liberty.
+
+3. Second review
+================
+
+A second design review read the plan and the specification again. Its four
+findings come from reading alone, and nothing was simulated for any of them.
+Each holds for the plan as written. The parts they concern are not built, so
+each finding sets a rule that its part must follow. The findings and their
+rules are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 33 9 29 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Covered by
+   * - 13
+     - In set-only pomx_dfstp_4 (``reset = false``) mf becomes an inverter,
+       and ma is pulled down by one nfet instead of the two-nfet series
+       stack. The keeper is then stronger than in the 116 mV case, and a
+       write against it (CLK low, ma = 0, D falling) may fail. The
+       write_margin row covers only the dfbbp cells.
+     - serious
+     - With ``reset = false`` the keeper pull-down is sized to match the
+       series stack of the full flop. write_margin, at least 100 mV, runs on
+       pomx_dfstp_4 and pomx_dfrtp_4 at the 20 points.
+     - The set-only flop, when pomx_dfstp_4 is drawn.
+   * - 14
+     - Removal and the asynchronous pulse widths cannot be found by the 10%
+       clock-to-Q pushout, because a correct removal gives no Q edge. SET_B
+       released just after the rising CLK edge, while the weak keeper is
+       still discharging ma, must leave Q = 1. A pushout search finds the
+       recovery boundary instead, and Liberty would then allow releases that
+       lose the set.
+     - serious
+     - For removal and for the SET_B and RESET_B minimum pulse widths, Q and
+       Q_N must keep the forced state after release until CLK has fallen,
+       with D opposing. Setup, hold and recovery keep the pushout criterion.
+     - The characteriser, when it writes Liberty.
+   * - 15
+     - The race through T1 and T3 when CLK falls with a 1.5 ns transition is
+       never tested. The plan leaves it to the hold constraints, but they
+       measure D around the rising edge and only at tt and ss. The
+       divide-by-two test at ff uses 100 ps edges.
+     - serious
+     - The truth_table bench adds falling CLK edges with a 1.5 ns transition
+       and D opposite to Q, for both stored values and at every corner. Q
+       and Q_N must hold.
+     - The flop's truth bench, when pomx_dfbbp_1 is drawn.
+   * - 16
+     - Drives 2 and 8 are outside per-landing CI and were missing from the
+       pending list. A release could be cut while their views are stale.
+     - moderate
+     - Each drive is signed off in pomx_extra and in its CI run. Until then
+       each drive stands as a pending row, which blocks a release.
+     - The drives command, with the pomx_extra sign-off.
+
+Until its part is built and passes, each rule is carried by a row of the
+pending list in signoff/pending. The rows are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 50
+
+   * - Pending row
+     - Finding
+     - Cleared when
+   * - ``miss:review:dfstp_write_margin``
+     - 13
+     - write_margin passes on pomx_dfstp_4 and pomx_dfrtp_4 at the 20 points
+   * - ``miss:review:removal_criterion``
+     - 14
+     - Liberty gives removal and the pulse widths by the forced-state rule
+   * - ``miss:review:falling_edge_race``
+     - 15
+     - truth_table passes with the slow falling edges at every corner
+   * - ``miss:review:pomx_dfbbp_2``
+     - 16
+     - pomx_dfbbp_2 is signed off in pomx_extra and its CI run
+   * - ``miss:review:pomx_dfbbp_8``
+     - 16
+     - pomx_dfbbp_8 is signed off in pomx_extra and its CI run

@@ -1,0 +1,85 @@
+# ----------------------------------------------------------------------------
+# conftest.py  Shared fixtures and rule file variants
+# ----------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import pytest
+
+from poise import rules as rule_file
+
+ROOT = Path(__file__).resolve().parents[1]
+RULE_FILE = ROOT / "rules" / "sky130_tall.toml"
+RULE_TEXT = RULE_FILE.read_text()
+CELLS_DIR = ROOT / "cells"
+
+
+# ============================================================================
+# Text edits of TOML files
+# ============================================================================
+
+def to_um(nm):
+    return f"{nm / 1000:g}"
+
+
+def section_span(lines, section):
+    """Line range of a section body, or of the top level for None."""
+    start = 0 if section is None else lines.index(f"[{section}]\n") + 1
+    stop = next((index for index in range(start, len(lines)) if lines[index].startswith("[")),
+                len(lines))
+    return start, stop
+
+
+def with_value(text, section, key, value):
+    """The text with section.key set to a TOML value, or its line dropped for None.
+
+    A key that the section does not hold is added at the top of the section.
+    """
+    lines = text.splitlines(keepends=True)
+    start, stop = section_span(lines, section)
+    pattern = re.compile(rf'^"?{re.escape(key)}"?\s*=')
+    found = [index for index in range(start, stop) if pattern.match(lines[index])]
+    assert len(found) <= 1, f"{key} occurs twice in [{section}]"
+    name = f'"{key}"' if "." in key else key
+    if value is None:
+        assert found, f"no {key} in [{section}]"
+        del lines[found[0]]
+    elif found:
+        lines[found[0]] = f"{name} = {value}\n"
+    else:
+        lines.insert(start, f"{name} = {value}\n")
+    return "".join(lines)
+
+
+def without_section(text, section):
+    lines = text.splitlines(keepends=True)
+    start, stop = section_span(lines, section)
+    return "".join(lines[:start - 1] + lines[stop:])
+
+
+# ============================================================================
+# Fixtures
+# ============================================================================
+
+@pytest.fixture(scope="session")
+def rules():
+    return rule_file.load(RULE_FILE)
+
+
+@pytest.fixture
+def write_rules(tmp_path):
+    """Writes a rule file text into tmp_path and returns its path."""
+    def write(text):
+        path = tmp_path / RULE_FILE.name
+        path.write_text(text)
+        return path
+    return write
+
+
+@pytest.fixture
+def rule_variant(write_rules):
+    """The real rule file with one value changed, written into tmp_path."""
+    def write(section, key, value):
+        return write_rules(with_value(RULE_TEXT, section, key, value))
+    return write

@@ -1,0 +1,93 @@
+# poise-register
+
+poise-register is a SKY130 standard-cell library with the prefix `pomx_`,
+made by the Python generator `poise`. Its main cells are positive-edge
+master-slave D flip-flops with low-active asynchronous SET_B and RESET_B in
+several output drives, drawn on a 16-track row of 5.44 um (site `pomx_tall`,
+0.46 x 5.44 um). The tap, fill, tie, inverter, NAND2 and buffer cells make it
+usable in a routed block. Every cell ships CDL, LEF, Verilog and Liberty from
+the project's own ngspice runs, and a datasheet.
+
+## 1. Cells
+
+The table below gives the state of each cell. Every part not built yet stands
+as a row in `signoff/pending`.
+
+| Cell         | Function                          | Width um | State                                  |
+|--------------|-----------------------------------|----------|----------------------------------------|
+| pomx_tap     | VPWR well tie, VGND substrate tie | 0.46     | drc, abutment, lvs, pex, lef pass      |
+| pomx_fill_1  | fill of one site                  | 0.46     | drc, abutment, lvs, pex, lef pass      |
+| pomx_inv_2, pomx_buf_16, pomx_dfbbp_1 | central logic cells | | not drawn yet                 |
+
+## 2. Commands
+
+Two commands cover the project on a fresh machine. Both create the virtual
+environment `.venv` with gdstk, numpy, jinja2 and pytest and install the
+package into it.
+
+| Command      | Does                                                                 |
+|--------------|----------------------------------------------------------------------|
+| `make`       | builds every cell's GDS into `build/gds` and its views into `build/views` |
+| `make check` | builds, runs pytest and runs `signoff run signoff/pomx_core.toml`, timing each stage |
+| `make update`| copies the built CDL, LEF and Verilog over the committed ones        |
+
+The test command of the project is `make check`. `.ci/run` calls it with an
+empty HOME after installing what it needs, and prints `signoff/pending` at
+the end.
+
+## 3. Tools
+
+The flow takes these tools from the machine. `.ci/tools` stops CI with the
+name of any that is missing.
+
+| Tool      | Used for                                             |
+|-----------|------------------------------------------------------|
+| signoff   | the project's sign-off                               |
+| Magic     | extraction and DRC, run by `signoff`                 |
+| Netgen    | LVS, run by `signoff`                                |
+| KLayout   | DRC, run by `signoff`                                |
+| ngspice   | characterisation and the spec benches                |
+| OpenROAD  | the routed block, through OpenROAD-flow-scripts      |
+
+Python 3.11 or newer and GNU Make are needed as well. The process kit is
+sky130A under `$PDK_ROOT`.
+
+## 4. Sign-off
+
+`signoff run signoff/pomx_core.toml` judges the central cells against the
+specification in `signoff/pomx_core.limits.toml`, which is locked and never
+edited. The last line of its output is the verdict, and only `SIGNOFF PASS`
+is signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`, each row with its reason, and no release is cut while the
+list holds a row.
+
+## 5. CI budget
+
+CI must end within 60 minutes on a 2-core machine, with 50 minutes as the
+budget. The table gives the planned time of each stage and, where the stage
+exists, the time measured by `.ci/run` on a fresh clone.
+
+| Stage                                         | Plan, 8 cores | Plan, 2 cores | Measured, 8 cores | Measured, 2 cores |
+|-----------------------------------------------|---------------|---------------|-------------------|-------------------|
+| install, build and extract every cell         | 2 min         | 4 min         |                   |                   |
+| characterise the central cells, tt and ss     | 3 min         | 8 min         | not built         | not built         |
+| characterise the other cells, tt and ss       | 4 min         | 10 min        | not built         | not built         |
+| place and route both blocks                   | 3 min         | 6 min         | not built         | not built         |
+| pytest                                        | 1 min         | 2 min         |                   |                   |
+| signoff run pomx_core                         | 5 min         | 10 min        |                   |                   |
+| signoff run pomx_extra                        | 5 min         | 10 min        | not built         | not built         |
+| total                                         | 23 min        | 50 min        |                   |                   |
+
+## 6. Repository
+
+The folders follow the flow.
+
+| Path            | Contents                                                   |
+|-----------------|------------------------------------------------------------|
+| rules/          | `sky130_tall.toml`, the row template and design rules      |
+| poise/          | the generator, its templates and view writers              |
+| cells/CELL/     | generator parameters and the committed CDL, LEF and Verilog |
+| lef/            | the site LEF                                               |
+| signoff/        | sign-off configuration, locked limits, pending list        |
+| tests/          | pytest                                                     |
+| doc/            | the design review table                                    |
