@@ -65,18 +65,20 @@ list holds a row.
 
 CI must end within 60 minutes on a 2-core machine, with 50 minutes as the
 budget. The table gives the planned time of each stage and, where the stage
-exists, the time measured by `.ci/run` on a fresh clone.
+exists, the time that `.ci/run` printed on a fresh clone of pomx_tap and
+pomx_fill_1. The 2-core column was measured on the same machine with the run
+limited to two cores by `taskset -c 0,1`.
 
 | Stage                                         | Plan, 8 cores | Plan, 2 cores | Measured, 8 cores | Measured, 2 cores |
 |-----------------------------------------------|---------------|---------------|-------------------|-------------------|
-| install, build and extract every cell         | 2 min         | 4 min         |                   |                   |
+| install, build and extract every cell         | 2 min         | 4 min         | 20 s              | 18 s              |
 | characterise the central cells, tt and ss     | 3 min         | 8 min         | not built         | not built         |
 | characterise the other cells, tt and ss       | 4 min         | 10 min        | not built         | not built         |
 | place and route both blocks                   | 3 min         | 6 min         | not built         | not built         |
-| pytest                                        | 1 min         | 2 min         |                   |                   |
-| signoff run pomx_core                         | 5 min         | 10 min        |                   |                   |
+| pytest                                        | 1 min         | 2 min         | 2 s               | 1 s               |
+| signoff run pomx_core                         | 5 min         | 10 min        | 7 s               | 8 s               |
 | signoff run pomx_extra                        | 5 min         | 10 min        | not built         | not built         |
-| total                                         | 23 min        | 50 min        |                   |                   |
+| total                                         | 23 min        | 50 min        | 29 s              | 27 s              |
 
 ## 6. Repository
 
