@@ -45,23 +45,21 @@ def test_off_grid_fails(rule_variant, section, key, value):
     assert f"{section}.{key}" in load_error(rule_variant(section, key, value))
 
 
-@pytest.mark.parametrize("section, key, rule", [
+MINIMUM_CASES = [
     ("rails", "li1_width", "li.1"),
     ("rails", "met1_width", "m1.1"),
     ("devices", "min_w", "difftap.2"),
     ("devices", "min_l", "poly.1a"),
-])
+]
+
+
+@pytest.mark.parametrize("section, key, rule", MINIMUM_CASES)
 def test_drawn_size_under_minimum_fails(rules, rule_variant, section, key, rule):
     value = to_um(rules.rule[rule] - GRID_NM)
     assert f"{section}.{key}" in load_error(rule_variant(section, key, value))
 
 
-@pytest.mark.parametrize("section, key, rule", [
-    ("rails", "li1_width", "li.1"),
-    ("rails", "met1_width", "m1.1"),
-    ("devices", "min_w", "difftap.2"),
-    ("devices", "min_l", "poly.1a"),
-])
+@pytest.mark.parametrize("section, key, rule", MINIMUM_CASES)
 def test_drawn_size_at_minimum_passes(rules, rule_variant, section, key, rule):
     loaded = load(rule_variant(section, key, to_um(rules.rule[rule])))
     assert getattr(loaded, section)[key] == rules.rule[rule]
