@@ -5,7 +5,7 @@
 import tomllib
 from pathlib import Path
 
-from poise.devices import Rect, tie
+from poise.devices import Rect, centred, tie
 from poise.layout import add_wells, new_cell
 from poise.netlist import TEMPLATES
 from poise.rules import RuleError
@@ -80,7 +80,7 @@ def build_tap(rules, params):
     if ntap[0] - nwell < rule["difftap.10"]:
         raise RuleError(f"{cell.name}: the nwell encloses the well tie by less than difftap.10")
     licon = rule["licon.1"]
-    left = (cell.width - licon) // 2
+    left = centred(0, cell.width, licon)
     if left < rule["difftap.3"] - rule["difftap.3"] // 2:
         raise RuleError(f"{cell.name}: the tie lies closer to the cell side than half of difftap.3")
 
