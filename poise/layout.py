@@ -108,10 +108,10 @@ def add_wells(rules, cell, islands=()):
             merged.append(list(band))
 
     for kind, low, high in merged:
-        least = rules.rule["nsd.1" if kind == "nsdm" else "psd.1"]
-        if high - low < least:
+        rule = "nsd.1" if kind == "nsdm" else "psd.1"
+        if high - low < rules.rule[rule]:
             raise RuleError(f"{cell.name}: {kind} band {low / 1000:g}..{high / 1000:g} um is "
-                            f"narrower than {'nsd.1' if kind == 'nsdm' else 'psd.1'}")
+                            f"narrower than {rule}")
         cell.add([Rect(kind, 0, low, width, high)])
     return merged
 

@@ -5,7 +5,7 @@
 from poise.layout import SUPPLIES
 from poise.netlist import TEMPLATES
 
-ROUTING = {"li1": "li1", "met1": "met1"}
+ROUTING = ("li1", "met1")
 PIN_LAYERS = {"li1_pin": "li1", "met1_pin": "met1"}
 
 
@@ -42,10 +42,9 @@ def render_lef(rules, cell):
     for rect in cell.shapes:
         if rect.layer not in ROUTING:
             continue
-        key = (ROUTING[rect.layer], rect.x0, rect.y0, rect.x1, rect.y1)
-        if key in covered:
+        if (rect.layer, rect.x0, rect.y0, rect.x1, rect.y1) in covered:
             continue
-        obstructions.setdefault(ROUTING[rect.layer], []).append(rect)
+        obstructions.setdefault(rect.layer, []).append(rect)
     for rects in obstructions.values():
         rects.sort(key=lambda rect: (rect.y0, rect.x0, rect.y1, rect.x1))
 
