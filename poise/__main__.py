@@ -9,6 +9,7 @@ from pathlib import Path
 from poise import cells, rules as rule_file
 from poise.layout import write_gds
 from poise.netlist import render_cdl
+from poise.router import write_connectivity
 from poise.rules import RuleError
 from poise.views.lef import render_lef, render_site
 from poise.views.verilog import render_verilog
@@ -25,7 +26,7 @@ def build(arguments):
         params = cells.load_parameters(Path(arguments.cells_dir) / name / f"{name}.toml")
         cell = cells.build(rules, params)
         views = out / "views" / name
-        outputs[views / f"{name}.cdl"] = render_cdl(params)
+        outputs[views / f"{name}.cdl"] = render_cdl(params, rules)
         outputs[views / f"{name}.lef"] = render_lef(rules, cell)
         outputs[views / f"{name}.v"] = render_verilog(params)
         layouts.append((cell, out / "gds" / f"{name}.gds"))
@@ -35,6 +36,7 @@ def build(arguments):
         path.write_text(text)
     for cell, path in layouts:
         write_gds(rules, cell, path)
+        write_connectivity(cell.shapes, path.with_suffix(".conn"))
     print(f"poise: built {len(layouts)} cells into {out}")
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from poise.devices import Rect, centred, tie
 from poise.layout import add_wells, new_cell
+from poise.logic import build_logic
 from poise.netlist import TEMPLATES
 from poise.rules import RuleError
 
@@ -14,8 +15,14 @@ PARAMETERS = {
     "generator": str,
     "template": str,
     "ports": list,
-    "sites": int,
     "about": str,
+}
+
+# Keys of each generator beyond the common ones
+GENERATOR_KEYS = {
+    "fill": {"sites": int},
+    "tap": {"sites": int},
+    "logic": {"function": dict, "size": dict},
 }
 
 
@@ -31,16 +38,26 @@ def load_parameters(path):
         raise RuleError(f"{path}: cannot read the cell parameters ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise RuleError(f"{path}: not a valid parameter file ({error})") from None
+    generator = data.get("generator")
+    if isinstance(generator, str) and generator not in GENERATORS:
+        raise RuleError(f"{path}: unknown generator {generator!r}")
+    schema = {**PARAMETERS, **GENERATOR_KEYS.get(generator, {})}
     for key in data:
-        if key not in PARAMETERS:
+        if key not in schema:
             raise RuleError(f"{path}: unknown key {key}")
-    for key, kind in PARAMETERS.items():
+    for key, kind in schema.items():
         if key not in data:
             raise RuleError(f"{path}: missing key {key}")
         if not isinstance(data[key], kind) or isinstance(data[key], bool):
             raise RuleError(f"{path}: {key} must be a {kind.__name__}")
-    if data["generator"] not in GENERATORS:
-        raise RuleError(f"{path}: unknown generator {data['generator']!r}")
+    if "size" in data:
+        for key, value in data["size"].items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+                raise RuleError(f"{path}: size.{key} must be a length in um")
+    if "function" in data:
+        for key, value in data["function"].items():
+            if not isinstance(value, str) or not value:
+                raise RuleError(f"{path}: function.{key} must be an expression")
     if data["template"] not in TEMPLATES.list_templates():
         raise RuleError(f"{path}: no template {data['template']!r} in poise/templates")
     data["name"] = path.stem
@@ -100,6 +117,7 @@ def build_tap(rules, params):
 GENERATORS = {
     "fill": build_fill,
     "tap": build_tap,
+    "logic": build_logic,
 }
 
 
