@@ -12,7 +12,7 @@ SITE   := pomx_tall
 timed = start=$$(date +%s); $(2); status=$$?; \
 	printf 'stage %-24s %5d s\n' $(1) $$(( $$(date +%s) - start )); exit $$status
 
-.PHONY: all views update test signoff check clean
+.PHONY: all views layout update test signoff check clean
 
 all: views
 
@@ -31,6 +31,10 @@ $(VENV)/.installed: pyproject.toml
 
 views: $(VENV)/.installed
 	$(PY) -m poise build $(CELLS)
+
+# GDS and LEF alone, for faults that break LVS, which signoff extract refuses
+layout: $(VENV)/.installed
+	$(PY) -m poise build --only layout $(CELLS)
 
 # committed views from the built ones
 update: views

@@ -26,9 +26,10 @@ def build(arguments):
         params = cells.load_parameters(Path(arguments.cells_dir) / name / f"{name}.toml")
         cell = cells.build(rules, params)
         views = out / "views" / name
-        outputs[views / f"{name}.cdl"] = render_cdl(params, rules)
         outputs[views / f"{name}.lef"] = render_lef(rules, cell)
-        outputs[views / f"{name}.v"] = render_verilog(params)
+        if arguments.only != "layout":
+            outputs[views / f"{name}.cdl"] = render_cdl(params, rules)
+            outputs[views / f"{name}.v"] = render_verilog(params)
         layouts.append((cell, out / "gds" / f"{name}.gds"))
 
     for path, text in outputs.items():
@@ -48,6 +49,8 @@ def main(argv=None):
     command.add_argument("--rules", default="rules/sky130_tall.toml")
     command.add_argument("--cells-dir", default="cells")
     command.add_argument("--out", default="build")
+    command.add_argument("--only", choices=["layout"],
+                         help="write GDS, the connectivity list and LEF alone")
     arguments = parser.parse_args(argv)
     try:
         build(arguments)

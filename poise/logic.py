@@ -196,6 +196,7 @@ def build_logic(rules, params):
 
     lines = gate_lines(rules, devices)
     cell.add(draw_channel(rules, plan, placement, lines, frame, straps))
+    cell.shapes = list(dict.fromkeys(cell.shapes))
     add_pins(rules, cell, inputs + outputs)
     cell.channel = (frame.n_top, frame.p_bottom)
     cell.tracks = plan.count
