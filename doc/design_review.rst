@@ -54,16 +54,20 @@ The findings of the first review are listed below.
      - The router fault moves one trunk onto its neighbour and leaves its
        vias and li1 in place. LVS then sees the short and DRC the bare mcons
        (section 10).
-     - The router merge fault, which must fail drc and lvs, when the channel
-       router is built.
+     - The fault entries router_track_merge_drc and router_track_merge_lvs
+       of signoff/pomx_core.toml, whose patch
+       tests/faults/router_track_merge.patch moves the met1 of one trunk of
+       pomx_buf_16. ``signoff run`` reports the bare mcons under m1.4 and
+       the cut net A under lvs.
    * - 3
      - ``signoff extract`` stops on a cell that fails LVS. A fault rebuilt
        through the whole ``make`` ends as a failed build, which is no catch.
      - serious
      - A fault that breaks LVS rebuilds GDS and LEF only. ``signoff run``
        writes its own netlist from the labels and simulates it (section 10).
-     - The GDS and LEF builds of the router merge fault, with the channel
-       router, and of the SET_B and RESET_B exchange, with pomx_dfbbp_1.
+     - The build of both router merge faults is ``make layout``, which
+       writes GDS and LEF alone. The SET_B and RESET_B exchange will take
+       the same build when pomx_dfbbp_1 is drawn.
    * - 4
      - The CI budget ended at the core configuration (57 min on 2 cores). A
        full landing with the other cells, counter16 and a second sign-off
@@ -100,17 +104,22 @@ The findings of the first review are listed below.
      - moderate
      - The channel is as tall as the cell's router needs, never below a
        stated minimum, and the finger widths follow from it (section 3).
-     - ``channel.min_height = 1.15`` um in rules/sky130_tall.toml, which
-       poise/rules.py requires. A router test on the flop's net count, and
-       drc and abutment of routed cells, when the channel router is built.
+     - ``channel.min_height = 1.15`` um in rules/sky130_tall.toml. The
+       channel of pomx_inv_2 is that minimum and the channel of pomx_buf_16
+       is 1.59 um with two tracks, and both pass drc and abutment. The
+       track assignment of tests/test_router.py fails with a clear error one
+       net past the tracks that a channel holds. The test on the flop's net
+       count comes with pomx_dfbbp_1.
    * - 8
      - At the contacted gate pitch of 0.46 um the li1 straps on diffusion
        leave 0.29 um, and a pin needs 0.51 um.
      - moderate
      - The placer reserves a strap-free column for each pin, and every pin
        has a stated access point (section 3).
-     - A test of the pin access points in the LEF, and the routed blocks,
-       when the placer and the channel router are built.
+     - The placer puts the first input pin on column 0, which no diffusion
+       can use. tests/test_access.py finds an access point on every signal
+       pin of every committed LEF and fails a pin 5 nm short of its track.
+       The routed blocks come with counter16_core.
    * - 9
      - A 10% width change of a master device moved the write margin by 3.5
        to 6 mV, less than the 5 mV bisection step. The setting device would
@@ -121,9 +130,11 @@ The findings of the first review are listed below.
      - The spread report's test against a case with a known answer, in the
        margin study.
 
-pomx_tap and pomx_fill_1 pass drc, abutment, lvs, pex and lef under
-``signoff run signoff/pomx_core.toml``. They contain no transistors and no
-channel, and they do not yet exercise findings 2, 3, 7 or 8.
+pomx_tap, pomx_fill_1, pomx_inv_2 and pomx_buf_16 pass drc, abutment, lvs,
+pex and lef under ``signoff run signoff/pomx_core.toml``, and the two logic
+cells pass original and logic as well. The logic cells are the first to go
+through the placer and the channel router, so they exercise findings 2, 3, 7
+and 8.
 
 2. Feasibility trial
 ====================

@@ -60,13 +60,13 @@ def render_cdl(params, rules=None):
 # ============================================================================
 
 def to_nm(text, where):
-    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([un]?)", text)
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([unUN]?)", text)
     if not match:
         raise NetlistError(f"{where}: {text!r} is not a length")
     number, suffix = match.groups()
     if not suffix:
         raise NetlistError(f"{where}: {text!r} needs a u or n suffix")
-    value = float(number) * SCALES[suffix]
+    value = float(number) * SCALES[suffix.lower()]
     nm = round(value)
     if abs(nm - value) > 1e-6 or nm % GRID_NM:
         raise NetlistError(f"{where}: {text} is off the {GRID_NM} nm grid")
@@ -105,9 +105,6 @@ def parse_transistor(number, fields):
         if key in values:
             raise NetlistError(f"{where}: {key} given twice")
         values[key] = to_nm(value, f"{where} {name} {key}")
-    for key in ("W", "L"):
-        if key not in values:
-            raise NetlistError(f"{where}: {name} has no {key}")
     return Transistor(name, model, drain, gate, source, bulk, values["W"], values["L"])
 
 

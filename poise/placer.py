@@ -98,7 +98,8 @@ def find_stages(rules, subcircuit):
 def finger_count(rules, stage, max_n, max_p):
     """The fewest equal fingers whose widths fit both rows and lie on the grid."""
     least = max(-(-stage.nfet.width // max_n), -(-stage.pfet.width // max_p), 1)
-    for fingers in range(least, least + 8):
+    most = min(stage.nfet.width, stage.pfet.width) // rules.devices["min_w"]
+    for fingers in range(least, most + 1):
         widths = (stage.nfet.width / fingers, stage.pfet.width / fingers)
         if any(width % GRID_NM or width < rules.devices["min_w"] for width in widths):
             continue

@@ -477,7 +477,7 @@ def write_connectivity(shapes, path):
                          f"{rect.x1 / 1000:.3f} {rect.y1 / 1000:.3f} {rect.net}")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text("".join(line + "\n" for line in lines))
 
 
 def read_connectivity(path):

@@ -10,14 +10,26 @@ the project's own ngspice runs, and a datasheet.
 
 ## 1. Cells
 
-The table below gives the state of each cell. Every part not built yet stands
-as a row in `signoff/pending`.
+The table below gives the state of each cell under `signoff run
+signoff/pomx_core.toml`. Every part not built yet stands as a row in
+`signoff/pending`.
 
-| Cell         | Function                          | Width um | State                                  |
-|--------------|-----------------------------------|----------|----------------------------------------|
-| pomx_tap     | VPWR well tie, VGND substrate tie | 0.46     | drc, abutment, lvs, pex, lef pass      |
-| pomx_fill_1  | fill of one site                  | 0.46     | drc, abutment, lvs, pex, lef pass      |
-| pomx_inv_2, pomx_buf_16, pomx_dfbbp_1 | central logic cells | | not drawn yet                 |
+| Cell         | Function                          | Width um | State                                          |
+|--------------|-----------------------------------|----------|------------------------------------------------|
+| pomx_tap     | VPWR well tie, VGND substrate tie | 0.46     | drc, abutment, lvs, pex, lef pass              |
+| pomx_fill_1  | fill of one site                  | 0.46     | drc, abutment, lvs, pex, lef pass              |
+| pomx_inv_2   | Y = !A                            | 1.84     | drc, abutment, lvs, pex, lef, original, logic pass |
+| pomx_buf_16  | X = A                             | 6.44     | drc, abutment, lvs, pex, lef, original, logic pass |
+| pomx_dfbbp_1 | flip-flop with SET_B and RESET_B  |          | not drawn yet                                  |
+
+The logic cells are generated from their CDL. The placer pairs each nfet with
+the pfet of the same gate and drain, places the pairs on the 0.46 um columns
+with shared diffusion, and keeps column 0 free of diffusion for the input pin.
+The channel router joins the nets between the N and P rows with li1 columns
+and met1 trunks on the block's 0.34 um tracks, and the channel is made as
+tall as its tracks need, never below 1.15 um. Each row's finger width follows
+from the room that the channel leaves, so pomx_inv_2 has one finger in each
+row and pomx_buf_16 has fingers of 1.3 and 2.0 um.
 
 ## 2. Commands
 
@@ -30,6 +42,7 @@ package into it.
 | `make`       | builds every cell's GDS into `build/gds` and its views into `build/views` |
 | `make check` | builds, runs pytest and runs `signoff run signoff/pomx_core.toml`, timing each stage |
 | `make update`| copies the built CDL, LEF and Verilog over the committed ones        |
+| `make layout`| writes GDS and LEF alone, for faults that break LVS                  |
 
 The test command of the project is `make check`. `.ci/run` calls it with an
 empty HOME after installing what it needs, and prints `signoff/pending` at
@@ -91,5 +104,5 @@ The folders follow the flow.
 | cells/CELL/     | generator parameters and the committed CDL, LEF and Verilog |
 | lef/            | the site LEF                                               |
 | signoff/        | sign-off configuration, locked limits, pending list        |
-| tests/          | pytest                                                     |
+| tests/          | pytest; tests/faults holds the planted faults              |
 | doc/            | the design review table                                    |
