@@ -32,6 +32,8 @@ class Cell:
     ports: list = field(default_factory=list)
     directions: dict = field(default_factory=dict)   # signal port: INPUT or OUTPUT
     lef_class: str = "CORE"
+    channel: tuple = ()     # N diffusion top and P diffusion bottom of a logic cell
+    tracks: int = 0         # met1 trunk tracks in the channel
 
     def add(self, shapes):
         self.shapes.extend(shapes)
