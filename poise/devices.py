@@ -63,6 +63,7 @@ class Gate:
     net: str
     length: int
     name: str = ""
+    span: int = 0      # least columns between the strips on either side, 0 for the rules' least
 
 
 @dataclass(frozen=True)
@@ -97,7 +98,8 @@ def diffusion_run(rules, kind, width, items, x0=0, y0=0, column=None):
 
     items alternates Strip and Gate and starts and ends with a Strip. x0 is
     the leftmost place for the diffusion edge. With a column pitch, every
-    contacted strip is centred on column / 2 + k * column.
+    strip is centred on column / 2 + k * column, the uncontacted ones of a
+    series stack too, so that the gates of an N and a P row line up.
     """
     if kind not in ("nfet", "pfet"):
         raise RuleError(f"unknown device kind {kind!r}")
@@ -126,15 +128,18 @@ def diffusion_run(rules, kind, width, items, x0=0, y0=0, column=None):
     for index in range(1, len(items), 2):
         gate, strip = items[index], items[index + 1]
         previous = items[index - 1]
-        if previous.contacted:
+        aligned = column is not None
+        if previous.contacted or aligned:
             left = centres[-1] + half + to_gate
         else:
             left = gate_edges[-1][1] + spacing
         right = left + gate.length
-        if strip.contacted:
+        if strip.contacted or aligned:
             least = right + to_gate + half
             centre = on_column(least, column)
-            if previous.contacted:
+            if aligned:
+                centre = max(centre, centres[-1] + gate.span * column)
+            if previous.contacted or aligned:
                 shift = snap_down((centre - least) // 2)
                 left, right = left + shift, right + shift
         else:

@@ -73,12 +73,14 @@ def add_marker(rules, cell):
     cell.add([Rect("areaid_sc", 0, 0, cell.width, cell.height)])
 
 
-def add_wells(rules, cell, islands=()):
+def add_wells(rules, cell, islands=(), holes=()):
     """Draw the nwell and the implant bands, with full-width implant islands.
 
     An island is (implant, y0, y1) and replaces the row's implant in that
     range, as a tie of the opposite type needs. Every band that results must
-    meet the implant width rule, so the abutted rows stay clean.
+    meet the implant width rule, so the abutted rows stay clean. A hole is
+    (x0, x1, top): an opening of the psdm band from the implant split up to
+    top, around gate contacts below the P row.
     """
     width, height = cell.width, cell.height
     overhang = rules.wells["overhang"]
@@ -114,8 +116,29 @@ def add_wells(rules, cell, islands=()):
         if high - low < rules.rule[rule]:
             raise RuleError(f"{cell.name}: {kind} band {low / 1000:g}..{high / 1000:g} um is "
                             f"narrower than {rule}")
-        cell.add([Rect(kind, 0, low, width, high)])
+        if kind == "psdm" and low == split and holes:
+            cell.add(open_band(rules, cell, low, high, holes))
+        else:
+            cell.add([Rect(kind, 0, low, width, high)])
     return merged
+
+
+def open_band(rules, cell, low, high, holes):
+    """The psdm band as rectangles around its openings."""
+    least = rules.rule["psd.1"]
+    top = holes[0][2]
+    if any(hole[2] != top for hole in holes) or not low < top <= high - least:
+        raise RuleError(f"{cell.name}: psdm openings must share one top inside the band")
+    shapes = [Rect("psdm", 0, top, cell.width, high)]
+    edge = 0
+    for x0, x1, _ in sorted(holes):
+        if x0 - edge < least or x1 > cell.width - least:
+            raise RuleError(f"{cell.name}: psdm opening at x = {x0 / 1000:g} um leaves psdm "
+                            f"narrower than psd.1")
+        shapes.append(Rect("psdm", edge, low, x0, top))
+        edge = x1
+    shapes.append(Rect("psdm", edge, low, cell.width, top))
+    return shapes
 
 
 # ============================================================================

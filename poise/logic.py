@@ -7,14 +7,20 @@ from dataclasses import dataclass
 from poise.devices import Rect, diffusion_run
 from poise.layout import SUPPLIES, Label, add_wells, new_cell
 from poise.netlist import parse_cdl, render_cdl
-from poise.placer import (RAILS, PlaceError, finger_count, find_stages, input_order,
-                          orientations, place)
-from poise.router import (GateLine, RouteError, column_x, draw_channel, frame_for,
-                          highest_n_top, plan_channel)
+from poise.placer import (RAILS, PlaceError, find_stages, find_units, finger_count,
+                          input_order, orientation_count, orientations, place, place_units)
+from poise.router import (GateLine, HeadError, RouteError, column_x, draw_channel, frame_for,
+                          highest_n_top, implant_holes, plan_channel)
 from poise.rules import GRID_NM
 
 # Tracks tried above the channel minimum before the search gives up.
 TRACK_LIMIT = 16
+
+# Passes of single-unit orientation changes in the arrangement of a general netlist.
+ARRANGE_PASSES = 3
+
+# Extra empty columns that one junction may take for gate contacts.
+GAP_LIMIT = 2
 
 
 @dataclass(frozen=True)
@@ -61,7 +67,11 @@ def draw_runs(rules, placement, frame=None):
 
 
 def gate_lines(rules, devices):
-    """Gate poly entering the channel; an nfet and pfet gate at one x share a line."""
+    """Gate poly entering the channel; an nfet and pfet gate at one x share a line.
+
+    Gates of one net may differ in length between the rows, as in a NAND
+    whose N and P devices of one input differ, and then keep a line each.
+    """
     lines = {}
     for device in devices:
         for x, net, length, name in device.gates:
@@ -72,67 +82,73 @@ def gate_lines(rules, devices):
                                  f"level")
             rows = lines.get(key, (net, frozenset()))[1] | {device.kind}
             lines[key] = (net, rows)
-    return [GateLine(x0, x1, net, frozenset(rows)) for (x0, x1), (net, rows) in sorted(lines.items())]
+    found = [GateLine(x0, x1, net, frozenset(rows)) for (x0, x1), (net, rows) in sorted(lines.items())]
+    for index, line in enumerate(found):
+        for other in found[index + 1:]:
+            if other.x0 >= line.x1:
+                break
+            if other.net != line.net:
+                raise RouteError(f"gates of {line.net} and {other.net} overlap at "
+                                 f"x = {other.x0 / 1000:g} um")
+    return found
 
 
 # ============================================================================
 # Search
 # ============================================================================
 
-def search(rules, name, stages, inputs):
+def search(rules, name, candidates, levels=(False,)):
     """The placement and channel of fewest columns, then fewest tracks.
 
     The N diffusion top is tried at every grid step. At each, the channel is
     taken one track taller until the route fits it, and the finger widths
-    follow from the rows that the channel leaves. Among equal cells the one
-    whose N and P rows keep the most even room to the rails is taken.
+    follow from the rows that the channel leaves. candidates(max_n, max_p,
+    top) gives the routed placements for those rows, with gate contacts
+    below the P row as well where top is set. The levels are tried in order
+    and a later one only where no frame holds an earlier one. Among equal
+    cells the one whose N and P rows keep the most even room to the rails is
+    taken.
     """
     low_n, high_p = n_bottom(rules), p_top(rules)
     min_w = rules.devices["min_w"]
     highest = min(highest_n_top(rules),
                   rules.wells["nwell_bottom"] - rules.rule["difftap.9"])
-    plans = {}
     best = None
     errors = []
 
-    for n_top in range(highest, low_n + min_w - 1, -GRID_NM):
-        for tracks in range(TRACK_LIMIT + 1):
-            frame = frame_for(rules, n_top, tracks)
-            max_n, max_p = n_top - low_n, high_p - frame.p_bottom
-            if max_p < min_w:
-                break
-            try:
-                fingers = tuple(finger_count(rules, stage, max_n, max_p) for stage in stages)
-            except PlaceError as error:
-                errors.append(str(error))
-                break
-            fitted = None
-            for flips in orientations(stages, fingers):
-                key = (fingers, flips)
-                if key not in plans:
-                    placement = place(rules, stages, inputs, fingers, flips)
-                    lines = gate_lines(rules, draw_runs(rules, placement))
-                    try:
-                        plans[key] = (placement, lines, plan_channel(rules, placement, lines))
-                    except RouteError as error:
-                        plans[key] = (placement, lines, error)
-                placement, lines, plan = plans[key]
-                if isinstance(plan, RouteError):
-                    errors.append(str(plan))
-                    continue
-                if plan.count > tracks:
-                    continue
-                used = frame_for(rules, n_top, plan.count)
-                widest_n = max(run.width for run in placement.runs if run.kind == "nfet")
-                widest_p = max(run.width for run in placement.runs if run.kind == "pfet")
-                room = ((n_top - low_n) - widest_n, (high_p - used.p_bottom) - widest_p)
-                score = (placement.width, plan.count, abs(room[0] - room[1]), n_top)
-                if fitted is None or score < fitted.score:
-                    fitted = Choice(placement, plan, used, score)
-            if fitted is not None:
-                if best is None or fitted.score < best.score:
-                    best = fitted
-                break
+    for top in levels:
+        if best is not None:
+            break
+        for n_top in range(highest, low_n + min_w - 1, -GRID_NM):
+            for tracks in range(TRACK_LIMIT + 1):
+                frame = frame_for(rules, n_top, tracks, top)
+                max_n, max_p = n_top - low_n, high_p - frame.p_bottom
+                if max_p < min_w:
+                    break
+                try:
+                    found = candidates(max_n, max_p, top)
+                except PlaceError as error:
+                    errors.append(str(error))
+                    break
+                fitted = None
+                for result in found:
+                    if isinstance(result, RouteError):
+                        errors.append(str(result))
+                        continue
+                    placement, lines, plan = result
+                    if plan.count > tracks:
+                        continue
+                    used = frame_for(rules, n_top, plan.count, bool(plan.top_heads))
+                    widest_n = max(run.width for run in placement.runs if run.kind == "nfet")
+                    widest_p = max(run.width for run in placement.runs if run.kind == "pfet")
+                    room = ((n_top - low_n) - widest_n, (high_p - used.p_bottom) - widest_p)
+                    score = (placement.width, plan.count, abs(room[0] - room[1]), n_top)
+                    if fitted is None or score < fitted.score:
+                        fitted = Choice(placement, plan, used, score)
+                if fitted is not None:
+                    if best is None or fitted.score < best.score:
+                        best = fitted
+                    break
 
     if best is None:
         reason = errors[-1] if errors else "no finger width fits both rows"
@@ -140,16 +156,153 @@ def search(rules, name, stages, inputs):
     return best
 
 
+def search_stages(rules, name, stages, inputs):
+    """Inverting stages alone: every flip set of the odd-fingered stages is routed."""
+    plans = {}
+
+    def candidates(max_n, max_p, top):
+        fingers = tuple(finger_count(rules, stage, max_n, max_p) for stage in stages)
+        found = []
+        for flips in orientations(stages, fingers):
+            key = (fingers, flips)
+            if key not in plans:
+                placement = place(rules, stages, inputs, fingers, flips)
+                lines = gate_lines(rules, draw_runs(rules, placement))
+                try:
+                    plans[key] = (placement, lines, plan_channel(rules, placement, lines))
+                except RouteError as error:
+                    plans[key] = error
+            found.append(plans[key])
+        return found
+
+    return search(rules, name, candidates)
+
+
+# ============================================================================
+# Search over units
+# ============================================================================
+
+def device_fingers(rules, device, room):
+    """The fewest equal fingers of one device whose width fits the row and lies on the grid."""
+    least = max(-(-device.width // room), 1)
+    for fingers in range(least, device.width // rules.devices["min_w"] + 1):
+        width = device.width / fingers
+        if width % GRID_NM == 0 and width >= rules.devices["min_w"]:
+            return fingers
+    raise PlaceError(f"{device.name}: no finger count from {least} fits "
+                     f"{room / 1000:g} um on the {GRID_NM} nm grid")
+
+
+def unit_fingers(rules, units, max_n, max_p):
+    """N and P finger counts of each unit: stages and pass gates split each row as it
+    allows, stacks stay whole."""
+    counts = []
+    for unit in units:
+        rooms = [max_n if device.model == rules.devices["nfet"] else max_p
+                 for device in unit.devices]
+        if unit.kind == "stack":
+            for device, room in zip(unit.devices, rooms):
+                if device.width > room:
+                    raise PlaceError(f"{device.name}: W {device.width / 1000:g} um exceeds the "
+                                     f"row's {room / 1000:g} um, and a stack is one finger")
+            counts.append((1, 1))
+            continue
+        found = {device.model: device_fingers(rules, device, room)
+                 for device, room in zip(unit.devices, rooms)}
+        counts.append((found[rules.devices["nfet"]], found[rules.devices["pfet"]]))
+    return tuple(counts)
+
+
+def route_units(rules, units, inputs, fingers, orientation, limit=GAP_LIMIT, top=False):
+    """Placement, gate lines and channel plan, with a break column added where a head lacks room.
+
+    A gate group with no column for its contact gets an extra empty column
+    after its unit, then before it, up to limit at each junction; a group
+    that still has none fails.
+    """
+    gaps = {}
+    while True:
+        placement = place_units(rules, units, orientation, inputs, fingers, tuple(gaps.items()))
+        lines = gate_lines(rules, draw_runs(rules, placement))
+        try:
+            return placement, lines, plan_channel(rules, placement, lines, top=top)
+        except HeadError as error:
+            column = error.x // rules.row["site_width"]
+            index = max(i for i, start in enumerate(placement.starts) if start <= column)
+            for candidate in (index + 1, index):
+                if 0 < candidate < len(units) and gaps.get(candidate, 0) < limit:
+                    gaps[candidate] = gaps.get(candidate, 0) + 1
+                    break
+            else:
+                raise
+
+
+def arrange(rules, units, inputs, fingers, top=False):
+    """Orientations by passes of single changes, keeping each that narrows the cell or its channel."""
+    def attempt(orientation):
+        # one extra column at a junction often suffices and packs tighter
+        found, failure = None, None
+        for limit in sorted({min(1, GAP_LIMIT), GAP_LIMIT}):
+            try:
+                placement, lines, plan = route_units(rules, units, inputs, fingers, orientation,
+                                                     limit, top)
+            except RouteError as error:
+                failure = error
+                continue
+            score = (placement.width, plan.count)
+            if found is None or score < found[0]:
+                found = (score, (placement, lines, plan))
+        return found, (None if found else failure)
+
+    current = [0] * len(units)
+    best, error = attempt(current)
+    for _ in range(ARRANGE_PASSES):
+        changed = False
+        for index, unit in enumerate(units):
+            for orientation in range(orientation_count(unit)):
+                if orientation == current[index]:
+                    continue
+                trial = current[:index] + [orientation] + current[index + 1:]
+                result, _ = attempt(trial)
+                if result is not None and (best is None or result[0] < best[0]):
+                    best, current, changed = result, trial, True
+        if not changed:
+            break
+    if best is None:
+        raise error
+    return best[1]
+
+
+def search_units(rules, name, units, inputs):
+    """Stacks and pass gates as well: one arrangement for each finger set.
+
+    Gate contacts below the P row as well as above the N row save columns
+    and cost channel height, so contacts above the N row alone are tried
+    only where no frame holds the first.
+    """
+    arranged = {}
+
+    def candidates(max_n, max_p, top):
+        key = (unit_fingers(rules, units, max_n, max_p), top)
+        if key not in arranged:
+            try:
+                arranged[key] = arrange(rules, units, inputs, key[0], top)
+            except RouteError as error:
+                arranged[key] = error
+        return [arranged[key]]
+
+    return search(rules, name, candidates, levels=(True, False))
+
+
 # ============================================================================
 # Cell
 # ============================================================================
 
-def ports_and_directions(params, subcircuit):
+def ports_and_directions(params, subcircuit, outputs):
     ports = list(params["ports"])
     if list(subcircuit.ports) != ports:
         raise PlaceError(f"{params['name']}: the CDL ports {' '.join(subcircuit.ports)} differ "
                          f"from the parameter ports {' '.join(ports)}")
-    outputs = list(params["function"])
     for port in outputs:
         if port not in ports or port in SUPPLIES:
             raise PlaceError(f"{params['name']}: function names {port}, which is not an output port")
@@ -161,19 +314,27 @@ def ports_and_directions(params, subcircuit):
 
 
 def build_logic(rules, params):
+    return build_cell(rules, params, list(params["function"]))
+
+
+def build_cell(rules, params, outputs):
     subcircuit = parse_cdl(render_cdl(params, rules))
     if subcircuit.name != params["name"]:
         raise PlaceError(f"{params['name']}: the CDL defines {subcircuit.name}")
-    inputs, outputs = ports_and_directions(params, subcircuit)
-    stages = find_stages(rules, subcircuit)
+    inputs, outputs = ports_and_directions(params, subcircuit, outputs)
+    units = find_units(rules, subcircuit)
     for port in inputs:
-        if port not in {stage.gate for stage in stages}:
+        if port not in {gate for unit in units for gate in unit.gates}:
             raise PlaceError(f"{params['name']}: input {port} drives no gate")
-    choice = search(rules, params["name"], stages, input_order(stages, inputs))
+    if all(unit.kind == "stage" for unit in units):
+        stages = find_stages(rules, subcircuit)
+        choice = search_stages(rules, params["name"], stages, input_order(stages, inputs))
+    else:
+        choice = search_units(rules, params["name"], units, inputs)
     placement, plan, frame = choice.placement, choice.plan, choice.frame
 
     cell = new_cell(rules, params["name"], placement.width, params["ports"])
-    add_wells(rules, cell)
+    add_wells(rules, cell, holes=implant_holes(rules, plan, frame))
     cell.directions = {**{port: "INPUT" for port in inputs},
                        **{port: "OUTPUT" for port in outputs}}
 

@@ -51,6 +51,7 @@ class Placement:
     runs: tuple
     fingers: tuple
     flips: tuple
+    starts: tuple = ()    # first column of each unit
 
     @property
     def width(self):
@@ -197,3 +198,237 @@ def input_order(stages, inputs):
     """Inputs with the first stage's gate first, so it lands next to its gates."""
     first = stages[0].gate
     return [first] + [name for name in inputs if name != first] if first in inputs else list(inputs)
+
+
+# ============================================================================
+# Units of a general netlist
+# ============================================================================
+
+@dataclass(frozen=True)
+class Unit:
+    """Devices drawn together: an inverting stage, a NAND stack or a pass gate."""
+    kind: str         # stage, stack or pass
+    devices: tuple    # in netlist order
+
+    @property
+    def gates(self):
+        return tuple(dict.fromkeys(device.gate for device in self.devices))
+
+
+@dataclass(frozen=True)
+class Side:
+    """One row of a unit in one orientation: its first strip's column and its items."""
+    offset: int
+    items: tuple
+    width: int
+
+
+def kinds(rules, devices):
+    names = {rules.devices["nfet"]: "n", rules.devices["pfet"]: "p"}
+    return "".join(names.get(device.model, "?") for device in devices)
+
+
+def is_stage(rules, devices):
+    """An nfet and a pfet of one gate and drain, sources on their rails; lengths may differ."""
+    if sorted(kinds(rules, devices)) != ["n", "p"]:
+        return False
+    nfet, pfet = sorted(devices, key=lambda device: kinds(rules, [device]))
+    return ((nfet.gate, nfet.drain) == (pfet.gate, pfet.drain)
+            and (nfet.source, pfet.source) == (GROUND, POWER))
+
+
+def is_pass(rules, devices):
+    if sorted(kinds(rules, devices)) != ["n", "p"]:
+        return False
+    first, second = devices
+    ends = {first.drain, first.source}
+    return (first.gate != second.gate and ends == {second.drain, second.source}
+            and len(ends) == 2 and not ends & set(RAILS))
+
+
+def is_stack(rules, devices, subcircuit):
+    """Two series nfets from the output to VGND, then two pfets from the output to VPWR."""
+    if kinds(rules, devices) != "nnpp":
+        return False
+    near, far, first, second = devices
+    inner = near.source
+    touching = [device for device in subcircuit.transistors
+                if inner in (device.drain, device.source, device.gate)]
+    return (far.drain == inner and far.source == GROUND and inner not in subcircuit.ports
+            and len(touching) == 2 and first.drain == second.drain == near.drain
+            and first.source == second.source == POWER
+            and (first.gate, second.gate) == (near.gate, far.gate))
+
+
+def find_units(rules, subcircuit):
+    """Units in netlist order; every device must belong to one."""
+    devices = list(subcircuit.transistors)
+    for device in devices:
+        if kinds(rules, [device]) == "?":
+            raise PlaceError(f"{subcircuit.name}: {device.name} has the unknown model {device.model}")
+        if device.bulk != (GROUND if kinds(rules, [device]) == "n" else POWER):
+            raise PlaceError(f"{subcircuit.name}: {device.name} must have its body on its rail")
+    units = []
+    index = 0
+    while index < len(devices):
+        if is_stack(rules, devices[index:index + 4], subcircuit):
+            units.append(Unit("stack", tuple(devices[index:index + 4])))
+            index += 4
+        elif index + 2 <= len(devices) and is_stage(rules, devices[index:index + 2]):
+            units.append(Unit("stage", tuple(devices[index:index + 2])))
+            index += 2
+        elif index + 2 <= len(devices) and is_pass(rules, devices[index:index + 2]):
+            units.append(Unit("pass", tuple(devices[index:index + 2])))
+            index += 2
+        else:
+            raise PlaceError(f"{subcircuit.name}: {devices[index].name} starts no inverting "
+                             f"stage, NAND stack or pass gate")
+    if not units:
+        raise PlaceError(f"{subcircuit.name}: no transistor to place")
+    return units
+
+
+def orientation_count(unit):
+    return 4 if unit.kind == "pass" else 2
+
+
+def fingered(first, second, fingers, device, span=0):
+    """Strips alternating from first to second, with the device's gate between each pair."""
+    items = [Strip(first)]
+    for index in range(fingers):
+        items += [Gate(device.gate, device.length, device.name, span),
+                  Strip(second if index % 2 == 0 else first)]
+    return items
+
+
+def unit_sides(rules, unit, orientation, fingers=(1, 1)):
+    """The N and P sides of a unit; orientation 1 mirrors a stage or stack.
+
+    fingers gives the N and P finger counts, which a stage and a pass gate
+    may choose apart. A pass gate's N and P devices take neighbouring gate
+    columns, so that no column needs a split gate, and meet on a strip of
+    one of their ends: bit 0 picks which end, bit 1 puts the P device first.
+    """
+    nfet, pfet = sorted(unit.devices[:2], key=lambda device: kinds(rules, [device]))
+    counts = {"nfet": fingers[0], "pfet": fingers[1]}
+    if unit.kind == "stage":
+        flipped = bool(orientation)
+        span = max(strip_step(rules, nfet.length), strip_step(rules, pfet.length))
+        sides = {}
+        for kind, device, rail in (("nfet", nfet, GROUND), ("pfet", pfet, POWER)):
+            first, second = (device.drain, rail) if flipped else (rail, device.drain)
+            items = fingered(first, second, counts[kind], device, span)
+            sides[kind] = Side(0, tuple(items), device.width // counts[kind])
+        return sides
+
+    if unit.kind == "stack":
+        if fingers != (1, 1):
+            raise PlaceError(f"{unit.devices[0].name}: a NAND stack is drawn as one finger")
+        near, far, first, second = unit.devices
+        spans = [max(strip_step(rules, near.length), strip_step(rules, first.length)),
+                 max(strip_step(rules, far.length), strip_step(rules, second.length))]
+        nitems = [Strip(near.drain), Gate(near.gate, near.length, near.name, spans[0]),
+                  Strip(near.source, contacted=False),
+                  Gate(far.gate, far.length, far.name, spans[1]), Strip(GROUND)]
+        pitems = [Strip(POWER), Gate(first.gate, first.length, first.name, spans[0]),
+                  Strip(first.drain), Gate(second.gate, second.length, second.name, spans[1]),
+                  Strip(POWER)]
+        if orientation:
+            nitems, pitems = mirror(nitems), mirror(pitems)
+        return {"nfet": Side(0, tuple(nitems), near.width),
+                "pfet": Side(0, tuple(pitems), first.width)}
+
+    # pass gate: the first device ends on the meeting strip, where the second begins
+    ends = sorted({nfet.drain, nfet.source})
+    meet, other = (ends[1], ends[0]) if orientation & 1 else (ends[0], ends[1])
+    first, second = (pfet, nfet) if orientation & 2 else (nfet, pfet)
+    lead = counts[kinds(rules, [first]) + "fet"]
+    start = other if lead % 2 else meet
+    sides = {}
+    for device, offset, begin, end in ((first, 0, start, other if start == meet else meet),
+                                       (second, lead, meet, other)):
+        kind = kinds(rules, [device]) + "fet"
+        items = fingered(begin, end, counts[kind], device)
+        sides[kind] = Side(offset, tuple(items), device.width // counts[kind])
+    return sides
+
+
+def mirror(items):
+    """Items right to left; a gate's span stays with it."""
+    return list(reversed(items))
+
+
+def side_span(rules, side):
+    """Columns from the unit's first column to this side's last strip."""
+    span = side.offset
+    for gate in side.items[1::2]:
+        span += max(gate.span, strip_step(rules, gate.length))
+    return span
+
+
+# ============================================================================
+# Columns of a general netlist
+# ============================================================================
+
+def place_units(rules, units, orientations, inputs, fingers, gaps=()):
+    """Columns and diffusion runs of the units in netlist order.
+
+    A unit shares its first strips with the unit before when both rows end
+    on the same column with the same nets and finger widths. Otherwise one
+    empty column breaks the diffusion, and gaps maps a unit to the extra
+    empty columns before it. An
+    input takes the break column before the first unit whose gate it is,
+    and the first unit's input takes column 0.
+    """
+    strips = {}
+    runs = []
+    open_runs = {}
+    ends = {}
+    pins = {}
+    starts = []
+    end = None
+    gaps = dict(gaps)
+
+    for index, (unit, orientation) in enumerate(zip(units, orientations)):
+        sides = unit_sides(rules, unit, orientation, fingers[index])
+        new = [net for net in unit.gates if net in inputs and net not in pins.values()]
+        shared = (end is not None and not new and not gaps.get(index)
+                  and set(sides) == set(ends)
+                  and all(side.offset == 0 and ends[kind] == (end, side.items[0].net, side.width)
+                          for kind, side in sides.items()))
+        if shared:
+            start = end
+            for kind, side in sides.items():
+                open_runs[kind][3].extend(side.items[1:])
+        else:
+            runs.extend(open_runs.values())
+            start = 1 if end is None else end + 2 + gaps.get(index, 0)
+            open_runs = {kind: [kind, start + side.offset, side.width, list(side.items)]
+                         for kind, side in sides.items()}
+            ends = {}
+        starts.append(start)
+        if new:
+            pins[start - 1] = new[0]
+        for kind, side in sides.items():
+            column = start + side.offset
+            for position, item in enumerate(side.items):
+                if position % 2:
+                    column += max(item.span, strip_step(rules, item.length))
+                    continue
+                if item.contacted:
+                    strips.setdefault(column, {})[kind] = item.net
+            ends[kind] = (column, side.items[-1].net, side.width)
+        end = start + max(side_span(rules, side) for side in sides.values())
+    runs.extend(open_runs.values())
+
+    # inputs that no unit pinned, after the last strip
+    extra = [net for net in inputs if net not in pins.values()]
+    for offset, name in enumerate(extra, 1):
+        pins[end + offset] = name
+    total = end + max(len(extra) + 1, 2)
+    columns = []
+    for index in range(total):
+        found = strips.get(index, {})
+        columns.append(Column(found.get("nfet"), found.get("pfet"), pins.get(index)))
+    frozen = tuple(Run(kind, start, width, tuple(items)) for kind, start, width, items in runs)
+    return Placement(tuple(columns), frozen, tuple(fingers), tuple(orientations), tuple(starts))

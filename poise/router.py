@@ -10,8 +10,25 @@ from poise.placer import RAILS
 from poise.rules import RuleError
 
 
+# Head choices tried in all before a cell's gate contacts are given up.
+HEAD_SEARCH_LIMIT = 200
+
+# Columns beyond a gate group's edge that are searched for its contact. A
+# bar to one further away nearly always crosses a gate of another net, and
+# the search time grows with the columns scanned.
+HEAD_REACH = 4
+
+
 class RouteError(RuleError):
     pass
+
+
+class HeadError(RouteError):
+    """No column can hold a gate contact of a group; x is the group's left edge."""
+
+    def __init__(self, message, x):
+        super().__init__(message)
+        self.x = x
 
 
 @dataclass(frozen=True)
@@ -32,8 +49,10 @@ class Segment:
 
 @dataclass
 class Plan:
-    heads: dict = field(default_factory=dict)       # column: net
-    bars: list = field(default_factory=list)        # (net, x0, x1) poly at the contact level
+    heads: dict = field(default_factory=dict)       # column: net, contacts above the N row
+    bars: list = field(default_factory=list)        # (net, x0, x1) poly at that level
+    top_heads: dict = field(default_factory=dict)   # column: net, contacts below the P row
+    top_bars: list = field(default_factory=list)    # (net, x0, x1) poly at that level
     bottom: dict = field(default_factory=dict)      # column: net entering from the N side
     top: dict = field(default_factory=dict)         # column: net entering from the P side
     pins: set = field(default_factory=set)          # strap-free pin columns
@@ -67,11 +86,12 @@ class Plan:
 
 @dataclass(frozen=True)
 class Frame:
-    """Heights of one cell: diffusion edges, contact level and track centres."""
+    """Heights of one cell: diffusion edges, contact levels and track centres."""
     n_top: int           # top of the N diffusion
     p_bottom: int        # bottom of the P diffusion
-    contact: int         # lower edge of the gate contact licons
+    contact: int         # lower edge of the gate contact licons above the N row
     track_y: tuple       # track centres, index 0 at the top
+    top_contact: int = 0  # lower edge of the contact licons below the P row, 0 for none
 
 
 # ============================================================================
@@ -104,14 +124,30 @@ def lowest_track_offset(rules):
     return pad_top + rule["li.3"] + rule["ct.1"] // 2
 
 
+def top_contact_offset(rules):
+    """Top contact licon top below the P diffusion bottom.
+
+    The licon keeps licon.9 from the psdm that encloses the P diffusion by
+    psd.5a, and its li1 pad keeps li.3 from a rail strap's li1 above it.
+    """
+    rule = rules.rule
+    strap_bottom = rule["li.5"] - rule["licon.5c"]
+    return max(rule["licon.9"] + rule["psd.5a"], strap_bottom + rule["li.3"] + rule["li.5"])
+
+
 def highest_n_top(rules):
     """Highest N diffusion top: the contact licons keep licon.9 from the psdm band."""
     return (rules.wells["implant_split"] - rules.rule["licon.9"] - rules.rule["licon.1"]
             - contact_offset(rules))
 
 
-def frame_for(rules, n_top, tracks):
-    """Track centres on the block's met1 grid and the P diffusion edge above them."""
+def frame_for(rules, n_top, tracks, top=False):
+    """Track centres on the block's met1 grid and the P diffusion edge above them.
+
+    With top set, a second contact level lies between the top track and
+    the P diffusion, as far above the top track as the first lies below
+    the lowest.
+    """
     pitch, offset = rules.row["track"], rules.row["track_offset"]
     least = n_top + lowest_track_offset(rules)
     lowest = offset + -(-(least - offset) // pitch) * pitch
@@ -128,12 +164,25 @@ def frame_for(rules, n_top, tracks):
         rule = rules.rule
         bounds.append(track_y[0] + rule["ct.1"] // 2 + rule["li.3"] + rule["li.5"]
                       - rule["licon.5c"])
-    return Frame(n_top, snap_up(max(bounds)), contact, track_y)
+    if not top:
+        return Frame(n_top, snap_up(max(bounds)), contact, track_y)
+    rule = rules.rule
+    below_pad = top_contact_offset(rules) + rule["licon.1"] + rule["li.5"]
+    highest = track_y[0] if track_y else contact + rule["licon.1"] + rule["li.5"]
+    bounds.append(highest + rule["ct.1"] // 2 + rule["li.3"] + below_pad)
+    p_bottom = snap_up(max(bounds))
+    return Frame(n_top, p_bottom, contact, track_y,
+                 p_bottom - top_contact_offset(rules) - rule["licon.1"])
 
 
 # ============================================================================
 # Gate contacts
 # ============================================================================
+
+def span(group):
+    """Left and right edges of a group, whose long gate may reach past a short one."""
+    return min(line.x0 for line in group), max(line.x1 for line in group)
+
 
 def group_lines(lines):
     """Runs of neighbouring gate lines of one net, left to right."""
@@ -146,60 +195,140 @@ def group_lines(lines):
     return groups
 
 
-def place_heads(rules, placement, lines, plan):
-    """A gate contact for every group of gate lines, on a column whose N side is free.
+def place_heads(rules, placement, lines, plan, limit=None, top=False):
+    """A gate contact for every group of gate lines, on a column free of signal strips.
 
-    Every contact sits on one level above the N diffusion, where each gate
-    line reaches. Its poly head and the bar to its gates keep poly.2 from
-    the gate lines and bars of other nets, so a contact column lies between
-    gates of its own net or beside an empty boundary.
+    Contacts sit above the N diffusion, where every N gate line reaches, or
+    with top set also below the P diffusion, where every P gate line
+    reaches. A line of one row is drawn to the level of its contact, and a
+    line of both rows crosses both. A poly head and the bar to its gates
+    keep poly.2 from the lines and bars of other nets at that level, so a
+    contact column lies between gates of its own net, beside an empty
+    boundary or beside a line that ends at the other level. A group takes
+    every free column within its span, or else one column outside it:
+    first one where no other net enters from the other side, which would
+    add a vertical constraint, then the nearest, then above the N row. Where a choice leaves a later
+    group with no column, the search goes back and takes the next one, up
+    to limit choices in all.
     """
     rule = rules.rule
     spacing = rule["poly.2"]
     head = rule["licon.1"] // 2 + rule["licon.8"]
     npc = rule["licon.1"] // 2 + rule["licon.15"]
-    width = placement.width * rules.row["site_width"]
+    hole = rule["licon.1"] // 2 + rule["licon.9"]
+    pitch = rules.row["site_width"]
+    width = placement.width * pitch
+    limit = HEAD_SEARCH_LIMIT if limit is None else limit
+    groups = group_lines(lines)
+    levels = {}
+    sides = {"bottom": (plan.heads, plan.bars, "nfet"), "top": (plan.top_heads, plan.top_bars, "pfet")}
 
-    def clear(net, x0, x1):
+    def present(line, level):
+        own_row = sides[level][2]
+        return own_row in line.rows or levels.get(id(line)) == level
+
+    def clear(net, x0, x1, level):
         for line in lines:
-            if line.net != net and line.x0 < x1 + spacing and line.x1 > x0 - spacing:
+            if (line.net != net and present(line, level) and line.x0 < x1 + spacing
+                    and line.x1 > x0 - spacing):
                 return False
-        for other, bar0, bar1 in plan.bars:
+        for other, bar0, bar1 in sides[level][1]:
             if other != net and bar0 < x1 + spacing and bar1 > x0 - spacing:
                 return False
         return True
 
-    for group in group_lines(lines):
+    def reaches(group, level):
+        """Lines of the other row, which come to this level only for their contact."""
+        for line in group:
+            if sides[level][2] in line.rows:
+                continue
+            for other, bar0, bar1 in sides[level][1]:
+                if other != line.net and bar0 < line.x1 + spacing and bar1 > line.x0 - spacing:
+                    return False
+        return True
+
+    def choices(group):
         net = group[0].net
-        left, right = group[0].x0, group[-1].x1
+        left, right = span(group)
         inside, outside = [], []
-        for column, strips in enumerate(placement.columns):
-            if strips.nfet is not None and strips.nfet not in RAILS:
+        for level in (("bottom", "top") if top else ("bottom",)):
+            if not reaches(group, level):
                 continue
-            if (strips.pin is not None and strips.pin != net) or column in plan.heads:
-                continue
-            x = column_x(rules, column)
-            if x - head < -(-spacing // 2) or x + head > width - -(-spacing // 2):
-                continue
-            if x - npc < -(-rule["npc.2"] // 2) or x + npc > width - -(-rule["npc.2"] // 2):
-                continue
-            if not clear(net, min(x - head, left), max(x + head, right)):
-                continue
-            if left <= x <= right:
-                inside.append(column)
-            else:
-                outside.append((min(abs(x - left), abs(x - right)), column))
-        if inside:
-            chosen = inside
-        elif outside:
-            chosen = [min(outside)[1]]
-        else:
-            raise RouteError(f"no column can hold a gate contact of {net} near "
-                             f"x = {left / 1000:g} um")
-        for column in chosen:
-            plan.heads[column] = net
-        xs = [column_x(rules, column) for column in chosen]
-        plan.bars.append((net, min(left, min(xs) - head), max(right, max(xs) + head)))
+            found = []
+            first = max(0, left // pitch - HEAD_REACH)
+            for column in range(first, min(placement.width, right // pitch + HEAD_REACH + 1)):
+                strips = placement.columns[column]
+                strip = strips.nfet if level == "bottom" else strips.pfet
+                if strip is not None and strip not in RAILS:
+                    continue
+                if (strips.pin is not None and strips.pin != net) or column in sides[level][0]:
+                    continue
+                x = column_x(rules, column)
+                margin = max(head + -(-spacing // 2), npc + -(-rule["npc.2"] // 2))
+                if level == "top":
+                    margin = max(margin, hole + rule["psd.1"])
+                if x < margin or x > width - margin:
+                    continue
+                if not clear(net, min(x - head, left), max(x + head, right), level):
+                    continue
+                if left <= x <= right:
+                    found.append(column)
+                else:
+                    facing = facing_net(column, level)
+                    crossed = facing is not None and facing != net
+                    outside.append((crossed, min(abs(x - left), abs(x - right)), level == "top",
+                                    column))
+            if found:
+                inside.append((level, found))
+        return inside + [("top" if upper else "bottom", [column])
+                         for _, _, upper, column in sorted(outside)]
+
+    def facing_net(column, level):
+        """The net that enters the column from the other side of the channel."""
+        strips = placement.columns[column]
+        if level == "bottom":
+            if strips.pfet is not None and strips.pfet not in RAILS:
+                return strips.pfet
+            return plan.top_heads.get(column)
+        if strips.nfet is not None and strips.nfet not in RAILS:
+            return strips.nfet
+        return plan.heads.get(column)
+
+    tried = 0
+    deepest = 0
+
+    def assign(index):
+        nonlocal tried, deepest
+        if index == len(groups):
+            return True
+        deepest = max(deepest, index)
+        group = groups[index]
+        net = group[0].net
+        for level, chosen in choices(group):
+            tried += 1
+            if tried > limit:
+                return False
+            heads, bars, _ = sides[level]
+            xs = [column_x(rules, column) for column in chosen]
+            left, right = span(group)
+            bars.append((net, min(left, min(xs) - head), max(right, max(xs) + head)))
+            for column in chosen:
+                heads[column] = net
+            for line in group:
+                levels[id(line)] = level
+            if assign(index + 1):
+                return True
+            bars.pop()
+            for column in chosen:
+                del heads[column]
+            for line in group:
+                del levels[id(line)]
+        return False
+
+    if not assign(0):
+        failed = groups[deepest]
+        raise HeadError(f"no column can hold a gate contact of {failed[0].net} near "
+                        f"x = {failed[0].x0 / 1000:g} um", failed[0].x0)
 
 
 # ============================================================================
@@ -217,6 +346,8 @@ def collect_terminals(placement, plan):
             plan.bottom[column] = plan.heads[column]
         if strips.pfet is not None and strips.pfet not in RAILS:
             plan.top[column] = strips.pfet
+        if column in plan.top_heads:
+            plan.top[column] = plan.top_heads[column]
 
 
 def net_columns(plan):
@@ -334,9 +465,9 @@ def assign_tracks(segments, pairs, max_tracks=None):
     return tracks, (max(tracks.values()) + 1 if tracks else 0)
 
 
-def plan_channel(rules, placement, lines, max_tracks=None):
+def plan_channel(rules, placement, lines, max_tracks=None, top=False):
     plan = Plan()
-    place_heads(rules, placement, lines, plan)
+    place_heads(rules, placement, lines, plan, top=top)
     collect_terminals(placement, plan)
     split_nets(plan)
     plan.tracks, plan.count = assign_tracks(plan.segments, constraints(plan), max_tracks)
@@ -346,6 +477,18 @@ def plan_channel(rules, placement, lines, max_tracks=None):
 # ============================================================================
 # Geometry
 # ============================================================================
+
+def line_levels(plan, lines):
+    """The contact level of each gate line: the level of the bar that covers it."""
+    found = {}
+    for line in lines:
+        for level, bars in (("bottom", plan.bars), ("top", plan.top_bars)):
+            if any(net == line.net and x0 <= line.x0 and line.x1 <= x1 for net, x0, x1 in bars):
+                found[line] = level
+        if line not in found:
+            raise RouteError(f"gate line of {line.net} at x = {line.x0 / 1000:g} um has no contact")
+    return found
+
 
 def draw_channel(rules, plan, placement, lines, frame, straps):
     """Shapes of the gate contacts, li1 verticals and bridges, met1 trunks and mcons.
@@ -358,27 +501,37 @@ def draw_channel(rules, plan, placement, lines, frame, straps):
     licon = rule["licon.1"]
     pad_low = frame.contact - rule["li.5"]
     pad_high = frame.contact + licon + rule["li.5"]
+    top_low = frame.top_contact - rule["li.5"]
+    top_high = frame.top_contact + licon + rule["li.5"]
     half_li = rule["li.1"] // 2
     half_via = rule["ct.1"] // 2
     height = rules.row["height"]
     pin_low = rules.rails["li1_width"] // 2 + rule["li.3"]
     pin_high = height - pin_low
+    if plan.top_heads and not frame.top_contact:
+        raise RouteError("contacts below the P row need a frame with a second contact level")
 
-    # gate lines into the channel
+    # gate lines into the channel, each to the level of its contact
+    levels = line_levels(plan, lines)
     for line in lines:
-        low = frame.n_top if "nfet" in line.rows else pad_low
-        high = frame.p_bottom if "pfet" in line.rows else pad_high
+        level = levels[line]
+        low = frame.n_top if "nfet" in line.rows else (pad_low if level == "bottom" else top_low)
+        high = frame.p_bottom if "pfet" in line.rows else (pad_high if level == "bottom"
+                                                          else top_high)
         shapes.append(Rect("poly", line.x0, low, line.x1, high, line.net))
 
-    # contact heads and bars
-    npcs = []
-    for column, net in sorted(plan.heads.items()):
-        contact = gate_contact(rules, column_x(rules, column), frame.contact + licon // 2, net)
-        npcs.extend(rect for rect in contact if rect.layer == "npc")
-        shapes.extend(rect for rect in contact if rect.layer != "npc")
-    for net, x0, x1 in plan.bars:
-        shapes.append(Rect("poly", x0, pad_low, x1, pad_high, net))
-    shapes.extend(merge_npc(rules, npcs))
+    # contact heads and bars, npc merged level by level
+    for heads, bars, lowest in ((plan.heads, plan.bars, frame.contact),
+                                (plan.top_heads, plan.top_bars, frame.top_contact)):
+        npcs = []
+        for column, net in sorted(heads.items()):
+            contact = gate_contact(rules, column_x(rules, column), lowest + licon // 2, net)
+            npcs.extend(rect for rect in contact if rect.layer == "npc")
+            shapes.extend(rect for rect in contact if rect.layer != "npc")
+        for net, x0, x1 in bars:
+            shapes.append(Rect("poly", x0, lowest - rule["li.5"], x1,
+                               lowest + licon + rule["li.5"], net))
+        shapes.extend(merge_npc(rules, npcs))
 
     # li1 verticals
     track_y = frame.track_y
@@ -392,10 +545,11 @@ def draw_channel(rules, plan, placement, lines, frame, straps):
         if column in plan.pins:
             shapes.append(Rect("li1", x - half_li, pin_low, x + half_li, pin_high, below))
             continue
+        upper_end = (straps[("pfet", column)].y1 if ("pfet", column) in straps else top_high)
         if below is not None:
             start = straps[("nfet", column)].y0 if ("nfet", column) in straps else pad_low
             if below == above:
-                end = straps[("pfet", column)].y1
+                end = upper_end
             elif (below, column) in reach:
                 end = max(reach[(below, column)]) + half_via
             else:
@@ -403,8 +557,7 @@ def draw_channel(rules, plan, placement, lines, frame, straps):
             shapes.append(Rect("li1", x - half_li, start, x + half_li, end, below))
         if above is not None and above != below:
             start = min(reach[(above, column)]) - half_via
-            shapes.append(Rect("li1", x - half_li, start, x + half_li,
-                               straps[("pfet", column)].y1, above))
+            shapes.append(Rect("li1", x - half_li, start, x + half_li, upper_end, above))
 
     # li1 bridges between neighbouring columns at the contact level
     for net, column in plan.bridges:
@@ -418,6 +571,26 @@ def draw_channel(rules, plan, placement, lines, frame, straps):
         x, y = column_x(rules, column), track_y[track]
         shapes.append(Rect("mcon", x - half_via, y - half_via, x + half_via, y + half_via, net))
     return shapes
+
+
+def implant_holes(rules, plan, frame):
+    """psdm openings around the contacts below the P row, as (x0, x1, top).
+
+    Each opening keeps licon.9 around its licon and reaches down to the
+    implant split. Openings closer than psd.1 are merged, so the psdm left
+    between them stays wide enough.
+    """
+    rule = rules.rule
+    half = rule["licon.1"] // 2 + rule["licon.9"]
+    top = frame.top_contact + rule["licon.1"] + rule["licon.9"]
+    holes = []
+    for column in sorted(plan.top_heads):
+        x = column_x(rules, column)
+        if holes and x - half - holes[-1][1] < rule["psd.1"]:
+            holes[-1] = (holes[-1][0], x + half, top)
+        else:
+            holes.append((x - half, x + half, top))
+    return holes
 
 
 def draw_trunks(rules, plan, frame):

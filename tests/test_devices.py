@@ -143,16 +143,38 @@ def test_strips_on_column(device):
 # Series stacks
 # ============================================================================
 
-@pytest.mark.parametrize("column", [None, COLUMN])
-def test_series_stack_gates_at_poly_spacing(rules, column):
+def series_stack(rules, column, span=0):
     length = rules.devices["min_l"]
-    items = [Strip("Y"), Gate("A", length), Strip("x1", contacted=False), Gate("B", length),
-             Strip("VGND")]
-    device = diffusion_run(rules, "nfet", rules.devices["min_w"], items, column=column)
+    items = [Strip("Y"), Gate("A", length, span=span), Strip("x1", contacted=False),
+             Gate("B", length, span=span), Strip("VGND")]
+    return diffusion_run(rules, "nfet", rules.devices["min_w"], items, column=column)
+
+
+def test_series_stack_gates_at_poly_spacing(rules):
+    device = series_stack(rules, None)
     first, second = sorted(layer(device.shapes, "poly"), key=lambda rect: rect.x0)
     assert second.x0 - first.x1 == rules.rule["poly.2"]
     assert not strip_licons(device, device.strips[1][0])
     assert not [rect for rect in device.shapes if rect.net == "x1"]
+
+
+def test_series_stack_on_columns_keeps_the_gate_pitch(rules):
+    # On columns the inner strip is centred on a column too, so the gates
+    # line up with those of a row of contacted strips.
+    device = series_stack(rules, COLUMN)
+    first, second = sorted(layer(device.shapes, "poly"), key=lambda rect: rect.x0)
+    assert second.x0 - first.x1 >= rules.rule["poly.2"]
+    assert second.x0 - first.x0 == COLUMN
+    assert [centre % COLUMN for centre, _, _ in device.strips] == [COLUMN // 2] * 3
+    assert not strip_licons(device, device.strips[1][0])
+
+
+def test_gate_span_widens_the_step(rules):
+    device = series_stack(rules, COLUMN, span=3)
+    centres = [centre for centre, _, _ in device.strips]
+    assert [right - left for left, right in zip(centres, centres[1:])] == [3 * COLUMN] * 2
+    gates = [x for x, _, _, _ in device.gates]
+    assert [gate - left for gate, left in zip(gates, centres)] == [3 * COLUMN // 2] * 2
 
 
 # ============================================================================

@@ -10,14 +10,14 @@ from conftest import CELLS_DIR
 from poise.cells import build, load_parameters
 from poise.devices import Rect
 from poise.placer import Column, Placement
-from poise.router import (CONNECTED, GateLine, Plan, RouteError, Segment, assign_tracks,
-                          column_x, place_heads, plan_channel, read_connectivity,
+from poise.router import (CONNECTED, GateLine, HeadError, Plan, RouteError, Segment,
+                          assign_tracks, column_x, place_heads, plan_channel, read_connectivity,
                           write_connectivity)
 
 CONDUCTORS = ("poly", "li1", "met1", "licon", "mcon")
 LOGIC_CELLS = tuple(sorted(
     path.stem for path in CELLS_DIR.glob("*/*.toml")
-    if path.stem == path.parent.name and load_parameters(path)["generator"] == "logic"))
+    if path.stem == path.parent.name and load_parameters(path)["generator"] in ("logic", "flop")))
 
 
 def placement(*columns):
@@ -159,6 +159,40 @@ def test_contact_on_nearest_column(rules, x0, column):
     plan = Plan()
     place_heads(rules, placement(*[Column()] * 6), [line], plan)
     assert plan.heads == {column: "g"}
+
+
+def gate_at(rules, column, net):
+    """An N-row gate line halfway between a column and the next."""
+    x = column_x(rules, column) + rules.row["site_width"] // 2
+    half = rules.devices["min_l"] // 2
+    return GateLine(x - half, x + half, net, frozenset({"nfet"}))
+
+
+def blocked_columns():
+    """Signal strips on columns 2, 5, 6 and 7, so the gates at 2.5 and 4.5 both want column 3."""
+    strips = {2: "s2", 5: "s5", 6: "s6", 7: "s7"}
+    return [Column(nfet=strips.get(index)) for index in range(8)]
+
+
+def test_contact_search_goes_back(rules):
+    # The nearest column of a (3) leaves b none, so a must take column 1.
+    plan = Plan()
+    place_heads(rules, placement(*blocked_columns()), [gate_at(rules, 2, "a"),
+                                                       gate_at(rules, 4, "b")], plan)
+    assert plan.heads == {1: "a", 4: "b"}
+
+
+def test_contact_search_limit_fails(rules):
+    with pytest.raises(HeadError, match="gate contact of b") as caught:
+        place_heads(rules, placement(*blocked_columns()), [gate_at(rules, 2, "a"),
+                                                           gate_at(rules, 4, "b")], Plan(), limit=1)
+    assert caught.value.x == gate_at(rules, 4, "b").x0
+
+
+def test_contact_with_no_column_fails(rules):
+    columns = [Column(nfet=f"s{index}") for index in range(4)]
+    with pytest.raises(HeadError, match="gate contact of a"):
+        place_heads(rules, placement(*columns), [gate_at(rules, 1, "a")], Plan())
 
 
 # ============================================================================
