@@ -5,7 +5,7 @@
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
-CELLS  := pomx_tap pomx_fill_1 pomx_inv_2 pomx_buf_16
+CELLS  := pomx_tap pomx_fill_1 pomx_inv_2 pomx_buf_16 pomx_dfbbp_1
 SITE   := pomx_tall
 
 # stage timing: $(call timed,NAME,COMMAND)

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from poise.devices import Rect, centred, tie
 from poise.layout import add_wells, new_cell
+from poise.flop import build_flop
 from poise.logic import build_logic
 from poise.netlist import TEMPLATES
 from poise.rules import RuleError
@@ -23,6 +24,7 @@ GENERATOR_KEYS = {
     "fill": {"sites": int},
     "tap": {"sites": int},
     "logic": {"function": dict, "size": dict},
+    "flop": {"drive": int, "set": bool, "reset": bool, "output_stage": bool, "size": dict},
 }
 
 
@@ -48,8 +50,10 @@ def load_parameters(path):
     for key, kind in schema.items():
         if key not in data:
             raise RuleError(f"{path}: missing key {key}")
-        if not isinstance(data[key], kind) or isinstance(data[key], bool):
+        if not isinstance(data[key], kind) or (kind is not bool and isinstance(data[key], bool)):
             raise RuleError(f"{path}: {key} must be a {kind.__name__}")
+    if "drive" in data and data["drive"] < 1:
+        raise RuleError(f"{path}: drive must be 1 or more")
     if "size" in data:
         for key, value in data["size"].items():
             if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
@@ -118,6 +122,7 @@ GENERATORS = {
     "fill": build_fill,
     "tap": build_tap,
     "logic": build_logic,
+    "flop": build_flop,
 }
 
 

@@ -4,7 +4,7 @@
 
 import pytest
 
-from conftest import CELLS_DIR, RULE_TEXT, to_um, with_value
+from conftest import CELLS_DIR, RULE_TEXT, to_um, with_value, without_section
 from poise.cells import build_fill, build_tap, load_parameters
 from poise.layout import add_wells, new_cell
 from poise.rules import GRID_NM, RuleError, load
@@ -228,3 +228,62 @@ def test_garbled_parameters_fail(parameter_variant):
 
 def test_missing_parameter_file_fails(tmp_path):
     assert "pomx_absent.toml" in parameter_error(tmp_path / "pomx_absent.toml")
+
+
+# ============================================================================
+# Flop parameters
+# ============================================================================
+
+@pytest.fixture
+def flop_variant(tmp_path):
+    """The real flop parameters with one value changed, written into tmp_path."""
+    def write(key, value):
+        path = tmp_path / "pomx_dfbbp_1.toml"
+        path.write_text(with_value(parameter_file("pomx_dfbbp_1").read_text(), None, key, value))
+        return path
+    return write
+
+
+def test_flop_parameters_load():
+    params = load_parameters(parameter_file("pomx_dfbbp_1"))
+    assert params["generator"] == "flop"
+    assert all(params[key] is True for key in ("set", "reset", "output_stage"))
+    assert params["drive"] >= 1
+
+
+@pytest.mark.parametrize("key, value", [
+    ("set", "1"),
+    ("set", '"true"'),
+    ("reset", "0"),
+    ("output_stage", '"yes"'),
+    ("drive", "true"),
+    ("drive", "1.5"),
+    ("drive", '"1"'),
+])
+def test_wrong_flop_parameter_type_fails(flop_variant, key, value):
+    assert f"{key} must be a" in parameter_error(flop_variant(key, value))
+
+
+@pytest.mark.parametrize("drive", ["0", "-1"])
+def test_flop_drive_below_one_fails(flop_variant, drive):
+    assert "drive must be 1 or more" in parameter_error(flop_variant("drive", drive))
+
+
+def test_flop_drive_two_loads(flop_variant):
+    assert load_parameters(flop_variant("drive", "2"))["drive"] == 2
+
+
+@pytest.mark.parametrize("key", ["drive", "set", "reset", "output_stage"])
+def test_missing_flop_parameter_fails(flop_variant, key):
+    assert f"missing key {key}" in parameter_error(flop_variant(key, None))
+
+
+def test_flop_without_sizes_fails(tmp_path):
+    path = tmp_path / "pomx_dfbbp_1.toml"
+    path.write_text(without_section(parameter_file("pomx_dfbbp_1").read_text(), "size"))
+    assert "missing key size" in parameter_error(path)
+
+
+@pytest.mark.parametrize("key, value", [("sites", "1"), ("function", '{ Q = "D" }')])
+def test_unknown_flop_parameter_fails(flop_variant, key, value):
+    assert f"unknown key {key}" in parameter_error(flop_variant(key, value))

@@ -12,7 +12,11 @@ MODELS = {
     "fill": "supply.v.j2",
     "tap": "supply.v.j2",
     "logic": "logic.v.j2",
+    "flop": "flop.v.j2",
 }
+
+# Outputs of the flop generator
+FLOP_OUTPUTS = ("Q", "Q_N")
 
 # Liberty function operators and their Verilog spelling
 OPERATORS = {"!": "~", "*": "&", "&": "&", "+": "|", "|": "|", "^": "^"}
@@ -40,11 +44,12 @@ def to_verilog(expression, inputs):
 def render_verilog(params):
     template = TEMPLATES.get_template(MODELS[params["generator"]])
     function = params.get("function", {})
+    outputs = FLOP_OUTPUTS if params["generator"] == "flop" else function
     directions = {}
     for port in params["ports"]:
         if port in SUPPLIES:
             directions[port] = "inout"
-        elif port in function:
+        elif port in outputs:
             directions[port] = "output"
         else:
             directions[port] = "input"
