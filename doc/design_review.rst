@@ -45,8 +45,10 @@ The findings of the first review are listed below.
      - mf drives ma directly, and every master write is ratioed and measured
        in the transparent state (sections 5 and 6). A check run gave 545 to
        904 mV over the 20 points, and 67 mV at sf with a 16 um pull-up.
-     - The write_margin row and the keeper pull-up fault, when pomx_dfbbp_1
-       is drawn. The second-method check, in the margin study.
+     - The write_margin row and the keeper pull-up fault, with the margin
+       study. The second-method check, in the margin study. The sizing
+       sweep of doc/sizing.rst (schematic, 1 mV steps) found at least
+       564 mV writing a 0 and 267 mV writing a 1 over the 20 points.
    * - 2
      - Two adjacent met1 or li1 tracks merged into one wire make legal
        geometry. DRC passes, and a fault judged by drc alone is not caught.
@@ -87,8 +89,12 @@ The findings of the first review are listed below.
      - serious
      - The truth-table bench also changes D while CLK is high and while it is
        low, and Q and Q_N must hold (section 8).
-     - The truth_table row and the clock-phase fault, when pomx_dfbbp_1 is
-       drawn.
+     - The truth_table row (benches/truth.sp) changes D in both clock
+       levels. The fault entries master_clock_phases and
+       master_clock_phases_logic, whose patch
+       tests/faults/master_clock_phases.patch exchanges the phases of T1 in
+       the flop template, fail truth_table (9 of 38 rows at every corner)
+       and logic.
    * - 6
      - One Liberty file per corner holding every cell breaks the core-first
        order, because a configuration judges whole Liberty files.
@@ -108,8 +114,10 @@ The findings of the first review are listed below.
        channel of pomx_inv_2 is that minimum and the channel of pomx_buf_16
        is 1.59 um with two tracks, and both pass drc and abutment. The
        track assignment of tests/test_router.py fails with a clear error one
-       net past the tracks that a channel holds. The test on the flop's net
-       count comes with pomx_dfbbp_1.
+       net past the tracks that a channel holds. pomx_dfbbp_1 routes in a
+       channel of 3.25 um with six tracks and a second contact level below
+       the P row, passes drc and abutment, and is built by the geometry
+       tests of tests/test_router.py.
    * - 8
      - At the contacted gate pitch of 0.46 um the li1 straps on diffusion
        leave 0.29 um, and a pin needs 0.51 um.
@@ -130,11 +138,11 @@ The findings of the first review are listed below.
      - The spread report's test against a case with a known answer, in the
        margin study.
 
-pomx_tap, pomx_fill_1, pomx_inv_2 and pomx_buf_16 pass drc, abutment, lvs,
-pex and lef under ``signoff run signoff/pomx_core.toml``, and the two logic
-cells pass original and logic as well. The logic cells are the first to go
-through the placer and the channel router, so they exercise findings 2, 3, 7
-and 8.
+pomx_tap, pomx_fill_1, pomx_inv_2, pomx_buf_16 and pomx_dfbbp_1 pass drc,
+abutment, lvs, pex and lef under ``signoff run signoff/pomx_core.toml``, and
+the three cells with outputs pass original and logic as well. The cells drawn
+by the placer and the channel router exercise findings 2, 3, 7 and 8, and
+pomx_dfbbp_1 with its truth bench exercises findings 5 and 15.
 
 2. Feasibility trial
 ====================
@@ -161,8 +169,10 @@ corrected the plan in three places, which are listed below.
      - serious
      - Section 6 names the case. With the RESET_B nfet placed next to ma at
        L = 2.0 um the trial gave 272 mV.
-     - The write_margin row, when pomx_dfbbp_1 is drawn, and the Monte Carlo
-       run of the margin study.
+     - The write_margin row and the Monte Carlo run, with the margin study.
+       The sizing of doc/sizing.rst keeps the RESET_B nfet at L = 2.0 um
+       next to ma, and its schematic sweep gave 267 mV at ss, 1.60 V,
+       -40 C.
    * - 11
      - With CLK high the master is forced only through the weak keeper. A
        1.0 ns RESET_B pulse at ss, 1.60 V, 100 C was lost on release, and Q
@@ -172,7 +182,9 @@ corrected the plan in three places, which are listed below.
        normal operation and can be sized for speed. The shortest pulse is
        given in Liberty and the datasheet.
      - The minimum pulse widths in Liberty, simulated again by the arcs
-       check, when the characteriser writes Liberty.
+       check, when the characteriser writes Liberty. On the schematic the
+       shortest RESET_B and SET_B pulses at ss, 1.60 V, 100 C were 547 and
+       518 ps (doc/sizing.rst).
    * - 12
      - With SET_B or RESET_B asserted and CLK low, the fight current is 12 to
        50 uA rather than a few microamperes.
@@ -180,16 +192,19 @@ corrected the plan in three places, which are listed below.
      - Section 5 gives the trial's figures, and Liberty carries the state as
        leakage.
      - The leakage states in Liberty, simulated again by sign-off, when the
-       characteriser writes Liberty.
+       characteriser writes Liberty. On the schematic the fight current was
+       10 to 36 uA with RESET_B and 12 to 46 uA with SET_B
+       (doc/sizing.rst).
 
 3. Second review
 ================
 
 A second design review read the plan and the specification again. Its four
 findings come from reading alone, and nothing was simulated for any of them.
-Each holds for the plan as written. The parts they concern are not built, so
-each finding sets a rule that its part must follow. The findings and their
-rules are listed below.
+Each holds for the plan as written. Each finding sets a rule that its part
+must follow. The truth bench now follows the rule of finding 15, and the parts
+of the other three are not built yet. The findings and their rules are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +247,9 @@ rules are listed below.
      - The truth_table bench adds falling CLK edges with a 1.5 ns transition
        and D opposite to Q, for both stored values and at every corner. Q
        and Q_N must hold.
-     - The flop's truth bench, when pomx_dfbbp_1 is drawn.
+     - Rows 11 and 16 of benches/truth.sp, with both stored values. The
+       truth_table row passes at all five corners on the extracted
+       netlist.
    * - 16
      - Drives 2 and 8 are outside per-landing CI and were missing from the
        pending list. A release could be cut while their views are stale.
@@ -257,9 +274,6 @@ pending list in signoff/pending. The rows are given below.
    * - ``miss:review:removal_criterion``
      - 14
      - Liberty gives removal and the pulse widths by the forced-state rule
-   * - ``miss:review:falling_edge_race``
-     - 15
-     - truth_table passes with the slow falling edges at every corner
    * - ``miss:review:pomx_dfbbp_2``
      - 16
      - pomx_dfbbp_2 is signed off in pomx_extra and its CI run

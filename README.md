@@ -20,16 +20,21 @@ signoff/pomx_core.toml`. Every part not built yet stands as a row in
 | pomx_fill_1  | fill of one site                  | 0.46     | drc, abutment, lvs, pex, lef pass              |
 | pomx_inv_2   | Y = !A                            | 1.84     | drc, abutment, lvs, pex, lef, original, logic pass |
 | pomx_buf_16  | X = A                             | 6.44     | drc, abutment, lvs, pex, lef, original, logic pass |
-| pomx_dfbbp_1 | flip-flop with SET_B and RESET_B  |          | not drawn yet                                  |
+| pomx_dfbbp_1 | flip-flop with SET_B and RESET_B  | 27.60    | drc, abutment, lvs, pex, lef, original, logic pass; truth_table passes at five corners |
 
-The logic cells are generated from their CDL. The placer pairs each nfet with
-the pfet of the same gate and drain, places the pairs on the 0.46 um columns
-with shared diffusion, and keeps column 0 free of diffusion for the input pin.
-The channel router joins the nets between the N and P rows with li1 columns
-and met1 trunks on the block's 0.34 um tracks, and the channel is made as
-tall as its tracks need, never below 1.15 um. Each row's finger width follows
-from the room that the channel leaves, so pomx_inv_2 has one finger in each
-row and pomx_buf_16 has fingers of 1.3 and 2.0 um.
+The logic cells and the flop are generated from their CDL. The placer keeps
+the netlist order and groups the devices into inverting stages, NAND stacks
+and pass gates, places them on the 0.46 um columns with shared diffusion
+where the nets allow, and keeps a strap-free column for each input pin. A
+pass gate's nfet and pfet take neighbouring columns, so no column needs a
+split gate. The channel router puts the gate contacts above the N row, and
+in the flop also below the P row, and joins the nets between the rows with
+li1 columns and met1 trunks on the block's 0.34 um tracks. The channel is
+made as tall as its tracks need, never below 1.15 um, and each row's finger
+width follows from the room that the channel leaves. pomx_inv_2 has one
+finger in each row, pomx_buf_16 has fingers of 1.3 and 2.0 um, and
+pomx_dfbbp_1 has a channel of 3.25 um with six tracks. The flop's device
+sizes and their reasons are in doc/sizing.rst.
 
 ## 2. Commands
 
@@ -43,6 +48,7 @@ package into it.
 | `make check` | builds, runs pytest and runs `signoff run signoff/pomx_core.toml`, timing each stage |
 | `make update`| copies the built CDL, LEF and Verilog over the committed ones        |
 | `make layout`| writes GDS and LEF alone, for faults that break LVS                  |
+| `make -C study/sizing -j3` | reruns the flop's sizing sweeps on its schematic into `build/sizing` |
 
 The test command of the project is `make check`. `.ci/run` calls it with an
 empty HOME after installing what it needs, and prints `signoff/pending` at
@@ -106,5 +112,7 @@ The folders follow the flow.
 | cells/CELL/     | generator parameters and the committed CDL, LEF and Verilog |
 | lef/            | the site LEF                                               |
 | signoff/        | sign-off configuration, locked limits, pending list        |
+| benches/        | spec testbenches run by `signoff`, with their scripts      |
+| study/          | design studies, such as the flop's sizing sweeps           |
 | tests/          | pytest; tests/faults holds the planted faults              |
-| doc/            | the design review table                                    |
+| doc/            | the design review table and the flop's sizing              |
