@@ -85,10 +85,10 @@ list holds a row.
 CI must end within 60 minutes on a 2-core machine, with 50 minutes as the
 budget. The table gives the planned time of each stage and, where the stage
 exists, the time that `.ci/run` printed on a fresh clone with pomx_tap,
-pomx_fill_1, pomx_inv_2 and pomx_buf_16. The 2-core column was measured on
-the same machine with the run limited to two cores by `taskset -c 0,1`. No
-cell is extracted by the build yet, and the sign-off stage includes the two
-router faults.
+pomx_fill_1, pomx_inv_2, pomx_buf_16 and pomx_dfbbp_1. The 2-core column was
+measured on the same machine with the run limited to two cores by `taskset -c
+0,1`. No cell is extracted by the build yet. The sign-off stage includes the
+truth bench at five corners and the four fault entries.
 
 | Stage                                         | Plan, 8 cores | Plan, 2 cores | Measured, 8 cores | Measured, 2 cores |
 |-----------------------------------------------|---------------|---------------|-------------------|-------------------|
@@ -96,10 +96,10 @@ router faults.
 | characterise the central cells, tt and ss     | 3 min         | 8 min         | not built         | not built         |
 | characterise the other cells, tt and ss       | 4 min         | 10 min        | not built         | not built         |
 | place and route both blocks                   | 3 min         | 6 min         | not built         | not built         |
-| pytest                                        | 1 min         | 2 min         | 3 s               | 3 s               |
-| signoff run pomx_core                         | 5 min         | 10 min        | 24 s              | 36 s              |
+| pytest                                        | 1 min         | 2 min         | 12 s              | 10 s              |
+| signoff run pomx_core                         | 5 min         | 10 min        | 106 s             | 205 s             |
 | signoff run pomx_extra                        | 5 min         | 10 min        | not built         | not built         |
-| total                                         | 23 min        | 50 min        | 63 s              | 73 s              |
+| total                                         | 23 min        | 50 min        | 154 s             | 249 s             |
 
 ## 6. Repository
 
