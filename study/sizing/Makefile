@@ -5,7 +5,9 @@
 ROOT     := $(abspath ../..)
 BUILD    := $(ROOT)/build/sizing
 CDL      := $(ROOT)/cells/pomx_dfbbp_1/pomx_dfbbp_1.cdl
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
 LIBRARY  := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CORNERS  := tt ss ff sf fs
 DECKS    := write_margin pulse_width fight_current hold_margin function
