@@ -177,14 +177,18 @@ def test_island_outside_row_fails(rules, row, edge):
 # Parameters
 # ============================================================================
 
-@pytest.fixture
-def parameter_variant(tmp_path):
-    """The real tap parameters with one value changed, written into tmp_path."""
+def variant_writer(tmp_path, name):
+    """Writes the real parameters of a cell with one value changed into tmp_path."""
     def write(key, value):
-        path = tmp_path / "pomx_tap.toml"
-        path.write_text(with_value(parameter_file("pomx_tap").read_text(), None, key, value))
+        path = tmp_path / f"{name}.toml"
+        path.write_text(with_value(parameter_file(name).read_text(), None, key, value))
         return path
     return write
+
+
+@pytest.fixture
+def parameter_variant(tmp_path):
+    return variant_writer(tmp_path, "pomx_tap")
 
 
 def parameter_error(path):
@@ -236,12 +240,7 @@ def test_missing_parameter_file_fails(tmp_path):
 
 @pytest.fixture
 def flop_variant(tmp_path):
-    """The real flop parameters with one value changed, written into tmp_path."""
-    def write(key, value):
-        path = tmp_path / "pomx_dfbbp_1.toml"
-        path.write_text(with_value(parameter_file("pomx_dfbbp_1").read_text(), None, key, value))
-        return path
-    return write
+    return variant_writer(tmp_path, "pomx_dfbbp_1")
 
 
 def test_flop_parameters_load():

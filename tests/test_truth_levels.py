@@ -125,24 +125,18 @@ def test_missing_file_exits(tmp_path, name):
     assert name in result.stderr
 
 
-def test_garbled_line_exits(tmp_path):
+@pytest.mark.parametrize("name, line, where", [
+    ("truth_wave.txt", " 1.1e-08  1.8x  1.8\n", "line 5"),
+    ("truth_rows.txt", "3 1.18E-08 1 0\n", "line 4"),
+], ids=["garbled", "short"])
+def test_bad_line_exits(tmp_path, name, line, where):
     write_rows(tmp_path, 1, 1, VDD, VDD, 0)
     write_wave(tmp_path, VDD, VDD)
-    wave = tmp_path / "truth_wave.txt"
-    wave.write_text(wave.read_text() + " 1.1e-08  1.8x  1.8\n")
+    path = tmp_path / name
+    path.write_text(path.read_text() + line)
     result = run(tmp_path)
     assert result.returncode != 0
-    assert "line 5" in result.stderr
-
-
-def test_short_line_exits(tmp_path):
-    write_rows(tmp_path, 1, 1, VDD, VDD, 0)
-    write_wave(tmp_path, VDD, VDD)
-    rows = tmp_path / "truth_rows.txt"
-    rows.write_text(rows.read_text() + "3 1.18E-08 1 0\n")
-    result = run(tmp_path)
-    assert result.returncode != 0
-    assert "line 4" in result.stderr
+    assert where in result.stderr
 
 
 def test_empty_file_exits(tmp_path):
