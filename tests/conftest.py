@@ -2,6 +2,8 @@
 # conftest.py  Shared fixtures and rule file variants
 # ----------------------------------------------------------------------------
 
+import errno
+import os
 import re
 from pathlib import Path
 
@@ -83,3 +85,55 @@ def rule_variant(write_rules):
     def write(section, key, value):
         return write_rules(with_value(RULE_TEXT, section, key, value))
     return write
+
+
+# ============================================================================
+# Spoiled bench outputs
+# ============================================================================
+
+def spoiled(path, way):
+    """Spoils a bench output file and returns the message its reader must give."""
+    if way == "removed":
+        path.unlink()
+        return f"{path}: {os.strerror(errno.ENOENT)}"
+
+    lines = path.read_text().splitlines()
+    if way == "no_points":
+        path.write_text(lines[0] + "\n")
+        return f"{path}: no waveform points"
+    if way == "time_falls":
+        lines[10], lines[11] = lines[11], lines[10]
+        path.write_text("\n".join(lines) + "\n")
+        return "time falls"
+    if way == "garbled":
+        fields = lines[1].split()
+        fields[1] += "x"
+        lines[1] = " ".join(fields)
+        message = f"{path} line 2: {lines[1]!r} is not numeric"
+    else:
+        fields = lines[0].split()
+        expected = " ".join(fields)
+        if way == "shortened":
+            del fields[-1]
+        else:
+            # Exchange the third and fourth fields, or the last two of a
+            # three-field header, so that two columns of one kind such as
+            # v(q) and v(q_n) trade places in every bench file.
+            third = min(len(fields), 4) - 2
+            fields[third], fields[third + 1] = fields[third + 1], fields[third]
+        lines[0] = " ".join(fields)
+        message = f"{path} line 1: header {lines[0]!r}, expected {expected!r}"
+    path.write_text("\n".join(lines) + "\n")
+    return message
+
+
+@pytest.fixture(params=["removed", "reordered", "shortened", "garbled"])
+def spoil(request):
+    """Spoils a bench output file in each fixed way in turn."""
+    return lambda path: spoiled(path, request.param)
+
+
+@pytest.fixture(params=["no_points", "time_falls"])
+def spoil_wave(request):
+    """Spoils a written waveform in each fixed way in turn."""
+    return lambda path: spoiled(path, request.param)

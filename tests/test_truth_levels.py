@@ -116,13 +116,13 @@ def test_level_between_points_is_interpolated(tmp_path):
 # ============================================================================
 
 @pytest.mark.parametrize("name", ["truth_wave.txt", "truth_rows.txt"])
-def test_missing_file_exits(tmp_path, name):
+def test_spoiled_file_exits(tmp_path, spoil, name):
     write_rows(tmp_path, 1, 1, VDD, VDD, 0)
     write_wave(tmp_path, VDD, VDD)
-    (tmp_path / name).unlink()
+    message = spoil(tmp_path / name)
     result = run(tmp_path)
     assert result.returncode != 0
-    assert name in result.stderr
+    assert f"truth_levels: {message}" in result.stderr
 
 
 @pytest.mark.parametrize("name, line, where", [
@@ -164,6 +164,16 @@ def test_sample_outside_waveform_exits(tmp_path, start, stop):
     result = run(tmp_path)
     assert result.returncode != 0
     assert "outside the waveform" in result.stderr
+
+
+@pytest.mark.parametrize("key, value", [("q_want", 2), ("q_n_want", 0.5), ("failed", -1)])
+def test_row_flag_other_than_0_or_1_exits(tmp_path, key, value):
+    flags = dict({"q_want": 1, "q_n_want": 1, "failed": 0}, **{key: value})
+    write_rows(tmp_path, flags["q_want"], flags["q_n_want"], VDD, VDD, flags["failed"])
+    write_wave(tmp_path, VDD, VDD)
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert f"row 2 has {key} {value:g}, expected 0 or 1" in result.stderr
 
 
 def test_missing_row_exits(tmp_path):
