@@ -68,8 +68,10 @@ The findings of the first review are listed below.
      - A fault that breaks LVS rebuilds GDS and LEF only. ``signoff run``
        writes its own netlist from the labels and simulates it (section 10).
      - The build of both router merge faults is ``make layout``, which
-       writes GDS and LEF alone. The SET_B and RESET_B exchange will take
-       the same build when pomx_dfbbp_1 is drawn.
+       writes GDS and LEF alone. The same build serves
+       tests/faults/set_reset_exchanged.patch, which exchanges the label
+       texts of SET_B and RESET_B in pomx_dfbbp_1. Its three entries in
+       signoff/pomx_core.toml fail lvs, spec truth_table and logic.
    * - 4
      - The CI budget ended at the core configuration (57 min on 2 cores). A
        full landing with the other cells, counter16 and a second sign-off

@@ -20,7 +20,7 @@ signoff/pomx_core.toml`. Every part not built yet stands as a row in
 | pomx_fill_1  | fill of one site                  | 0.46     | drc, abutment, lvs, pex, lef pass              |
 | pomx_inv_2   | Y = !A                            | 1.84     | drc, abutment, lvs, pex, lef, original, logic pass |
 | pomx_buf_16  | X = A                             | 6.44     | drc, abutment, lvs, pex, lef, original, logic pass |
-| pomx_dfbbp_1 | flip-flop with SET_B and RESET_B  | 27.60    | drc, abutment, lvs, pex, lef, original, logic pass; truth_table passes at five corners |
+| pomx_dfbbp_1 | flip-flop with SET_B and RESET_B  | 27.60    | drc, abutment, lvs, pex, lef, original, logic pass; truth_table and divide_by_two pass at five corners |
 
 The logic cells and the flop are generated from their CDL. The placer keeps
 the netlist order and groups the devices into inverting stages, NAND stacks
@@ -34,7 +34,9 @@ made as tall as its tracks need, never below 1.15 um, and each row's finger
 width follows from the room that the channel leaves. pomx_inv_2 has one
 finger in each row, pomx_buf_16 has fingers of 1.3 and 2.0 um, and
 pomx_dfbbp_1 has a channel of 3.25 um with six tracks. The flop's device
-sizes and their reasons are in doc/sizing.rst.
+sizes and their reasons are in doc/sizing.rst. Its truth, divide-by-two and
+clock-to-Q benches, with their results beside sky130_fd_sc_hd__dfbbp_1, are in
+doc/benches.rst.
 
 ## 2. Commands
 
@@ -115,4 +117,4 @@ The folders follow the flow.
 | benches/        | spec testbenches run by `signoff`, with their scripts      |
 | study/          | design studies, such as the flop's sizing sweeps           |
 | tests/          | pytest; tests/faults holds the planted faults              |
-| doc/            | the design review table and the flop's sizing              |
+| doc/            | the design review table, the flop's sizing and its benches |
