@@ -90,18 +90,19 @@ exists, the time that `.ci/run` printed on a fresh clone with pomx_tap,
 pomx_fill_1, pomx_inv_2, pomx_buf_16 and pomx_dfbbp_1. The 2-core column was
 measured on the same machine with the run limited to two cores by `taskset -c
 0,1`. No cell is extracted by the build yet. The sign-off stage includes the
-truth bench at five corners and the four fault entries.
+truth, divide-by-two and clock-to-Q benches at five corners and the seven
+fault entries.
 
 | Stage                                         | Plan, 8 cores | Plan, 2 cores | Measured, 8 cores | Measured, 2 cores |
 |-----------------------------------------------|---------------|---------------|-------------------|-------------------|
-| install, build and extract every cell         | 2 min         | 4 min         | 36 s              | 34 s              |
+| install, build and extract every cell         | 2 min         | 4 min         | 31 s              | 26 s              |
 | characterise the central cells, tt and ss     | 3 min         | 8 min         | not built         | not built         |
 | characterise the other cells, tt and ss       | 4 min         | 10 min        | not built         | not built         |
 | place and route both blocks                   | 3 min         | 6 min         | not built         | not built         |
-| pytest                                        | 1 min         | 2 min         | 12 s              | 10 s              |
-| signoff run pomx_core                         | 5 min         | 10 min        | 106 s             | 205 s             |
+| pytest                                        | 1 min         | 2 min         | 16 s              | 14 s              |
+| signoff run pomx_core                         | 5 min         | 10 min        | 177 s             | 453 s             |
 | signoff run pomx_extra                        | 5 min         | 10 min        | not built         | not built         |
-| total                                         | 23 min        | 50 min        | 154 s             | 249 s             |
+| total                                         | 23 min        | 50 min        | 224 s             | 493 s             |
 
 ## 6. Repository
 
