@@ -103,8 +103,10 @@ The findings of the first review are listed below.
      - moderate
      - The central cells are written to pomx_core Liberty files and the other
        cells to pomx_extra files (section 7).
-     - The liberty check of each configuration, when the characteriser
-       writes Liberty.
+     - The liberty check of signoff/pomx_core.toml, which reads
+       lib/pomx_core__tt_025C_1v80.lib and lib/pomx_core__ss_100C_1v60.lib
+       with the five central cells alone. The pomx_extra files come with
+       the other cells.
    * - 7
      - With the widest fingers that the nwell edge allows, the channel is
        0.52 um. One gate contact needs about 0.6 um, a split-gate column
@@ -193,9 +195,12 @@ corrected the plan in three places, which are listed below.
      - moderate
      - Section 5 gives the trial's figures, and Liberty carries the state as
        leakage.
-     - The leakage states in Liberty, simulated again by sign-off, when the
-       characteriser writes Liberty. On the schematic the fight current was
-       10 to 36 uA with RESET_B and 12 to 46 uA with SET_B
+     - The leakage states of pomx_dfbbp_1 in lib/pomx_core__*.lib, three
+       of which are the fight (doc/characterisation.rst, section 6); the arcs
+       check simulates three states again. On the extracted cell the fight
+       drew 24.9 uA (SET_B) and 23.1 uA (RESET_B) at tt and 12.1 and
+       14.5 uA at ss, in ``make char`` of 2026-12-20. On the schematic it
+       was 10 to 36 uA with RESET_B and 12 to 46 uA with SET_B
        (doc/sizing.rst).
 
 3. Second review

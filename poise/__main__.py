@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -11,7 +12,10 @@ from poise.layout import write_gds
 from poise.netlist import render_cdl
 from poise.router import write_connectivity
 from poise.rules import RuleError
+from poise.characterise.grid import corner as find_corner
+from poise.characterise.runner import characterise
 from poise.views.lef import render_lef, render_site
+from poise.views.liberty import read_liberty, render_liberty
 from poise.views.verilog import render_verilog
 
 
@@ -20,6 +24,12 @@ def build(arguments):
     # parameter leaves the build folder as it was.
     rules = rule_file.load(arguments.rules)
     out = Path(arguments.out)
+    library = None
+    if arguments.liberty and arguments.only != "layout":
+        try:
+            library = read_liberty(Path(arguments.liberty).read_text())
+        except OSError as error:
+            raise RuleError(f"{arguments.liberty}: {error.strerror}") from None
     outputs = {out / "views" / f"{rules.row['site']}.site.lef": render_site(rules)}
     layouts = []
     for name in arguments.cells:
@@ -29,7 +39,7 @@ def build(arguments):
         outputs[views / f"{name}.lef"] = render_lef(rules, cell)
         if arguments.only != "layout":
             outputs[views / f"{name}.cdl"] = render_cdl(params, rules)
-            outputs[views / f"{name}.v"] = render_verilog(params)
+            outputs[views / f"{name}.v"] = render_verilog(params, library)
         layouts.append((cell, out / "gds" / f"{name}.gds"))
 
     for path, text in outputs.items():
@@ -39,6 +49,31 @@ def build(arguments):
         write_gds(rules, cell, path)
         write_connectivity(cell.shapes, path.with_suffix(".conn"))
     print(f"poise: built {len(layouts)} cells into {out}")
+
+
+def load_cells(arguments):
+    return {name: cells.load_parameters(Path(arguments.cells_dir) / name / f"{name}.toml")
+            for name in arguments.cells}
+
+
+def run_characterise(arguments):
+    params = load_cells(arguments)
+    corners = [find_corner(name) for name in arguments.corner]
+    workers = arguments.jobs or os.cpu_count() or 1
+    Path(arguments.out, "char").mkdir(parents=True, exist_ok=True)
+    characterise(arguments.cells, params, arguments.netlists, corners, workers, arguments.out)
+
+
+def run_liberty(arguments):
+    params = load_cells(arguments)
+    for name in arguments.corner:
+        corner = find_corner(name)
+        text = render_liberty(arguments.library, name, list(params.values()),
+                              arguments.char, arguments.cells_dir)
+        path = Path(arguments.out) / f"{arguments.library}__{corner.liberty_name}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"poise: wrote {path}")
 
 
 def main(argv=None):
@@ -51,9 +86,30 @@ def main(argv=None):
     command.add_argument("--out", default="build")
     command.add_argument("--only", choices=["layout"],
                          help="write GDS, the connectivity list and LEF alone")
+    command.add_argument("--liberty", help="Liberty whose tables give the specify blocks")
+    command.set_defaults(run=build)
+
+    command = commands.add_parser("characterise", help="ngspice runs of the named cells")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--corner", action="append", required=True)
+    command.add_argument("--cells-dir", default="cells")
+    command.add_argument("--netlists", default="build/extracted")
+    command.add_argument("--out", default="build")
+    command.add_argument("--jobs", type=int, default=0, help="ngspice processes at once")
+    command.set_defaults(run=run_characterise)
+
+    command = commands.add_parser("liberty", help="Liberty files from the results")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--library", required=True)
+    command.add_argument("--corner", action="append", required=True)
+    command.add_argument("--cells-dir", default="cells")
+    command.add_argument("--char", default="build/char")
+    command.add_argument("--out", default="build/lib")
+    command.set_defaults(run=run_liberty)
+
     arguments = parser.parse_args(argv)
     try:
-        build(arguments)
+        arguments.run(arguments)
     except RuleError as error:
         print(f"poise: {error}", file=sys.stderr)
         return 1

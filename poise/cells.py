@@ -23,7 +23,7 @@ PARAMETERS = {
 GENERATOR_KEYS = {
     "fill": {"sites": int},
     "tap": {"sites": int},
-    "logic": {"function": dict, "size": dict},
+    "logic": {"drive": int, "function": dict, "size": dict},
     "flop": {"drive": int, "set": bool, "reset": bool, "output_stage": bool, "size": dict},
 }
 

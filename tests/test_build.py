@@ -110,6 +110,23 @@ def test_unknown_template_writes_nothing(tmp_path):
     assert status != 0 and files == []
 
 
+def test_missing_liberty_writes_nothing(tmp_path, capsys):
+    absent = tmp_path / "absent.lib"
+    status = main(["build", *CELLS, "--rules", str(RULE_FILE), "--cells-dir", str(CELLS_DIR),
+                   "--out", str(tmp_path / "out"), "--liberty", str(absent)])
+    assert status != 0 and written(tmp_path) == []
+    assert f"{absent}: No such file or directory" in capsys.readouterr().err
+
+
+def test_liberty_without_cell_writes_nothing(tmp_path, capsys):
+    library = tmp_path / "empty.lib"
+    library.write_text('library ("nokit") {\n}\n')
+    status = main(["build", *CELLS, "--rules", str(RULE_FILE), "--cells-dir", str(CELLS_DIR),
+                   "--out", str(tmp_path / "out"), "--liberty", str(library)])
+    assert status != 0 and written(tmp_path / "out") == []
+    assert "is not in the Liberty file" in capsys.readouterr().err
+
+
 # ============================================================================
 # Committed views
 # ============================================================================
@@ -121,6 +138,20 @@ COMMITTED = sorted(
 
 def test_committed_views_present():
     assert len(COMMITTED) == 3 * len(CELLS) + 1
+
+
+LIBERTY = sorted(ROOT.glob("lib/pomx_core__*.lib"))
+
+
+def test_committed_liberty_present():
+    assert [path.name for path in LIBERTY] == [
+        "pomx_core__ss_100C_1v60.lib", "pomx_core__tt_025C_1v80.lib"]
+
+
+@pytest.mark.parametrize("view", LIBERTY, ids=lambda path: path.name)
+def test_committed_liberty_names_generator(view):
+    match = GENERATOR.search(view.read_text().splitlines()[0])
+    assert match and (ROOT / match.group(1)).is_file()
 
 
 @pytest.mark.parametrize("view", COMMITTED, ids=lambda path: str(path.relative_to(ROOT)))

@@ -11,4 +11,9 @@ module pomx_buf_16 (A, VGND, VPWR, X);
   inout VPWR;
   output X;
   assign X = A;
+
+  // middle point of the tt Liberty: 0.15 ns input transition, 20 fF times the drive
+  specify
+    (A +=> X) = (0.207, 0.199);
+  endspecify
 endmodule

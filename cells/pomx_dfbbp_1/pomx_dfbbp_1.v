@@ -35,4 +35,14 @@ module pomx_dfbbp_1 (CLK, D, Q, Q_N, RESET_B, SET_B, VGND, VPWR);
   // both asserted: Q = Q_N = 1
   assign Q = !set_n | (reset_n & state);
   assign Q_N = !reset_n | (set_n & !state);
+
+  // middle point of the tt Liberty: 0.15 ns input transition, 20 fF times the drive
+  specify
+    (posedge CLK => (Q +: D)) = (0.736, 0.730);
+    (posedge CLK => (Q_N -: D)) = (0.687, 0.553);
+    (negedge SET_B => (Q -: SET_B)) = (0.439);
+    (negedge SET_B => (Q_N +: SET_B)) = (0.603);
+    (negedge RESET_B => (Q +: RESET_B)) = (0.458);
+    (negedge RESET_B => (Q_N -: RESET_B)) = (0.381);
+  endspecify
 endmodule

@@ -1,0 +1,324 @@
+.. ----------------------------------------------------------------------------
+.. characterisation.rst  Characterisation method of the pomx_core cells
+.. ----------------------------------------------------------------------------
+
+=============================
+pomx_core characterisation
+=============================
+
+The Liberty files of pomx_core are written from ngspice runs on the netlists
+that ``signoff extract`` takes from the layout. ``make char`` runs
+``python -m poise characterise`` (poise/characterise), which writes one result
+file per cell and corner to build/char/CELL.CORNER.json, and ``make liberty``
+renders the Liberty files from those results (poise/views/liberty.py), so a
+fault in the Liberty text needs no new simulation. pomx_inv_2, pomx_buf_16
+and pomx_dfbbp_1 are characterised. pomx_tap and pomx_fill_1 have no
+inputs or outputs, and their Liberty entries hold the area and the supply
+pins only.
+
+1. Corners and tables
+=====================
+
+The corners carry the kit's names, so the Liberty files end as the kit's do
+and the kit's tables can be set beside them. They are listed below.
+
+======  =======  ======  ===========  ==================================
+Corner  Supply   Temp.   Models       Liberty file
+======  =======  ======  ===========  ==================================
+tt      1.80 V   25 C    tt section   lib/pomx_core__tt_025C_1v80.lib
+ss      1.60 V   100 C   ss section   lib/pomx_core__ss_100C_1v60.lib
+======  =======  ======  ===========  ==================================
+
+Every delay, slew and output energy table has the five by five grid below.
+The load is placed on every output of the cell and scales with its drive,
+so pomx_buf_16 is loaded with 8 fF to 1.92 pF.
+
+===================  ==========================================
+Index                Values
+===================  ==========================================
+Input transition     0.01, 0.05, 0.15, 0.5, 1.5 ns
+Output load          0.5, 5, 20, 50, 120 fF, times the drive
+===================  ==========================================
+
+The thresholds are the kit's. Delay runs from the input at half the supply
+to the output at half the supply, and slew is the 20% to 80% time. Every
+input is a straight ramp whose 20% to 80% time is the table transition, so
+the full ramp is the transition divided by 0.6. Inputs that only set a side
+state, and the steps that load a flop's stored bit, have a 0.05 ns
+transition. The largest transition and load of the grid are the Liberty's
+max_transition and max_capacitance.
+
+2. Netlists and models
+======================
+
+Each cell is simulated from build/extracted/CELL.spice, the netlist that
+``signoff extract signoff/pomx_core.toml`` (``make extract``) writes from
+the GDS. The ports of its .subckt line must equal the cell's ports, and a
+missing netlist stops the run with its name. The decks load the kit's
+combined library (sky130A/libs.tech/combined/sky130.lib.spice) at the
+corner's section and set the corner's temperature. The kit's ngspice
+initialisation file is copied beside every deck as .spiceinit, so every run
+has ngbehavior=hsa and ng_nomodcheck set.
+
+3. Decks and measurements
+=========================
+
+A unit is one transient of one cell at one grid point and side state. A deck
+holds one cell at one corner, or a part of its units, with the cell placed
+once, a supply source, one piecewise-linear source per input and one
+capacitor per output. Its single .control block runs the units in turn.
+Each unit alters the input sources to its own points and the output
+capacitors to its own load, runs one ``tran`` with its time-step cap, makes
+its ``meas`` measurements and prints each figure on a line of the form
+``poise UNIT KEY VALUE``. The deck ends with ``poise end N``, the number of
+units. Every deck sets ``num_threads=1``.
+
+The measurements of a unit are listed below.
+
+==========  ===================================================================
+Kind        Measurement
+==========  ===================================================================
+delay       related pin to output, both at half the supply, the first
+            crossings after the edge starts
+slew        20% to 80% (or 80% to 20%) of the output, first crossings after
+            the edge starts
+level       output voltage at the start of the edge and when its window closes
+energy      integral of the supply current over the window
+current     mean supply current over the last 50 ps of the window
+charge      integral of the related pin's source current over the window
+==========  ===================================================================
+
+The parser (poise/characterise/measure.py) reads only the lines that start
+with ``poise``. It fails on a garbled line, on a unit or key that was not
+asked for, on a figure printed twice, on an empty value (a measurement that
+ngspice could not make), on a value that is not a finite number, on a
+missing figure and on a missing or miscounted end line. A non-zero exit of
+ngspice fails the deck before it is read.
+
+4. Windows and time step
+========================
+
+Each measured edge has a window that starts with the edge and holds the
+ramp, the cell's own latency and a settle time that grows with the load. The
+settle time uses the load at drive 1, because a larger drive carries a
+proportionally larger load. The window terms are given below.
+
+=========================================  =====================
+Term                                       Value
+=========================================  =====================
+Latency, pomx_inv_2 and pomx_buf_16        0.4 ns
+Latency, pomx_dfbbp_1                      1.2 ns
+Settle time                                0.04 ns per fF
+Window of a flop input energy edge         ramp and 1.2 ns
+Quiet time before the first edge           0.1 ns
+Quiet time after a stored bit is loaded    1.0 ns
+Run past the last window                   0.05 ns
+=========================================  =====================
+
+Before an edge, each output must be within 10% of the supply of its
+expected level. When the window closes, it must be within 2% of its new
+rail. A point that has not settled stops the characterisation with the
+cell, unit, edge, output and voltage, so no result file is written.
+
+The ``tran`` step is the time-step cap of the unit and is set by its load
+column. Light loads give the fastest output edges and get the smallest cap.
+The caps are checked by the study in study/steps, which runs named units of
+the three cells at tt with caps of 20, 10, 5, 3 and 1 ps against a reference
+with a 0.5 ps cap, ``reltol=1e-4`` and ``trtol=1``.
+
+For pomx_inv_2 and pomx_buf_16 the units are the edge of 0.01 ns at every load
+column, the edge of 0.05 ns at the lightest load and the point of 1.5 ns at
+the heaviest. For pomx_dfbbp_1 they are CLK at 0.01 ns with the lightest and
+the middle load and at 1.5 ns with the heaviest, and SET_B and RESET_B at 0.01
+ns and the lightest load, SET_B with CLK high, D low and Q low, and RESET_B
+with CLK low, D high and Q high.
+
+The figures below come from ``make -C study/steps`` of 2026-12-20 at commit
+bd9a2bd with local changes (the characteriser and this study among them), on 8
+cores with two ngspice processes of one thread, and are read from
+build/steps/report.txt. The loads are given at drive 1, and each error is the
+largest over the delays or the slews of that load column.
+
+===========  ======  ===============  ===============  ===============
+Load column  Cap     Delay error      Slew error       Slew error at
+                     at the cap       at the cap       a 20 ps cap
+===========  ======  ===============  ===============  ===============
+0.5 fF       3 ps    0.05 ps          0.21 ps          8.69 ps
+5 fF         5 ps    0.22 ps          0.19 ps          4.15 ps
+20 fF        10 ps   0.67 ps          0.34 ps          1.28 ps
+50 fF        20 ps   0.44 ps          0.39 ps          0.39 ps
+120 fF       20 ps   1.28 ps          0.24 ps          0.24 ps
+===========  ======  ===============  ===============  ===============
+
+A single 20 ps cap puts the 16 ps falling slew of pomx_buf_16 at the lightest
+load 8.7 ps high. The largest delay error at the chosen caps is 1.28 ps on a
+delay of 1.27 ns, CLK to Q falling of pomx_dfbbp_1 at 1.5 ns and 120 fF. The
+deck of five pomx_dfbbp_1 units took 9.7 s with a 20 ps cap, 14.4 s with 3 ps
+and 37.8 s for the reference, loading the models included. Other ngspice runs
+shared the machine during the study, so these times compare the caps only
+roughly.
+
+5. Side states and energy
+=========================
+
+A logic cell's input is toggled up and then down in one unit, in every state
+of its other inputs in which the edge moves the output.
+
+The CLK arc of pomx_dfbbp_1 has no side state. SET_B and RESET_B are high, Q
+rises at the first CLK edge with D high, and Q falls at the second with D low.
+An asserting edge of SET_B or RESET_B is run in every state of CLK, D, the
+other asynchronous input and the stored bit in which it moves the output. The
+stored bit is loaded by holding RESET_B (for a 0) or SET_B (for a 1) low from
+time 0 and releasing it at 0.1 ns.
+
+At each grid point and output edge, the side state of the greatest delay is
+kept, and its slew and energy go into the tables with it. The result file
+records the kept state of every point.
+
+The internal energy of an edge is the supply energy of its window, less the
+static power (the supply times the mean current of the last 50 ps of the
+window) over the window's length, and less 0.5 C V\ :sup:`2` for each output
+that switches. Outputs that switch together, such as Q and Q_N at a CLK edge,
+share the remainder equally.
+
+The flop's input energies come from units in which no output moves. They
+are taken at every transition of the grid with 0.5 fF times the drive on
+each output, and both outputs must hold their levels. The edges used are
+given below.
+
+===========  ==================================================================
+Pin          Edges
+===========  ==================================================================
+CLK          mean of two edges, with D equal to Q, at both stored bits
+D            with CLK low and with CLK high, as two when states (!CLK and CLK)
+SET_B        low and back high with D high, the flop already set
+RESET_B      low and back high with D low, the flop already reset
+===========  ==================================================================
+
+D agrees with the forced state at each SET_B and RESET_B edge, because with
+CLK low an asserted input opposed by D holds the master keeper against T1
+and the energy would include the fight current.
+
+6. Pin capacitance and leakage
+==============================
+
+The capacitance of an input is the charge that its source delivers over the
+window of an edge, divided by the supply. The rising and falling values are
+taken at the 0.15 ns transition, and the Liberty capacitance is their mean.
+A logic cell's capacitance comes from its first side state at 20 fF times
+the drive. The flop's comes from the first rising and falling edge of each
+pin in its input energy units, at 0.5 fF times the drive, where the load
+does not enter because no output moves. A charge against the edge fails the
+cell.
+
+Leakage is one DC operating point per corner for all cells together. Each
+state is an instance of its own, on its own supply source, with its inputs
+tied to the supply or to ground. A logic cell has one state per input vector.
+The flop has every vector of CLK, D, SET_B and RESET_B, with both stored bits
+where neither asynchronous input is asserted, which gives 20 states. Its latch
+nodes ma, mb and sa get node guesses at the state's levels, so the solver
+settles in the named bit. Each output must be within 10% of the supply of the
+level the state names, or the cell fails. Three of the states have CLK low
+and T1 writing ma against the master keeper: SET_B asserted alone with D low,
+and RESET_B asserted with D high, with SET_B high or low. The Liberty gives
+each state with its when condition, and the cell figure is the mean of all
+the states, as the kit's Liberty does.
+
+7. Pool, results and views
+==========================
+
+``make char`` runs as many ngspice processes at once as the machine has
+cores (``--jobs``), each with one thread, in its own folder under
+build/char/runs. One transient deck is planned per cell and corner, and one
+leakage deck per corner. The cost of a deck is estimated as 9 s for loading
+the models, 1 s more, and 35 ms per simulated ns for a cell of 40 devices,
+scaled by the number of device lines in the cell's netlist. The largest
+deck is split into two of about equal simulated time while it costs at least
+two model loads and the estimated run does not grow by more than 0.5 s. The
+estimate gives each deck, largest first, to the least loaded process.
+
+Each result file holds the corner, the drive, the grid, the delay, slew,
+energy and side-state tables of every arc, the pin capacitances and input
+energies, the leakage states, and the number of units, decks and ngspice
+seconds. The Liberty writer checks that every file holds its own cell and
+corner on the grid above.
+
+The path delays of the Verilog specify blocks are read from the committed tt
+Liberty at 0.15 ns and 20 fF times the drive, a grid point of every table.
+A combinational arc gives its rise and fall delays, a CLK arc gives the
+delays of Q or Q_N rising and falling, and a SET_B or RESET_B arc gives its
+one edge.
+
+8. Run time
+===========
+
+One transient of pomx_dfbbp_1 was timed as the difference between a deck of
+21 copies of a unit and a deck of one, which also gives the time to load the
+models. The figures are from ``.venv/bin/python`` runs of
+poise.characterise.deck on 2026-12-20 at commit bd9a2bd with local changes,
+one ngspice thread each, on a machine of 8 cores with no other run.
+
+===================================  ===========  =========  =========
+Unit                                 Window       tt         ss
+===================================  ===========  =========  =========
+CLK, 0.15 ns, 20 fF (two CLK edges)  6.85 ns      0.30 s     0.51 s
+SET_B asserted, 0.15 ns, 20 fF       3.40 ns      0.13 s     0.18 s
+Loading the models, per process                   6 to 8 s   8 to 9 s
+===================================  ===========  =========  =========
+
+``python -m poise characterise`` of the five cells at tt and ss with
+``--jobs 2`` on 2026-12-20 (bd9a2bd with local changes, 8 cores, other ngspice
+runs sharing the machine) took 191 s and planned one deck per cell and
+corner. The ngspice time of each deck, the models included, is given below.
+The same run with ``--jobs 8`` split each flop deck into five and gave result
+files equal in every figure.
+
+============  ===========  ======  ======
+Cell          Transients   tt      ss
+============  ===========  ======  ======
+pomx_inv_2    25           10 s    8 s
+pomx_buf_16   25           11 s    13 s
+pomx_dfbbp_1  430          148 s   146 s
+leakage       24 states    12 s    12 s
+============  ===========  ======  ======
+
+Of the flop's 430 transients, 400 are asserting edges of SET_B and RESET_B in
+their 16 side states.
+
+9. Hand calculation
+===================
+
+One delay point of pomx_inv_2 is held against a hand calculation by
+tests/test_hand_delay.py, at tt, 0.01 ns and 0.24 pF. The capacitance at Y is
+the load, the extracted wiring on Y (0.432 fF to the rails, and the 0.091 fF
+A to Y capacitor counted twice), the gate-drain overlap of both devices
+counted twice (0.847 fF, from cgdo) and the drain junctions averaged by
+charge over the swing (from cjd, cjswd and cjswgd with their grading and
+built-in potentials). The device currents come from a DC sweep of the
+extracted transistors in ngspice, and each is averaged over the swing from
+the rail to half the supply as the swing over the integral of dV/I. The
+figures are listed below.
+
+=================  ==================  ==================
+Figure             Y falling (nfet)    Y rising (pfet)
+=================  ==================  ==================
+Capacitance        242.948 fF          242.898 fF
+Current at 1.8 V   0.6310 mA           0.3705 mA
+Current at 0.9 V   0.5644 mA           0.2890 mA
+Average current    0.5990 mA           0.3308 mA
+C x 0.9 V / I      0.3650 ns           0.6609 ns
+Liberty            0.3720 ns           0.6702 ns
+=================  ==================  ==================
+
+The test requires each hand delay within 10% of its own Liberty value and
+outside 10% of the other edge's, so a factor of 2 or exchanged edges fail.
+The figures are from ``.venv/bin/pytest -q -s tests/test_hand_delay.py`` of
+2026-12-20 at commit bd9a2bd with local changes, on 8 cores.
+
+10. Not characterised
+=====================
+
+Setup, hold, recovery and removal of pomx_dfbbp_1, and its minimum pulse
+widths of CLK, SET_B and RESET_B, are not characterised yet. The Liberty
+holds no constraint arcs for it, and its Verilog specify block holds no
+timing checks.

@@ -1,0 +1,238 @@
+# ----------------------------------------------------------------------------
+# runner.py  Deck planning, the ngspice pool and the result files
+# ----------------------------------------------------------------------------
+
+import json
+import os
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from poise.characterise import deck as decks
+from poise.characterise.arcs import ArcError, cell_model
+from poise.characterise.grid import TRANSITIONS_NS, loads_ff
+from poise.characterise.measure import parse_output
+from poise.characterise.tables import reduce_arcs, reduce_leakage, reduce_pins
+from poise.characterise.units import cell_units
+
+# Planning costs in seconds on one core: loading the models once, and one
+# ns of transient on a flop of 40 devices, as measured on this project's
+# extracted pomx_dfbbp_1.
+LOAD_SECONDS = 9.0
+SECONDS_PER_NS = 0.035
+FLOP_DEVICES = 40
+
+
+@dataclass
+class Job:
+    corner: object
+    name: str
+    kind: str                           # transient or leakage
+    cells: list                         # names of the cells it serves
+    units: list = field(default_factory=list)
+    states: list = field(default_factory=list)
+    devices: int = FLOP_DEVICES
+    text: str = ""
+    expected: dict = field(default_factory=dict)
+    seconds: float = 0.0
+    figures: dict = field(default_factory=dict)
+
+    @property
+    def cost(self):
+        simulated = sum(unit.stop for unit in self.units)
+        return LOAD_SECONDS + simulated * SECONDS_PER_NS * self.devices / FLOP_DEVICES + 1.0
+
+
+# ============================================================================
+# Netlists
+# ============================================================================
+
+def netlist_ports(path, cell):
+    """The ports of the cell's .subckt line in an extracted netlist."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise ArcError(f"{path}: no extracted netlist; run signoff extract first") from None
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
+            return fields[2:], sum(1 for other in text.splitlines()
+                                   if other[:1].upper() in ("X", "M"))
+    raise ArcError(f"{path}: no .subckt {cell}")
+
+
+# ============================================================================
+# Planning
+# ============================================================================
+
+def makespan(costs, workers):
+    """Longest worker load when the largest job always goes to the idlest worker."""
+    loads = [0.0] * max(1, workers)
+    for cost in sorted(costs, reverse=True):
+        loads[loads.index(min(loads))] += cost
+    return max(loads)
+
+
+def split(job):
+    """Two jobs of about equal cost from one, keeping the unit order."""
+    total = sum(unit.stop for unit in job.units)
+    running, cut = 0.0, 1
+    for index, unit in enumerate(job.units):
+        running += unit.stop
+        if running >= total / 2:
+            cut = max(1, min(index + 1, len(job.units) - 1))
+            break
+    first = Job(job.corner, job.name, job.kind, job.cells, job.units[:cut], devices=job.devices)
+    second = Job(job.corner, job.name, job.kind, job.cells, job.units[cut:], devices=job.devices)
+    return first, second
+
+
+def plan(models, netlists, corners, workers):
+    """As few decks as keep the pool busy: a cell's deck is split while that
+    shortens the estimated run."""
+    jobs = []
+    for corner in corners:
+        for name, model in models.items():
+            units = cell_units(model)
+            if units:
+                jobs.append(Job(corner, name, "transient", [name], units,
+                                devices=netlists[name][2]))
+        leaking = [name for name, model in models.items() if model.leakage]
+        if leaking:
+            jobs.append(Job(corner, "leakage", "leakage", leaking))
+
+    # Two equal decks need both split before the estimate falls, so a split
+    # that keeps the estimate is taken too, while the deck is worth two loads.
+    while True:
+        transients = [job for job in jobs if job.kind == "transient" and len(job.units) > 1]
+        if not transients:
+            break
+        largest = max(transients, key=lambda job: job.cost)
+        if largest.cost < 2 * LOAD_SECONDS:
+            break
+        trial = [job for job in jobs if job is not largest] + list(split(largest))
+        if makespan([job.cost for job in trial], workers) > \
+                makespan([job.cost for job in jobs], workers) + 0.5:
+            break
+        jobs = trial
+
+    # Number the parts of each cell and corner in unit order.
+    for corner in corners:
+        for name in models:
+            parts = [job for job in jobs if job.corner is corner and job.name == name]
+            order = {unit.name: index for index, unit in enumerate(cell_units(models[name]))}
+            parts.sort(key=lambda job: order[job.units[0].name])
+            for number, job in enumerate(parts, 1):
+                job.name = f"{name}.part{number}"
+    return jobs
+
+
+def render(job, models, netlists, folder):
+    corner = job.corner
+    deck_name = "deck.sp"
+    if job.kind == "transient":
+        cell = job.cells[0]
+        path, ports, _ = netlists[cell]
+        part = job.name.rpartition("part")[2]
+        job.text = decks.transient_deck(models[cell], ports, corner, path, job.units,
+                                        part, deck_name)
+        job.expected = {unit.name: [m.key for m in unit.measures] for unit in job.units}
+    else:
+        cells = [(models[cell], netlists[cell][1]) for cell in job.cells]
+        paths = [netlists[cell][0] for cell in job.cells]
+        states, job.text = decks.leakage_deck(corner, cells, paths, deck_name)
+        job.states = states
+        job.expected = {state["name"]: ["power"] + [pin for pin, _ in state["shown"]]
+                        for state in states}
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / deck_name).write_text(job.text)
+    shutil.copyfile(decks.pdk_file(decks.SPINIT), folder / ".spiceinit")
+
+
+# ============================================================================
+# Running
+# ============================================================================
+
+def run_deck(job, folder):
+    if shutil.which("ngspice") is None:
+        raise ArcError("ngspice is not on PATH")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    start = time.monotonic()
+    with open(folder / "deck.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                stdout=log, stderr=subprocess.STDOUT)
+    job.seconds = time.monotonic() - start
+    text = (folder / "deck.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise ArcError(f"{folder / 'deck.log'}: ngspice exited with {result.returncode}")
+    job.figures = parse_output(text, job.expected, source=str(folder / "deck.log"))
+    return job
+
+
+def characterise(names, params, netlist_dir, corners, workers, out):
+    """Characterise the named cells at the corners into out/char/CELL.CORNER.json."""
+    models = {name: cell_model(params[name]) for name in names}
+    netlists = {}
+    for name, model in models.items():
+        if model.kind == "supply":
+            continue
+        path = Path(netlist_dir) / f"{name}.spice"
+        ports, devices = netlist_ports(path, name)
+        if ports != params[name]["ports"]:
+            raise ArcError(f"{path}: ports {' '.join(ports)} differ from the cell's "
+                           f"{' '.join(params[name]['ports'])}")
+        netlists[name] = (path.resolve(), ports, devices)
+    models = {name: model for name, model in models.items() if name in netlists}
+
+    jobs = plan(models, netlists, corners, workers)
+    runs = Path(out) / "char" / "runs"
+    folders = {}
+    for job in jobs:
+        folders[id(job)] = runs / job.corner.name / job.name
+        render(job, models, netlists, folders[id(job)])
+
+    print(f"characterise: {len(jobs)} decks on {workers} workers")
+    start = time.monotonic()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(run_deck, job, folders[id(job)]): job for job in jobs}
+        for done, future in enumerate(as_completed(futures), 1):
+            job = future.result()
+            print(f"characterise: {done} of {len(jobs)} decks done "
+                  f"({job.corner.name} {job.name}, {len(job.units) or len(job.states)} runs, "
+                  f"{job.seconds:.0f} s)", flush=True)
+    elapsed = time.monotonic() - start
+
+    written = []
+    for corner in corners:
+        leakage = next((job for job in jobs if job.corner is corner and job.kind == "leakage"),
+                       None)
+        for name, model in models.items():
+            parts = [job for job in jobs if job.corner is corner and job.kind == "transient"
+                     and job.cells == [name]]
+            units = [unit for job in parts for unit in job.units]
+            figures = {key: value for job in parts for key, value in job.figures.items()}
+            result = {
+                "generator": "poise (poise/characterise)",
+                "cell": name,
+                "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
+                           "temp": corner.temp, "liberty": corner.liberty_name},
+                "drive": model.drive,
+                "index": {"transition_ns": list(TRANSITIONS_NS),
+                          "load_pf": [load * 1e-3 for load in loads_ff(model.drive)]},
+                "arcs": reduce_arcs(model, units, figures, corner.vdd),
+                "pins": reduce_pins(model, units, figures, corner.vdd),
+                "leakage": reduce_leakage(model, model.leakage, leakage.figures, corner.vdd),
+                "runs": len(units),
+                "decks": len(parts),
+                "seconds": round(sum(job.seconds for job in parts), 1),
+            }
+            path = Path(out) / "char" / f"{name}.{corner.name}.json"
+            path.write_text(json.dumps(result, indent=1) + "\n")
+            written.append(path)
+            print(f"characterise: {name} at {corner.name}, {len(units)} transients in "
+                  f"{len(parts)} decks, {result['seconds']:.0f} s of ngspice")
+    print(f"characterise: {len(written)} result files in {elapsed:.0f} s on {workers} workers")
+    return written

@@ -16,11 +16,11 @@ signoff/pomx_core.toml`. Every part not built yet stands as a row in
 
 | Cell         | Function                          | Width um | State                                          |
 |--------------|-----------------------------------|----------|------------------------------------------------|
-| pomx_tap     | VPWR well tie, VGND substrate tie | 0.46     | drc, abutment, lvs, pex, lef pass              |
-| pomx_fill_1  | fill of one site                  | 0.46     | drc, abutment, lvs, pex, lef pass              |
-| pomx_inv_2   | Y = !A                            | 1.84     | drc, abutment, lvs, pex, lef, original, logic pass |
-| pomx_buf_16  | X = A                             | 6.44     | drc, abutment, lvs, pex, lef, original, logic pass |
-| pomx_dfbbp_1 | flip-flop with SET_B and RESET_B  | 27.60    | drc, abutment, lvs, pex, lef, original, logic pass; truth_table and divide_by_two pass at five corners |
+| pomx_tap     | VPWR well tie, VGND substrate tie | 0.46     | drc, abutment, lvs, pex, lef, liberty pass     |
+| pomx_fill_1  | fill of one site                  | 0.46     | drc, abutment, lvs, pex, lef, liberty pass     |
+| pomx_inv_2   | Y = !A                            | 1.84     | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass |
+| pomx_buf_16  | X = A                             | 6.44     | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass |
+| pomx_dfbbp_1 | flip-flop with SET_B and RESET_B  | 27.60    | drc, abutment, lvs, pex, lef, original, logic, arcs pass; liberty lacks setup and hold; truth_table and divide_by_two pass at five corners |
 
 The logic cells and the flop are generated from their CDL. The placer keeps
 the netlist order and groups the devices into inverting stages, NAND stacks
@@ -38,6 +38,14 @@ sizes and their reasons are in doc/sizing.rst. Its truth, divide-by-two and
 clock-to-Q benches, with their results beside sky130_fd_sc_hd__dfbbp_1, are in
 doc/benches.rst.
 
+The Liberty files lib/pomx_core__tt_025C_1v80.lib and
+lib/pomx_core__ss_100C_1v60.lib come from the project's own ngspice runs on the
+netlists that `signoff extract` writes. They hold the delay, slew and energy
+tables of every arc, the pin capacitances and the leakage of every state,
+the master keeper's fight included. The flop's setup, hold, recovery, removal
+and pulse-width arcs are not characterised yet. The Verilog specify blocks take
+their delays from the tt Liberty. The method is in doc/characterisation.rst.
+
 ## 2. Commands
 
 Two commands cover the project on a fresh machine. Both create the virtual
@@ -46,11 +54,14 @@ package into it.
 
 | Command      | Does                                                                 |
 |--------------|----------------------------------------------------------------------|
-| `make`       | builds every cell's GDS into `build/gds` and its views into `build/views` |
-| `make check` | builds, runs pytest and runs `signoff run signoff/pomx_core.toml`, timing each stage |
-| `make update`| copies the built CDL, LEF and Verilog over the committed ones        |
+| `make`       | builds every cell's GDS into `build/gds` and its views into `build/views`, then characterises and writes Liberty into `build/lib` |
+| `make check` | builds, characterises, runs pytest and runs `signoff run signoff/pomx_core.toml`, timing each stage |
+| `make update`| copies the built Liberty, CDL, LEF and Verilog over the committed ones |
 | `make layout`| writes GDS and LEF alone, for faults that break LVS                  |
+| `make char`  | extracts the cells with `signoff extract` and characterises them at tt and ss into `build/char` (`JOBS=N` ngspice processes, default the core count) |
+| `make liberty` | renders `build/lib` from the results in `build/char`, with no simulation |
 | `make -C study/sizing -j3` | reruns the flop's sizing sweeps on its schematic into `build/sizing` |
+| `make -C study/steps` | reruns the time-step study of the characterisation into `build/steps` |
 
 The test command of the project is `make check`. `.ci/run` calls it with an
 empty HOME after installing what it needs, and prints `signoff/pending` at
@@ -111,11 +122,12 @@ The folders follow the flow.
 | Path            | Contents                                                   |
 |-----------------|------------------------------------------------------------|
 | rules/          | `sky130_tall.toml`, the row template and design rules      |
-| poise/          | the generator, its templates and view writers              |
+| poise/          | the generator, the characteriser, templates and view writers |
 | cells/CELL/     | generator parameters and the committed CDL, LEF and Verilog |
+| lib/            | the Liberty files of pomx_core at tt and ss                 |
 | lef/            | the site LEF                                               |
 | signoff/        | sign-off configuration, locked limits, pending list        |
 | benches/        | spec testbenches run by `signoff`, with their scripts      |
-| study/          | design studies, such as the flop's sizing sweeps           |
+| study/          | design studies: the flop's sizing sweeps, the characterisation time step |
 | tests/          | pytest; tests/faults holds the planted faults              |
-| doc/            | the design review table, the flop's sizing and its benches |
+| doc/            | the design review table, the flop's sizing, its benches and the characterisation method |
