@@ -285,6 +285,27 @@ leakage       24 states    12 s    12 s
 Of the flop's 430 transients, 400 are asserting edges of SET_B and RESET_B in
 their 16 side states.
 
+The whole library of the architecture's cell list (steps 3 to 6) is estimated
+from these decks below, per corner and with the models loaded once per deck.
+A flop of another drive has the same units as pomx_dfbbp_1. pomx_dfrtp_4 and
+pomx_dfstp_4 have one asynchronous input, so 130 units, about 37 s. The
+estimate leaves out the constraint arcs, which are not built yet.
+
+======================================================  =====  =======
+Cells                                                   Count  ngspice
+======================================================  =====  =======
+pomx_inv_2, pomx_inv_8, pomx_buf_16                     3      33 s
+pomx_nand2_2 (two arcs)                                 1      13 s
+pomx_dfbbp_1, pomx_dfbbp_2, pomx_dfbbp_4, pomx_dfbbp_8  4      588 s
+pomx_dfrtp_4, pomx_dfstp_4                              2      74 s
+leakage deck                                            1      15 s
+total per corner                                               723 s
+======================================================  =====  =======
+
+Both corners take about 1450 s of ngspice, or about 12 minutes on 2 cores
+when the decks are split evenly, against the 18 minutes that the architecture
+gives both characterisation stages on 2 cores.
+
 9. Hand calculation
 ===================
 

@@ -13,7 +13,8 @@ from poise.characterise.arcs import ArcError, cell_model, flop_levels
 from poise.characterise.grid import GridError, TRANSITIONS_NS, corner, index_of
 from poise.characterise.measure import MeasureError, parse_output
 from poise.characterise.runner import makespan, netlist_ports, plan
-from poise.characterise.tables import TableError, grid_tables, reduce_arcs, slowest
+from poise.characterise.tables import (
+    TableError, check_levels, edge_charge, grid_tables, reduce_arcs, reduce_leakage, slowest)
 from poise.characterise.units import cell_units
 
 OUTPUT = Path(__file__).resolve().parent / "cases" / "char" / "inv_2_output.txt"
@@ -182,6 +183,56 @@ def test_side_state_lost_at_one_point_fails(lost):
     with pytest.raises(TableError, match=re.escape(
             f"A_Y rise: point (2, 3) has side states [{1 - lost}], not [0, 1]")):
         reduce_arcs(xor, units, xor_figures(units, 0), VDD)
+
+
+# ============================================================================
+# Levels, charge and leakage
+# ============================================================================
+
+def inverter_unit():
+    return next(unit for unit in cell_units(model("pomx_inv_2")) if unit.name == "A_Y.s0.t2.l2")
+
+
+@pytest.mark.parametrize("key, share, passes", [
+    ("after", 0.0199, True), ("after", 0.0201, False),
+    ("before", 0.0999, True), ("before", 0.1001, False),
+], ids=["settled", "not_settled", "at_rail", "off_rail"])
+def test_output_level_limits(key, share, passes):
+    unit = inverter_unit()
+    figures = {"first.Y.before": VDD, "first.Y.after": 0.0}
+    figures[f"first.Y.{key}"] = VDD - share * VDD if key == "before" else share * VDD
+    moves = [("Y", 1, 0)]
+    if passes:
+        check_levels(unit, figures, "first", moves, VDD)
+    else:
+        with pytest.raises(TableError, match="Y is at"):
+            check_levels(unit, figures, "first", moves, VDD)
+
+
+@pytest.mark.parametrize("rising, charge", [(True, 1e-15), (False, -1e-15)],
+                         ids=["rise", "fall"])
+def test_charge_against_edge_fails(rising, charge):
+    unit = inverter_unit()
+    assert edge_charge(unit, {"first.charge": -charge}, "first", rising, VDD) == \
+        pytest.approx(1e-15 / VDD * 1e12)
+    with pytest.raises(TableError, match="against its edge"):
+        edge_charge(unit, {"first.charge": charge}, "first", rising, VDD)
+
+
+@pytest.mark.parametrize("level, passes", [(0.0999, True), (0.1001, False)],
+                         ids=["within", "past"])
+def test_leakage_output_level_limit(level, passes):
+    # state 0 has A low, so Y must be high
+    inverter = model("pomx_inv_2")
+    figures = {f"pomx_inv_2.leak{number}": {"power": 1e-12, "Y": VDD * state.outputs[0][1]}
+               for number, state in enumerate(inverter.leakage)}
+    assert inverter.leakage[0].outputs == (("Y", 1),)
+    figures["pomx_inv_2.leak0"]["Y"] = VDD - level * VDD
+    if passes:
+        assert len(reduce_leakage(inverter, inverter.leakage, figures, VDD)) == 2
+    else:
+        with pytest.raises(TableError, match="Y settled at"):
+            reduce_leakage(inverter, inverter.leakage, figures, VDD)
 
 
 # ============================================================================
