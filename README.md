@@ -97,23 +97,33 @@ list holds a row.
 
 CI must end within 60 minutes on a 2-core machine, with 50 minutes as the
 budget. The table gives the planned time of each stage and, where the stage
-exists, the time that `.ci/run` printed on a fresh clone with pomx_tap,
-pomx_fill_1, pomx_inv_2, pomx_buf_16 and pomx_dfbbp_1. The 2-core column was
-measured on the same machine with the run limited to two cores by `taskset -c
-0,1`. No cell is extracted by the build yet. The sign-off stage includes the
-truth, divide-by-two and clock-to-Q benches at five corners and the seven
-fault entries.
+exists, the time that `.ci/run` printed on a fresh clone of commit a8ca965 on
+2026-12-20, with pomx_tap, pomx_fill_1, pomx_inv_2, pomx_buf_16 and
+pomx_dfbbp_1. The 2-core column was measured on the same 8-core machine with
+the run limited to two cores by `taskset -c 0,1`. The first row is the
+install, the virtual environment and the build of every view; the extraction
+of the cells runs in the characterisation stage, which characterises at tt
+and ss with as many ngspice processes as there are cores. The sign-off stage
+includes the liberty, logic and arcs checks of both Liberty files, the truth,
+divide-by-two and clock-to-Q benches at five corners and the seven fault
+entries.
 
 | Stage                                         | Plan, 8 cores | Plan, 2 cores | Measured, 8 cores | Measured, 2 cores |
 |-----------------------------------------------|---------------|---------------|-------------------|-------------------|
-| install, build and extract every cell         | 2 min         | 4 min         | 31 s              | 26 s              |
-| characterise the central cells, tt and ss     | 3 min         | 8 min         | not built         | not built         |
+| install, build and extract every cell         | 2 min         | 4 min         | 34 s              | 30 s              |
+| characterise the central cells, tt and ss     | 3 min         | 8 min         | 74 s              | 181 s             |
 | characterise the other cells, tt and ss       | 4 min         | 10 min        | not built         | not built         |
 | place and route both blocks                   | 3 min         | 6 min         | not built         | not built         |
-| pytest                                        | 1 min         | 2 min         | 16 s              | 14 s              |
-| signoff run pomx_core                         | 5 min         | 10 min        | 177 s             | 453 s             |
+| pytest                                        | 1 min         | 2 min         | 28 s              | 24 s              |
+| signoff run pomx_core                         | 5 min         | 10 min        | 169 s             | 402 s             |
 | signoff run pomx_extra                        | 5 min         | 10 min        | not built         | not built         |
-| total                                         | 23 min        | 50 min        | 224 s             | 493 s             |
+| total                                         | 23 min        | 50 min        | 305 s             | 637 s             |
+
+The central cells' characterisation runs 960 transients and two leakage
+decks at the two corners, 860 of them for pomx_dfbbp_1. Its setup, hold,
+recovery, removal and pulse-width searches are not built yet and will add to
+this stage. doc/characterisation.rst gives the time of each deck and an
+estimate for the whole library.
 
 ## 6. Repository
 
