@@ -13,6 +13,7 @@ from conftest import ROOT
 from poise.characterise import deck
 from poise.characterise.arcs import ArcError
 from poise.characterise.grid import GridError
+from poise.characterise.measure import NUMBER
 from poise.views.liberty import LibertyError, read_liberty, table_value
 
 CELL = "pomx_inv_2"
@@ -29,7 +30,6 @@ DEVICES = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}
 MODELS = {"nfet": "nshort_model", "pfet": "pshort_model"}
 MODEL_PARAMETERS = ("cjd", "mjd", "pbd", "cjswd", "mjswd", "pbswd", "cjswgd", "mjswgd", "pbswgd",
                     "cgdo", "permod")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 # 10%: the hand figures are 1.9% and 1.4% short, and 2x or the other edge (1.8x) lies far out
 BAND = 0.10
@@ -173,11 +173,8 @@ def run_deck(folder, text):
     (folder / "hand.sp").write_text(text)
     shutil.copyfile(spinit, folder / ".spiceinit")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=120)
-    except subprocess.TimeoutExpired:
-        raise HandError(f"{folder / 'hand.sp'}: ngspice ran past 120 s") from None
+    result = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
     (folder / "hand.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise HandError(f"{folder / 'hand.log'}: ngspice exited with {result.returncode}")

@@ -81,13 +81,12 @@ def pwl(points, vdd):
 # ============================================================================
 
 def transient_deck(model, ports, corner, netlist, units, part, deck):
-    for unit in units:
-        unit.lines = unit_lines(unit, corner.vdd)
+    lines = {unit.name: unit_lines(unit, corner.vdd) for unit in units}
     template = TEMPLATES.get_template("char/transient.sp.j2")
     return template.render(
         cell=model.name, corner=corner, part=part, deck=deck, models=pdk_file(MODELS),
         netlist=netlist, ports=[node(port) for port in ports],
-        inputs=model.inputs, outputs=model.outputs, units=units,
+        inputs=model.inputs, outputs=model.outputs, units=units, lines=lines,
         pwl=lambda points: pwl(points, corner.vdd), ns=ns)
 
 

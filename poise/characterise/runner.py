@@ -93,10 +93,11 @@ def split(job):
 def plan(models, netlists, corners, workers):
     """As few decks as keep the pool busy: a cell's deck is split while that
     shortens the estimated run."""
-    jobs = []
+    jobs, order = [], {}
     for corner in corners:
         for name, model in models.items():
             units = cell_units(model)
+            order[name] = {unit.name: index for index, unit in enumerate(units)}
             if units:
                 jobs.append(Job(corner, name, "transient", [name], units,
                                 devices=netlists[name][2]))
@@ -123,8 +124,7 @@ def plan(models, netlists, corners, workers):
     for corner in corners:
         for name in models:
             parts = [job for job in jobs if job.corner is corner and job.name == name]
-            order = {unit.name: index for index, unit in enumerate(cell_units(models[name]))}
-            parts.sort(key=lambda job: order[job.units[0].name])
+            parts.sort(key=lambda job: order[name][job.units[0].name])
             for number, job in enumerate(parts, 1):
                 job.name = f"{name}.part{number}"
     return jobs

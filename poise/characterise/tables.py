@@ -162,17 +162,10 @@ def reduce_arcs(model, units, figures, vdd):
 
 def unit_edges(model, unit):
     """The measured edges of a unit, as (tag, moves, related pin)."""
-    edges = {}
-    for measure in unit.measures:
-        tag, _, rest = measure.key.partition(".")
-        if measure.kind == "level":
-            output, _, when = rest.partition(".")
-            edges.setdefault(tag, {}).setdefault(output, {})[when] = measure.args
     result = []
-    for tag, outputs in edges.items():
+    for tag, levels in unit.tags["levels"].items():
         charge = next(m for m in unit.measures if m.key == f"{tag}.charge")
-        moves = [(output, unit.tags["levels"][tag][output][0],
-                  unit.tags["levels"][tag][output][1]) for output in outputs]
+        moves = [(output, before, after) for output, (before, after) in levels.items()]
         result.append((tag, moves, charge.args["pin"]))
     return result
 

@@ -205,18 +205,18 @@ def flop_units(model):
     for pin in ("SET_B", "RESET_B"):
         if pin not in model.inputs:
             continue
-        states = []
+        # The other asynchronous input, asserted, forces the bit, so both
+        # bits of such a state are one unit.
+        other = "RESET_B" if pin == "SET_B" else "SET_B"
+        found = {}
         for arc in model.arcs:
             if arc.related == pin:
                 for state in arc.states:
                     side = dict(state)
-                    other = "RESET_B" if pin == "SET_B" else "SET_B"
                     if not side.get(other, 1):
                         side["stored"] = None
-                    key = tuple(sorted(side.items(), key=lambda item: item[0]))
-                    if key not in [tuple(sorted(known.items(), key=lambda item: item[0]))
-                                   for known in states]:
-                        states.append(side)
+                    found.setdefault(tuple(sorted(side.items())), side)
+        states = list(found.values())
         for state_index, side in enumerate(states):
             for slew_index, transition in enumerate(TRANSITIONS_NS):
                 for load_index, load in enumerate(loads):

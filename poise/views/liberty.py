@@ -7,7 +7,8 @@ import re
 from pathlib import Path
 
 from poise.characterise.arcs import cell_model
-from poise.characterise.grid import TRANSITIONS_NS, LOADS_FF, GridError, corner as find_corner
+from poise.characterise.grid import (
+    TRANSITIONS_NS, LOADS_FF, GridError, corner as find_corner, index_of)
 from poise.netlist import TEMPLATES
 from poise.rules import RuleError
 
@@ -280,7 +281,6 @@ def numbers(text):
 
 def table_value(group, first, second):
     """The value of a table group at the given index values, which must be grid points."""
-    from poise.characterise.grid import index_of
     index_1 = numbers(group.attributes["index_1"][0])
     index_2 = numbers(group.attributes["index_2"][0])
     rows = [numbers(text) for text in group.attributes["values"]]
