@@ -11,14 +11,20 @@ CORE   := pomx_core
 CORNERS := tt ss
 LIBS   := lib/$(CORE)__tt_025C_1v80.lib lib/$(CORE)__ss_100C_1v60.lib
 JOBS   ?= $(shell nproc)
+BLOCK  := counter16_core
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_WORK := build/block/$(BLOCK)
+BLOCK_RESULTS := $(BLOCK_WORK)/results/pomx/$(BLOCK)/base
+FLOW_STAGES := synth floorplan place cts route finish
 
 # stage timing: $(call timed,NAME,COMMAND)
 timed = start=$$(date +%s); $(2); status=$$?; \
 	printf 'stage %-24s %5d s\n' $(1) $$(( $$(date +%s) - start )); exit $$status
 
-.PHONY: all views layout extract char liberty update test signoff check clean
+.PHONY: all views layout extract char liberty update platform block gatesim block-report \
+	block-check test signoff check clean
 
-all: views char liberty
+all: views char liberty block
 
 # ============================================================================
 # Virtual environment
@@ -68,6 +74,47 @@ update: views
 	cp build/views/$(SITE).site.lef lef/
 
 # ============================================================================
+# Block
+# ============================================================================
+
+# The platform reads the committed LEF and Liberty and the GDS that make views
+# wrote.
+platform: views
+	$(PY) -m poise platform $(CELLS) --library $(CORE) \
+		--corner tt_025C_1v80 --corner ss_100C_1v60 --flow-home $(FLOW_HOME)
+
+# Each stage runs from a fresh run folder, so no result of an earlier run
+# stands in for a stage that fails.
+block: platform
+	rm -rf $(BLOCK_WORK)
+	mkdir -p $(BLOCK_WORK)
+	@echo "cores $(JOBS) of $$(nproc)" > $(BLOCK_WORK)/stages.txt
+	@for stage in $(FLOW_STAGES); do \
+		start=$$(date +%s); \
+		$(MAKE) --no-print-directory -C $(BLOCK_WORK) -f $(FLOW_HOME)/Makefile \
+			DESIGN_CONFIG=$(CURDIR)/block/$(BLOCK)/config.mk \
+			PLATFORM_DIR=$(CURDIR)/build/platform WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
+			NUM_CORES=$(JOBS) $$stage > $(BLOCK_WORK)/$$stage.log 2>&1; \
+		status=$$?; \
+		printf 'stage %-24s %5d s\n' flow_$$stage $$(( $$(date +%s) - start )) \
+			| tee -a $(BLOCK_WORK)/stages.txt; \
+		if [ $$status -ne 0 ]; then tail -30 $(BLOCK_WORK)/$$stage.log; exit $$status; fi; \
+	done
+
+# gate-level simulation of the routed netlist
+gatesim: $(VENV)/.installed
+	$(PY) -m poise.gatesim --netlist $(BLOCK_RESULTS)/6_final.v --work build/gatesim
+
+# The committed report names the run that made it. CI writes its own copy
+# into build/, which checks the figures against the flow's final report.
+block-report: $(VENV)/.installed
+	$(PY) -m poise.blockreport --work $(BLOCK_WORK) --out doc/reports/$(BLOCK).rst
+
+block-check: $(VENV)/.installed
+	mkdir -p build/reports
+	$(PY) -m poise.blockreport --work $(BLOCK_WORK) --out build/reports/$(BLOCK).rst
+
+# ============================================================================
 # Checks
 # ============================================================================
 
@@ -81,6 +128,8 @@ check:
 	@$(call timed,venv,$(MAKE) --no-print-directory $(VENV)/.installed)
 	@$(call timed,build,$(MAKE) --no-print-directory views)
 	@$(call timed,characterise,$(MAKE) --no-print-directory char liberty)
+	@$(call timed,block,$(MAKE) --no-print-directory block)
+	@$(call timed,block_checks,$(MAKE) --no-print-directory gatesim block-check)
 	@$(call timed,pytest,$(MAKE) --no-print-directory test)
 	@$(call timed,signoff_pomx_core,signoff run signoff/pomx_core.toml)
 

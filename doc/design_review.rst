@@ -131,7 +131,10 @@ The findings of the first review are listed below.
      - The placer puts the first input pin on column 0, which no diffusion
        can use. tests/test_access.py finds an access point on every signal
        pin of every committed LEF and fails a pin 5 nm short of its track.
-       The routed blocks come with counter16_core.
+       counter16_core, routed by OpenROAD-flow-scripts with every input on
+       li1, ends detailed routing with no violation and passes ``signoff``'s
+       routed check (doc/reports/counter16_core.rst). counter16 is not
+       routed yet.
    * - 9
      - A 10% width change of a master device moved the write margin by 3.5
        to 6 mV, less than the 5 mV bisection step. The setting device would

@@ -14,6 +14,7 @@ from poise.router import write_connectivity
 from poise.rules import RuleError
 from poise.characterise.grid import corner as find_corner
 from poise.characterise.runner import characterise
+from poise.flow import PlatformError, assemble
 from poise.views.lef import render_lef, render_site
 from poise.views.liberty import read_liberty, render_liberty
 from poise.views.verilog import render_verilog
@@ -76,6 +77,12 @@ def run_liberty(arguments):
         print(f"poise: wrote {path}")
 
 
+def run_platform(arguments):
+    out = assemble(arguments.out, arguments.flow_home, Path.cwd(), arguments.cells,
+                   arguments.library, arguments.corner)
+    print(f"poise: assembled the platform in {out}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="poise")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -107,10 +114,19 @@ def main(argv=None):
     command.add_argument("--out", default="build/lib")
     command.set_defaults(run=run_liberty)
 
+    command = commands.add_parser("platform", help="the block flow's platform folder")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--library", required=True)
+    command.add_argument("--corner", action="append", required=True,
+                         help="Liberty corner name, such as tt_025C_1v80")
+    command.add_argument("--flow-home", default=os.environ.get("FLOW_HOME", ""))
+    command.add_argument("--out", default="build/platform")
+    command.set_defaults(run=run_platform)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except RuleError as error:
+    except (RuleError, PlatformError) as error:
         print(f"poise: {error}", file=sys.stderr)
         return 1
     return 0

@@ -10,10 +10,11 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-TOOLS = ("signoff", "magic", "netgen", "klayout", "ngspice", "openroad")
+TOOLS = ("signoff", "magic", "netgen", "klayout", "ngspice", "openroad", "yosys", "sta", "iverilog",
+         "vvp")
 
 
-def run_tools(tmp_path, present):
+def run_tools(tmp_path, present, flow_home=None):
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     for tool in present:
@@ -25,6 +26,8 @@ def run_tools(tmp_path, present):
     bash = shutil.which("bash")
     shutil.copy(bash, bin_dir / "bash")
     environment = dict(os.environ, PATH=str(bin_dir))
+    if flow_home is not None:
+        environment["FLOW_HOME"] = str(flow_home)
     return subprocess.run([str(bin_dir / "bash"), str(ROOT / ".ci" / "tools")],
                           env=environment, capture_output=True, text=True)
 
@@ -39,3 +42,9 @@ def test_missing_tool_is_named(tmp_path, absent):
     result = run_tools(tmp_path, [tool for tool in TOOLS if tool != absent])
     assert result.returncode != 0
     assert f"missing tool: {absent}" in result.stderr
+
+
+def test_missing_flow_is_named(tmp_path):
+    result = run_tools(tmp_path, TOOLS, flow_home=tmp_path / "noflow")
+    assert result.returncode != 0
+    assert "missing flow" in result.stderr

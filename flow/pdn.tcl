@@ -1,0 +1,19 @@
+# ----------------------------------------------------------------------------
+# pdn.tcl  Power grid of the pomx_tall rows
+# ----------------------------------------------------------------------------
+
+# global connections
+add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {^VPWR$} -power
+add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {^VGND$} -ground
+global_connect
+
+# voltage domain
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+
+# The met1 followpins match the cells' 0.48 um rails on the 5.44 um row.
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {met5}
+add_pdn_stripe -grid {grid} -layer {met1} -width {0.48} -followpins
+add_pdn_stripe -grid {grid} -layer {met4} -width {1.600} -pitch {27.140} -offset {13.570}
+add_pdn_stripe -grid {grid} -layer {met5} -width {1.600} -pitch {27.200} -offset {13.600}
+add_pdn_connect -grid {grid} -layers {met1 met4}
+add_pdn_connect -grid {grid} -layers {met4 met5}

@@ -38,6 +38,14 @@ sizes and their reasons are in doc/sizing.rst. Its truth, divide-by-two and
 clock-to-Q benches, with their results beside sky130_fd_sc_hd__dfbbp_1, are in
 doc/benches.rst.
 
+counter16_core, a 16-bit Johnson counter of pomx_dfbbp_1 with its clock,
+SET_B and RESET_B fanned out by pomx_buf_16 and its ports buffered by
+pomx_inv_2, is placed and routed on the pomx_tall row by
+OpenROAD-flow-scripts and passes `signoff`'s routed check (DRC and LVS of the
+block's GDS). A gate-level simulation of the routed netlist with the cells'
+Verilog models clears, counts, sets and forces the counter. Its cells, area,
+slack and flow time are in doc/reports/counter16_core.rst.
+
 The Liberty files lib/pomx_core__tt_025C_1v80.lib and
 lib/pomx_core__ss_100C_1v60.lib come from the project's own ngspice runs on the
 netlists that `signoff extract` writes. They hold the delay, slew and energy
@@ -54,12 +62,16 @@ package into it.
 
 | Command      | Does                                                                 |
 |--------------|----------------------------------------------------------------------|
-| `make`       | builds every cell's GDS into `build/gds` and its views into `build/views`, then characterises and writes Liberty into `build/lib` |
-| `make check` | builds, characterises, runs pytest and runs `signoff run signoff/pomx_core.toml`, timing each stage |
+| `make`       | builds every cell's GDS into `build/gds` and its views into `build/views`, characterises and writes Liberty into `build/lib`, and routes counter16_core |
+| `make check` | builds, characterises, routes counter16_core and simulates its netlist, runs pytest and runs `signoff run signoff/pomx_core.toml`, timing each stage |
 | `make update`| copies the built Liberty, CDL, LEF and Verilog over the committed ones |
 | `make layout`| writes GDS and LEF alone, for faults that break LVS                  |
 | `make char`  | extracts the cells with `signoff extract` and characterises them at tt and ss into `build/char` (`JOBS=N` ngspice processes, default the core count) |
 | `make liberty` | renders `build/lib` from the results in `build/char`, with no simulation |
+| `make platform` | assembles the flow's platform in `build/platform` from `$FLOW_HOME/platforms/sky130hd`, the overlay in `flow/` and the library's LEF, Liberty and GDS |
+| `make block` | runs OpenROAD-flow-scripts on counter16_core in `build/block/counter16_core`, printing the time of each flow stage |
+| `make gatesim` | simulates the routed netlist of counter16_core with Icarus Verilog |
+| `make block-report` | writes doc/reports/counter16_core.rst from the last `make block` |
 | `make -C study/sizing -j3` | reruns the flop's sizing sweeps on its schematic into `build/sizing` |
 | `make -C study/steps` | reruns the time-step study of the characterisation into `build/steps` |
 
@@ -80,8 +92,12 @@ name of any that is missing.
 | KLayout   | DRC, run by `signoff`                                |
 | ngspice   | characterisation and the spec benches                |
 | OpenROAD  | the routed block, through OpenROAD-flow-scripts      |
+| Yosys     | the block's synthesis step, run by the flow          |
+| OpenSTA   | the slack of the routed block (`sta`)                |
+| Icarus Verilog | the gate-level simulation of the routed block   |
 
-Python 3.11 or newer and GNU Make are needed as well. The process kit is
+OpenROAD-flow-scripts is taken from `$FLOW_HOME` (default /opt/orfs/flow).
+Python 3.11 or newer, GNU Make and patch are needed as well. The process kit is
 sky130A under `$PDK_ROOT`.
 
 ## 4. Sign-off
@@ -136,8 +152,10 @@ The folders follow the flow.
 | cells/CELL/     | generator parameters and the committed CDL, LEF and Verilog |
 | lib/            | the Liberty files of pomx_core at tt and ss                 |
 | lef/            | the site LEF                                               |
+| block/NAME/     | the block's netlist, testbench, flow configuration and SDC |
+| flow/           | the platform overlay of the block flow                     |
 | signoff/        | sign-off configuration, locked limits, pending list        |
 | benches/        | spec testbenches run by `signoff`, with their scripts      |
 | study/          | design studies: the flop's sizing sweeps, the characterisation time step |
 | tests/          | pytest; tests/faults holds the planted faults              |
-| doc/            | the design review table, the flop's sizing, its benches and the characterisation method |
+| doc/            | the design review table, the flop's sizing, its benches, the characterisation method and reports |
