@@ -113,33 +113,40 @@ list holds a row.
 
 CI must end within 60 minutes on a 2-core machine, with 50 minutes as the
 budget. The table gives the planned time of each stage and, where the stage
-exists, the time that `.ci/run` printed on a fresh clone of commit a8ca965 on
-2026-12-20, with pomx_tap, pomx_fill_1, pomx_inv_2, pomx_buf_16 and
-pomx_dfbbp_1. The 2-core column was measured on the same 8-core machine with
-the run limited to two cores by `taskset -c 0,1`. The first row is the
-install, the virtual environment and the build of every view; the extraction
-of the cells runs in the characterisation stage, which characterises at tt
-and ss with as many ngspice processes as there are cores. The sign-off stage
-includes the liberty, logic and arcs checks of both Liberty files, the truth,
-divide-by-two and clock-to-Q benches at five corners and the seven fault
-entries.
+exists, the time that `.ci/run` printed on a fresh clone of commit f51d9bb on
+2026-12-21, with pomx_tap, pomx_fill_1, pomx_inv_2, pomx_buf_16 and
+pomx_dfbbp_1 and the block counter16_core. The 2-core column was measured on
+the same 8-core machine with the run limited to two cores by `taskset -c
+0,1`. The first row is the install, the virtual environment and the build of
+every view; the extraction of the cells runs in the characterisation stage,
+which characterises at tt and ss with as many ngspice processes as there are
+cores. The place-and-route row holds the platform assembly, the six stages of
+the flow for counter16_core, its gate-level simulation and its OpenSTA report.
+The sign-off stage includes the routed check of counter16_core, the liberty,
+logic and arcs checks of both Liberty files, the truth, divide-by-two and
+clock-to-Q benches at five corners and the seven fault entries.
 
 | Stage                                         | Plan, 8 cores | Plan, 2 cores | Measured, 8 cores | Measured, 2 cores |
 |-----------------------------------------------|---------------|---------------|-------------------|-------------------|
-| install, build and extract every cell         | 2 min         | 4 min         | 34 s              | 30 s              |
-| characterise the central cells, tt and ss     | 3 min         | 8 min         | 74 s              | 181 s             |
+| install, build and extract every cell         | 2 min         | 4 min         | 31 s              | 30 s              |
+| characterise the central cells, tt and ss     | 3 min         | 8 min         | 70 s              | 173 s             |
 | characterise the other cells, tt and ss       | 4 min         | 10 min        | not built         | not built         |
-| place and route both blocks                   | 3 min         | 6 min         | not built         | not built         |
-| pytest                                        | 1 min         | 2 min         | 28 s              | 24 s              |
-| signoff run pomx_core                         | 5 min         | 10 min        | 169 s             | 402 s             |
+| place and route both blocks                   | 3 min         | 6 min         | 136 s (counter16_core) | 131 s (counter16_core) |
+| pytest                                        | 1 min         | 2 min         | 31 s              | 29 s              |
+| signoff run pomx_core                         | 5 min         | 10 min        | 162 s             | 406 s             |
 | signoff run pomx_extra                        | 5 min         | 10 min        | not built         | not built         |
-| total                                         | 23 min        | 50 min        | 305 s             | 637 s             |
+| total                                         | 23 min        | 50 min        | 430 s             | 769 s             |
 
 The central cells' characterisation runs 960 transients and two leakage
 decks at the two corners, 860 of them for pomx_dfbbp_1. Its setup, hold,
 recovery, removal and pulse-width searches are not built yet and will add to
 this stage. doc/characterisation.rst gives the time of each deck and an
 estimate for the whole library.
+
+The flow of counter16_core spends most of its time in the detailed router's
+pin access (about 40 s in each of the global and detailed routing steps,
+nearly the same on 2 and 8 cores), so the block stage hardly grows on two
+cores. The stage times of each flow step are in doc/reports/counter16_core.rst.
 
 ## 6. Repository
 
