@@ -58,8 +58,12 @@ def sta_script(results, libraries, design):
     return "\n".join(lines) + "\nexit\n"
 
 
-def parse_sta(text, corners):
-    """Endpoint slacks of each corner and check, and whether any D pin is timed."""
+def parse_sta(text, corners, required_times=None):
+    """Endpoint slacks of each corner and check, and whether any D pin is timed.
+
+    required_times, when given, is filled with each endpoint's required time.
+    """
+    required_times = {} if required_times is None else required_times
     sections = {}
     current = None
     for line in text.splitlines():
@@ -89,7 +93,9 @@ def parse_sta(text, corners):
             body = sections.get(("table", corner, check))
             if body is None:
                 raise ReportError(f"OpenSTA: no {check} table at {corner}")
-            slacks[corner, check] = endpoint_slacks(body, f"{check} at {corner}")
+            requireds = {}
+            slacks[corner, check] = endpoint_slacks(body, f"{check} at {corner}", requireds)
+            required_times[corner, check] = requireds
         body = sections.get(("registers", corner, None))
         if body is None:
             raise ReportError(f"OpenSTA: no register section at {corner}")
@@ -103,7 +109,8 @@ def parse_sta(text, corners):
     return slacks, registers
 
 
-def endpoint_slacks(lines, where):
+def endpoint_slacks(lines, where, requireds=None):
+    requireds = {} if requireds is None else requireds
     slacks = {}
     table = False
     for line in lines:
@@ -115,10 +122,11 @@ def endpoint_slacks(lines, where):
         match = ENDPOINT.fullmatch(line.strip())
         if not match:
             raise ReportError(f"OpenSTA {where}: unread line {line!r}")
-        name, _, _, _, slack, verdict = match.groups()
+        name, _, required, _, slack, verdict = match.groups()
         if (float(slack) < 0) != (verdict == "VIOLATED"):
             raise ReportError(f"OpenSTA {where}: slack {slack} marked {verdict}")
         slacks[name] = float(slack)
+        requireds[name] = float(required)
     if not table or not slacks:
         raise ReportError(f"OpenSTA {where}: no endpoint")
     return slacks
@@ -144,7 +152,38 @@ def run_sta(results, libraries, design, work):
     (work / "sta.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise ReportError(f"sta: exit {done.returncode}, see {work / 'sta.log'}")
-    return parse_sta(done.stdout + done.stderr, libraries)
+    required_times = {}
+    slacks, registers = parse_sta(done.stdout + done.stderr, libraries, required_times)
+    return slacks, registers, required_times
+
+
+def sdc_budget(text):
+    """Period, uncertainty and output delay of a single-clock SDC, in ns."""
+    figures = {}
+    for key, pattern in (("period", r"create_clock .*-period (\S+)"),
+                         ("uncertainty", r"set_clock_uncertainty (\S+)"),
+                         ("output", r"set_output_delay (\S+)")):
+        values = {float(value) for value in re.findall(pattern, text)}
+        if len(values) != 1:
+            raise ReportError(f"SDC: {len(values)} values of the {key}, not one")
+        figures[key] = values.pop()
+    return figures
+
+
+def check_required(required_times, budget):
+    """The output ports' required times against the SDC, worked by hand.
+
+    An output port is captured by the ideal clock at the port, so its setup
+    check must end at the period less the uncertainty and the output delay,
+    and its hold check at the uncertainty less the output delay.
+    """
+    expected = {"setup": budget["period"] - budget["uncertainty"] - budget["output"],
+                "hold": budget["uncertainty"] - budget["output"]}
+    for (corner, check), requireds in required_times.items():
+        for name, required in requireds.items():
+            if abs(required - expected[check]) > 0.0015:
+                raise ReportError(f"{check} at {corner}: {name} is required at {required:.3f} ns, "
+                                  f"the SDC gives {expected[check]:.3f} ns")
 
 
 # ============================================================================
@@ -303,7 +342,11 @@ The core is {core:.2f} um2 in {run['rows']} rows. The cells other than fill cove
 =========
 
 OpenSTA timed the routed netlist with the flow's SPEF and final SDC at each
-corner's Liberty. The table gives the worst slack and its endpoint.
+corner's Liberty. The table gives the worst slack and its endpoint. Every
+endpoint's required time equals the one worked from the SDC (the period less
+the uncertainty and the output delay for setup, the uncertainty less the
+output delay for hold), and the worst slacks equal the flow's own final
+report within 10 ps.
 
 {rst_table(("Corner", "Check", "Worst slack ns", "Endpoint", "Endpoints"), slack_rows)}
 
@@ -343,7 +386,9 @@ def report(work, design, out, root=Path(".")):
         if not path.is_file():
             raise ReportError(f"{path}: missing")
 
-    slacks, registers = run_sta(results, libraries, design, root / "build" / "blockreport")
+    slacks, registers, required_times = run_sta(results, libraries, design,
+                                                root / "build" / "blockreport")
+    check_required(required_times, sdc_budget((results / "6_final.sdc").read_text()))
     def_text = (results / "6_final.def").read_text()
     counts, areas, core = placement(def_text, lef_sizes(lef_path.read_text(), "MACRO"),
                                     lef_sizes(technology_path.read_text(), "SITE"))

@@ -3,12 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import json
+import re
 from pathlib import Path
 
 import pytest
 
-from poise.blockreport import (ReportError, agreement, flow_metrics, lef_sizes, parse_sta,
-                               placement, stage_times, worst)
+from poise.blockreport import (ReportError, agreement, check_required, flow_metrics, lef_sizes,
+                               parse_sta, placement, sdc_budget, stage_times, worst)
 
 CASES = Path(__file__).parent / "cases" / "block"
 CORNERS = ["tt", "ss"]
@@ -77,6 +78,42 @@ def test_worst_is_the_least_in_either_order(order):
     values = {"Q[0]": 0.250, "Q[1]": -0.125}
     slacks, _ = parse_sta(sta_text({name: values[name] for name in order}), CORNERS)
     assert worst(slacks["ss", "setup"]) == ("Q[1]", -0.125)
+
+
+SDC = """create_clock -name clk -period 4.0000 [get_ports {CLK}]
+set_clock_uncertainty 0.1000 clk
+set_output_delay 0.8000 -clock [get_clocks {clk}] -add_delay [get_ports {Q[0]}]
+set_output_delay 0.8000 -clock [get_clocks {clk}] -add_delay [get_ports {Q[1]}]
+"""
+
+
+def test_recorded_required_times_match_the_sdc():
+    required = {}
+    parse_sta((CASES / "sta_counter16_core.log").read_text(), CORNERS, required)
+    assert required["ss", "setup"]["Q[15]"] == 3.1
+    assert required["tt", "hold"]["Q[1]"] == -0.7
+    check_required(required, sdc_budget(SDC))
+
+
+@pytest.mark.parametrize("check, value, message", [
+    ("setup", 3.102, "Q[0] is required at 3.102 ns, the SDC gives 3.100 ns"),
+    ("hold", -0.9, "Q[0] is required at -0.900 ns, the SDC gives -0.700 ns"),
+    ("setup", -0.7, "setup at ss"),
+    ("hold", 3.1, "hold at ss"),
+])
+def test_required_time_off_the_sdc_fails(check, value, message):
+    required = {("ss", "setup"): {"Q[0]": 3.1}, ("ss", "hold"): {"Q[0]": -0.7}}
+    required["ss", check]["Q[0]"] = value
+    with pytest.raises(ReportError, match=re.escape(message)):
+        check_required(required, sdc_budget(SDC))
+
+
+def test_sdc_with_two_output_delays_fails():
+    with pytest.raises(ReportError, match="2 values of the output"):
+        sdc_budget(SDC.replace("set_output_delay 0.8000 -clock [get_clocks {clk}] -add_delay "
+                               "[get_ports {Q[1]}]", "set_output_delay 0.7000 -clock clk Q[1]"))
+    with pytest.raises(ReportError, match="0 values of the period"):
+        sdc_budget(SDC.replace("create_clock", "create_generated_clock"))
 
 
 def test_timed_registers_are_read():
