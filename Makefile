@@ -22,7 +22,7 @@ timed = start=$$(date +%s); $(2); status=$$?; \
 	printf 'stage %-24s %5d s\n' $(1) $$(( $$(date +%s) - start )); exit $$status
 
 .PHONY: all views layout extract char liberty update platform block gatesim block-report \
-	block-check test signoff check clean
+	block-check margins-report test signoff check clean
 
 all: views char liberty block
 
@@ -72,6 +72,15 @@ update: views
 			build/views/$$cell/$$cell.v cells/$$cell/; \
 	done
 	cp build/views/$(SITE).site.lef lef/
+
+# ============================================================================
+# Studies
+# ============================================================================
+
+# The margin study at 20 points, its setting devices, the keeper sweep and the
+# second methods, on the netlist that make extract wrote
+margins-report: extract
+	$(PY) -m poise.study.report --jobs $(JOBS) --report doc/reports/margins.rst
 
 # ============================================================================
 # Block

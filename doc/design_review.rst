@@ -45,10 +45,13 @@ The findings of the first review are listed below.
      - mf drives ma directly, and every master write is ratioed and measured
        in the transparent state (sections 5 and 6). A check run gave 545 to
        904 mV over the 20 points, and 67 mV at sf with a 16 um pull-up.
-     - The write_margin row and the keeper pull-up fault, with the margin
-       study. The second-method check, in the margin study. The sizing
-       sweep of doc/sizing.rst (schematic, 1 mV steps) found at least
-       564 mV writing a 0 and 267 mV writing a 1 over the 20 points.
+     - The write_margin row, run by the margins bench of
+       signoff/pomx_core.toml at 20 points, and the fault entry
+       keeper_pullup_wide, whose factor of 24 comes from the sweep at sf in
+       doc/reports/margins.rst. The margin study on the extracted netlist
+       found 253.5 mV writing a 1 at ss, 1.60 V, -40 C and at least
+       584.6 mV writing a 0. Its second method, the open-loop sweep of ma,
+       agrees within 3.0%.
    * - 2
      - Two adjacent met1 or li1 tracks merged into one wire make legal
        geometry. DRC passes, and a fault judged by drc alone is not caught.
@@ -142,8 +145,12 @@ The findings of the first review are listed below.
      - moderate
      - Sensitivities are read from a DC sweep interpolated to 0.1 mV
        (section 6).
-     - The spread report's test against a case with a known answer, in the
-       margin study.
+     - The margin study reads each setting device from the fold of the
+       broken loop, a DC sweep interpolated to 0.1 mV
+       (doc/reports/margins.rst, section 3). tests/test_folds.py checks the
+       fold against a line with a known zero and the choice of device with
+       unequal moves in both orders. The spread report over drives 1, 2, 4
+       and 8 is not written yet.
 
 pomx_tap, pomx_fill_1, pomx_inv_2, pomx_buf_16 and pomx_dfbbp_1 pass drc,
 abutment, lvs, pex and lef under ``signoff run signoff/pomx_core.toml``, and
@@ -176,10 +183,10 @@ corrected the plan in three places, which are listed below.
      - serious
      - Section 6 names the case. With the RESET_B nfet placed next to ma at
        L = 2.0 um the trial gave 272 mV.
-     - The write_margin row and the Monte Carlo run, with the margin study.
-       The sizing of doc/sizing.rst keeps the RESET_B nfet at L = 2.0 um
-       next to ma, and its schematic sweep gave 267 mV at ss, 1.60 V,
-       -40 C.
+     - The write_margin row at 20 points. The margin study on the extracted
+       netlist found writing a 1 the hard case, 253.5 mV at ss, 1.60 V,
+       -40 C, set by the RESET_B nfet next to ma (MNmf0, -27.7 mV for a 10%
+       wider device). The Monte Carlo run is not built yet.
    * - 11
      - With CLK high the master is forced only through the weak keeper. A
        1.0 ns RESET_B pulse at ss, 1.60 V, 100 C was lost on release, and Q

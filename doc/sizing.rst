@@ -165,9 +165,11 @@ by an empty column, and the long keeper gates take nine sites.
 5. Limits of this study
 ========================
 
-The figures above were taken on the schematic with 1 fF loads, and the
-extracted netlist will shift them. The margins were read from a sweep with a
-1 mV step rather than bisected, and no sensitivity run, Monte Carlo run or
-second-method check was made. The falling CLK edge of 1.5 ns with D opposite
+The figures above were taken on the schematic with 1 fF loads. The margins
+were read from a sweep with a 1 mV step rather than bisected. The margin
+study on the extracted netlist, with its bisection, setting devices and
+second methods, is in doc/reports/margins.rst. It found 253.5 mV writing a 1
+and 581.2 mV of hold margin at the worst points, both above their bounds, so
+no device was re-sized for it. No Monte Carlo run was made. The falling CLK edge of 1.5 ns with D opposite
 to Q, the clock-to-Q delays and pomx_dfrtp_4 and pomx_dfstp_4 were not
 simulated. The slave and output devices keep the sizes of the first netlist.

@@ -201,11 +201,17 @@ def unit_fingers(rules, units, max_n, max_p):
         rooms = [max_n if device.model == rules.devices["nfet"] else max_p
                  for device in unit.devices]
         if unit.kind == "stack":
-            for device, room in zip(unit.devices, rooms):
-                if device.width > room:
+            # The series nfets stay one finger each; the parallel pfets share
+            # one finger count, since their strips alternate.
+            near, far, first, second = unit.devices
+            for device in (near, far):
+                if device.width > max_n:
                     raise PlaceError(f"{device.name}: W {device.width / 1000:g} um exceeds the "
-                                     f"row's {room / 1000:g} um, and a stack is one finger")
-            counts.append((1, 1))
+                                     f"row's {max_n / 1000:g} um, and a series nfet is one finger")
+            if first.width != second.width:
+                raise PlaceError(f"{first.name}, {second.name}: the parallel pfets of a stack "
+                                 "must have one width")
+            counts.append((1, device_fingers(rules, first, max_p)))
             continue
         found = {device.model: device_fingers(rules, device, room)
                  for device, room in zip(unit.devices, rooms)}

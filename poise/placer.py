@@ -322,21 +322,28 @@ def unit_sides(rules, unit, orientation, fingers=(1, 1)):
         return sides
 
     if unit.kind == "stack":
-        if fingers != (1, 1):
-            raise PlaceError(f"{unit.devices[0].name}: a NAND stack is drawn as one finger")
+        if fingers[0] != 1:
+            raise PlaceError(f"{unit.devices[0].name}: the series nfets of a NAND stack are "
+                             "drawn as one finger each")
         near, far, first, second = unit.devices
         spans = [max(strip_step(rules, near.length), strip_step(rules, first.length)),
                  max(strip_step(rules, far.length), strip_step(rules, second.length))]
         nitems = [Strip(near.drain), Gate(near.gate, near.length, near.name, spans[0]),
                   Strip(near.source, contacted=False),
                   Gate(far.gate, far.length, far.name, spans[1]), Strip(GROUND)]
-        pitems = [Strip(POWER), Gate(first.gate, first.length, first.name, spans[0]),
-                  Strip(first.drain), Gate(second.gate, second.length, second.name, spans[1]),
-                  Strip(POWER)]
+        # each further pair of pfet fingers repeats the pattern beyond the
+        # nfets' columns, at the pfets' own strip steps
+        pitems = [Strip(POWER)]
+        for index in range(fingers[1]):
+            first_span, second_span = spans if index == 0 else (0, 0)
+            pitems += [Gate(first.gate, first.length, first.name, first_span),
+                       Strip(first.drain),
+                       Gate(second.gate, second.length, second.name, second_span),
+                       Strip(POWER)]
         if orientation:
             nitems, pitems = mirror(nitems), mirror(pitems)
         return {"nfet": Side(0, tuple(nitems), near.width),
-                "pfet": Side(0, tuple(pitems), first.width)}
+                "pfet": Side(0, tuple(pitems), first.width // fingers[1])}
 
     # pass gate: the first device ends on the meeting strip, where the second begins
     ends = sorted({nfet.drain, nfet.source})

@@ -210,10 +210,22 @@ def test_fingered_stage_sides(rules, orientation, nets):
     assert len(strip_nets(sides["pfet"])) == 2
 
 
-def test_stack_of_two_fingers_fails(rules):
+def test_stack_of_two_nfet_fingers_fails(rules):
     unit, = units_of(rules, stack(rules, "0", "Y", "A", "B"), ["A", "B", "Y"])
-    with pytest.raises(PlaceError, match="MN00: a NAND stack is drawn as one finger"):
+    with pytest.raises(PlaceError, match="MN00: the series nfets of a NAND stack are drawn as "
+                                         "one finger each"):
         unit_sides(rules, unit, 0, fingers=(2, 1))
+
+
+@pytest.mark.parametrize("orientation", [0, 1])
+def test_stack_pfets_in_fingers(rules, orientation):
+    unit, = units_of(rules, stack(rules, "0", "Y", "A", "B"), ["A", "B", "Y"])
+    sides = unit_sides(rules, unit, orientation, fingers=(1, 3))
+    assert strip_nets(sides["pfet"]) == ["VPWR", "Y", "VPWR", "Y", "VPWR", "Y", "VPWR"]
+    gates = ["A", "B"] * 3
+    assert gate_nets(sides["pfet"]) == (gates if orientation == 0 else gates[::-1])
+    assert len(gate_nets(sides["nfet"])) == 2
+    assert sides["pfet"].width == WIDTH // 3
 
 
 @pytest.mark.parametrize("orientation, n_nets, gates", [
@@ -452,15 +464,28 @@ def test_stack_stays_one_finger(rules):
     assert logic.unit_fingers(rules, units, 4 * WIDTH, 4 * WIDTH) == (SINGLE,)
 
 
-@pytest.mark.parametrize("max_n, max_p, name", [(WIDTH, 4 * WIDTH, "MN00"),
-                                                (4 * WIDTH, WIDTH, "MP00")],
-                         ids=["n row short", "p row short"])
-def test_stack_wider_than_row_fails(rules, max_n, max_p, name):
-    devices = stack(rules, "0", "Y", "A", "B")
-    devices = [replace(device, width=2 * WIDTH) if device.name == name else device
-               for device in devices]
-    with pytest.raises(PlaceError, match=f"{name}: W 0.84 um exceeds"):
-        logic.unit_fingers(rules, units_of(rules, devices, ["A", "B", "Y"]), max_n, max_p)
+def test_stack_wider_than_n_row_fails(rules):
+    devices = [replace(device, width=2 * WIDTH) if device.name == "MN00" else device
+               for device in stack(rules, "0", "Y", "A", "B")]
+    with pytest.raises(PlaceError, match="MN00: W 0.84 um exceeds the row's 0.42 um"):
+        logic.unit_fingers(rules, units_of(rules, devices, ["A", "B", "Y"]), WIDTH, 4 * WIDTH)
+
+
+def test_stack_wider_than_p_row_takes_fingers(rules):
+    devices = [replace(device, width=2 * WIDTH) if device.name.startswith("MP") else device
+               for device in stack(rules, "0", "Y", "A", "B")]
+    units = units_of(rules, devices, ["A", "B", "Y"])
+    assert logic.unit_fingers(rules, units, 4 * WIDTH, WIDTH) == ((1, 2),)
+    assert logic.unit_fingers(rules, units, 4 * WIDTH, 2 * WIDTH - 5) == ((1, 2),)
+    assert logic.unit_fingers(rules, units, 4 * WIDTH, 2 * WIDTH) == (SINGLE,)
+
+
+def test_stack_of_unequal_pfets_fails(rules):
+    devices = [replace(device, width=2 * WIDTH) if device.name == "MP00" else device
+               for device in stack(rules, "0", "Y", "A", "B")]
+    with pytest.raises(PlaceError, match="MP00, MP01: the parallel pfets of a stack must have "
+                                         "one width"):
+        logic.unit_fingers(rules, units_of(rules, devices, ["A", "B", "Y"]), 4 * WIDTH, WIDTH)
 
 
 def test_search_of_too_wide_stack_fails(rules):

@@ -20,7 +20,7 @@ signoff/pomx_core.toml`. Every part not built yet stands as a row in
 | pomx_fill_1  | fill of one site                  | 0.46     | drc, abutment, lvs, pex, lef, liberty pass     |
 | pomx_inv_2   | Y = !A                            | 1.84     | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass |
 | pomx_buf_16  | X = A                             | 6.44     | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass |
-| pomx_dfbbp_1 | flip-flop with SET_B and RESET_B  | 27.60    | drc, abutment, lvs, pex, lef, original, logic, arcs pass; liberty lacks setup and hold; truth_table and divide_by_two pass at five corners |
+| pomx_dfbbp_1 | flip-flop with SET_B and RESET_B  | 27.60    | drc, abutment, lvs, pex, lef, original, logic, arcs pass; liberty lacks setup and hold; truth_table and divide_by_two pass at five corners; write_margin and hold_margin pass at 20 points |
 
 The logic cells and the flop are generated from their CDL. The placer keeps
 the netlist order and groups the devices into inverting stages, NAND stacks
@@ -31,7 +31,9 @@ split gate. The channel router puts the gate contacts above the N row, and
 in the flop also below the P row, and joins the nets between the rows with
 li1 columns and met1 trunks on the block's 0.34 um tracks. The channel is
 made as tall as its tracks need, never below 1.15 um, and each row's finger
-width follows from the room that the channel leaves. pomx_inv_2 has one
+width follows from the room that the channel leaves. A NAND stack keeps its
+series nfets as one finger each, and its parallel pfets take as many fingers
+as the P row needs. pomx_inv_2 has one
 finger in each row, pomx_buf_16 has fingers of 1.3 and 2.0 um, and
 pomx_dfbbp_1 has a channel of 3.25 um with six tracks. The flop's device
 sizes and their reasons are in doc/sizing.rst. Its truth, divide-by-two and
@@ -45,6 +47,14 @@ OpenROAD-flow-scripts and passes `signoff`'s routed check (DRC and LVS of the
 block's GDS). A gate-level simulation of the routed netlist with the cells'
 Verilog models clears, counts, sets and forces the counter. Its cells, area,
 slack and flow time are in doc/reports/counter16_core.rst.
+
+The flop's write and hold margins are bisected to 1 mV on the extracted
+netlist, with a DC source in series in the split net dn (at T1) or sf (at
+T4), at the five corners, 1.60 and 1.95 V and -40 and 100 C. The worst are
+253.5 mV writing a 1 at ss, 1.60 V, -40 C, against the bound of 100 mV, and
+581.2 mV holding a 0 at sf, 1.60 V, -40 C, against 150 mV.
+doc/reports/margins.rst tables every point, names the devices that set each
+margin and gives the keeper sweep behind the fault keeper_pullup_wide.
 
 The Liberty files lib/pomx_core__tt_025C_1v80.lib and
 lib/pomx_core__ss_100C_1v60.lib come from the project's own ngspice runs on the
@@ -72,6 +82,7 @@ package into it.
 | `make block` | runs OpenROAD-flow-scripts on counter16_core in `build/block/counter16_core`, printing the time of each flow stage |
 | `make gatesim` | simulates the routed netlist of counter16_core with Icarus Verilog |
 | `make block-report` | writes doc/reports/counter16_core.rst from the last `make block` |
+| `make margins-report` | runs the margin study on the extracted flop into `build/margins` and writes doc/reports/margins.rst |
 | `make -C study/sizing -j3` | reruns the flop's sizing sweeps on its schematic into `build/sizing` |
 | `make -C study/steps` | reruns the time-step study of the characterisation into `build/steps` |
 
