@@ -3,14 +3,18 @@
 # ----------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import pytest
 
 from poise.study.folds import (FoldOutside, crossing, fold_of, largest_square, loop_excess,
                                read_sweep)
 from poise.study.margins import CASES, MarginError
-from poise.study.report import POINTS, agreement, millivolts, setting_device, worst
+from poise.study.report import (POINTS, agreement, keeper_factor, millivolts, setting_device,
+                                worst)
+from poise.study.variants import drawn_variant
 
+ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
 
 
@@ -181,3 +185,40 @@ def test_millivolts_drops_the_sign_of_zero():
     assert millivolts(-0.00001, signed=True) == "0.0"
     assert millivolts(-0.0277, signed=True) == "-27.7"
     assert millivolts(0.0100, signed=True) == "+10.0"
+
+
+# ============================================================================
+# Keeper sweep
+# ============================================================================
+
+def sweep_of(values):
+    """Keeper results from {factor: [write margins at two points]}."""
+    keeper = {}
+    for factor, margins in values.items():
+        for index, margin in enumerate(margins):
+            keeper[factor, POINTS[index]] = {"write0": margin, "write1": 0.8}
+    return keeper
+
+
+def test_keeper_factor_is_the_least_that_fails():
+    keeper = sweep_of({1: [0.61, 0.65], 12: [0.24, 0.28], 16: [0.32, -0.021]})
+    assert keeper_factor(keeper) == 16
+    keeper = sweep_of({1: [0.61, 0.65], 12: [0.099, 0.28], 16: [0.32, -0.021]})
+    assert keeper_factor(keeper) == 12
+
+
+@pytest.mark.parametrize("margins", [[0.101, 0.099], [0.099, 0.101]])
+def test_keeper_factor_just_past_the_bound_in_either_order(margins):
+    assert keeper_factor(sweep_of({1: [0.6, 0.6], 12: margins})) == 12
+    assert keeper_factor(sweep_of({1: [0.6, 0.6], 12: [0.101, 0.101]})) is None
+
+
+def test_keeper_factor_counts_a_failed_write():
+    assert keeper_factor(sweep_of({1: [0.6, 0.6], 8: [0.4, None]})) == 8
+
+
+def test_variant_with_an_unknown_size_fails(tmp_path):
+    with pytest.raises(MarginError, match="pomx_dfbbp_1: no size keeper_wx"):
+        drawn_variant(ROOT / "cells" / "pomx_dfbbp_1" / "pomx_dfbbp_1.toml",
+                      {"keeper_wx": 1.0}, tmp_path / "variant",
+                      rules_path=ROOT / "rules" / "sky130_tall.toml")

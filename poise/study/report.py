@@ -17,6 +17,7 @@ from poise.study.folds import fold, hold_by_butterfly, write_by_open_loop
 from poise.study.margins import (CASES, BracketError, MarginError, margins_at, own_header,
                                  smallest)
 from poise.study.netedit import NetlistError, schematic_devices, schematic_map, widen
+from poise.study.variants import drawn_variant
 
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 SUPPLIES = [1.60, 1.95]
@@ -30,7 +31,8 @@ MASTER = ["MNd", "MPd", "MNt1", "MPt1", "MNmf0", "MNmf1", "MPmf0", "MPmf1",
 SLAVE = ["MNt3", "MPt3", "MNt4", "MPt4", "MNsb0", "MNsb1", "MPsb0", "MPsb1",
          "MNsf0", "MNsf1", "MPsf0", "MPsf1"]
 KEEPER_PULL_UP = ["MPmf0", "MPmf1"]
-KEEPER_FACTORS = [1, 2, 4, 8, 16, 24, 32]
+KEEPER_FACTORS = [1, 2, 4, 6, 8, 12, 16]
+KEEPER_WIDTH_UM = 0.42
 
 # The second methods agree with the study within this share.
 AGREEMENT = 0.10
@@ -123,18 +125,35 @@ def write_margins(netlist, header, vdd, folder):
         return found
 
 
-def keeper_sweep(netlist, cdl, points, workers, out):
-    """Write margins with the keeper's pull-up widened, at each factor and point."""
-    mapping = schematic_map(schematic_devices(cdl), netlist)
-    fingers = [name for device in KEEPER_PULL_UP for name in mapping[device]]
+def keeper_sweep(params_path, points, workers, out):
+    """Write margins of the flop redrawn with the keeper's pull-up widened.
+
+    Each factor's cell is drawn and extracted as the fault's build would make
+    it, because the extra fingers change the pull-up by more than a wider
+    device line in the netlist does.
+    """
+    netlists = pool([(factor, drawn_variant,
+                      (params_path, {"keeper_wp": KEEPER_WIDTH_UM * factor},
+                       out / "keeper" / f"x{factor}" / "project"))
+                     for factor in KEEPER_FACTORS], workers)
     tasks = []
     for factor in KEEPER_FACTORS:
-        text = widen(netlist, fingers, factor) if factor != 1 else netlist
+        text, _ = netlists[factor]
         for point in points:
             tasks.append(((factor, point), write_margins,
                           (text, own_header(point.process, point.temp), point.vdd,
                            out / "keeper" / f"x{factor}" / point.name)))
     return pool(tasks, workers)
+
+
+def keeper_factor(keeper, bound_mv=BOUNDS_MV["write"]):
+    """The least factor at which a write at some point falls below the bound."""
+    for factor in KEEPER_FACTORS:
+        values = [value for (each, _), margins in keeper.items() if each == factor
+                  for value in margins.values()]
+        if any(value is None or value * 1000 < bound_mv for value in values):
+            return factor
+    return None
 
 
 def agreement(study, second):
@@ -170,7 +189,7 @@ def describe_run(workers):
                                 text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         raise MarginError("git describe failed, so the run cannot be named") from None
-    return f"``make margins-report`` at {commit} on {datetime.date.today().isoformat()}, " \
+    return f"``make margins-report`` at {commit} on {datetime.date.today().isoformat()} " \
            f"with {workers} ngspice processes"
 
 
@@ -191,7 +210,7 @@ def render(run, results, worsts, sensitivities, keeper, methods, seconds):
     keeper_points = sorted({point for _, point in keeper}, key=lambda point: POINTS.index(point))
     keeper_rows = []
     for factor in KEEPER_FACTORS:
-        cells = [f"x{factor}", f"{0.42 * factor:.2f}"]
+        cells = [f"x{factor}", f"{KEEPER_WIDTH_UM * factor:.2f}"]
         for point in keeper_points:
             margins = keeper[factor, point]
             shown = [f"{margins[name] * 1000:.1f}" if margins[name] is not None else "fails"
@@ -204,7 +223,17 @@ def render(run, results, worsts, sensitivities, keeper, methods, seconds):
     setting = {kind: max(changes.items(), key=lambda item: (abs(item[1]), item[0]))
                for kind, (base, changes) in sensitivities.items()}
     folds = {kind: base for kind, (base, changes) in sensitivities.items()}
-    run_text = paragraph(f"Every figure below comes from {run}, with the kit's combined "
+    factor = keeper_factor(keeper)
+    keeper_text = paragraph(
+        f"The flop was redrawn and extracted with the master keeper's pfets "
+        f"({', '.join(KEEPER_PULL_UP)}) widened by each factor, and the table gives writing 0 "
+        f"and writing 1 at the sf points in mV. A negative figure is a write that needs the "
+        f"source's help, and \"fails\" is a write that fails even with half the supply "
+        f"aiding it. "
+        + (f"The least factor that takes a write below the bound of {BOUNDS_MV['write']} mV "
+           f"is {factor}, which the fault keeper_pullup_wide uses."
+           if factor else f"No factor took a write below {BOUNDS_MV['write']} mV."))
+    run_text = paragraph(f"Every figure below comes from {run} and the kit's combined "
                          f"models. The study took {seconds:.0f} s.")
     setting_text = paragraph(
         f"At the worst point of each margin every device of its loop was widened by 10% in "
@@ -262,10 +291,7 @@ The least margin of each kind and the point where it falls are below.
 4. Keeper pull-up
 =================
 
-The master keeper's pfets ({', '.join(KEEPER_PULL_UP)}) were widened by each
-factor at the sf points, and the table gives writing 0 and writing 1 in mV. A
-negative figure is a write that needs the source's help, and "fails" is a
-write that fails even with half the supply aiding it.
+{keeper_text}
 
 {table(("Factor", "W um", *[point.label for point in keeper_points]), keeper_rows)}
 
@@ -283,7 +309,7 @@ the two slave gates (sb against sa, and sf against sb). Each must agree within
 """
 
 
-def run_study(netlist_path, cdl_path, workers, out, report):
+def run_study(netlist_path, cdl_path, params_path, workers, out, report):
     start = time.monotonic()
     netlist = Path(netlist_path).read_text()
     cdl = Path(cdl_path).read_text()
@@ -300,7 +326,7 @@ def run_study(netlist_path, cdl_path, workers, out, report):
                                           workers, out / "sensitivity" / kind)
 
     sf_points = [point for point in POINTS if point.process == "sf"]
-    keeper = keeper_sweep(netlist, cdl, sf_points, workers, out)
+    keeper = keeper_sweep(params_path, sf_points, workers, out)
 
     point, name, value = worsts["write"]
     header = own_header(point.process, point.temp)
@@ -324,13 +350,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m poise.study.report")
     parser.add_argument("--netlist", default="build/extracted/pomx_dfbbp_1.spice")
     parser.add_argument("--cdl", default="cells/pomx_dfbbp_1/pomx_dfbbp_1.cdl")
+    parser.add_argument("--params", default="cells/pomx_dfbbp_1/pomx_dfbbp_1.toml")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--out", default="build/margins")
     parser.add_argument("--report", default="doc/reports/margins.rst")
     arguments = parser.parse_args(argv)
     try:
-        _, misses = run_study(arguments.netlist, arguments.cdl, arguments.jobs, arguments.out,
-                              arguments.report)
+        _, misses = run_study(arguments.netlist, arguments.cdl, arguments.params,
+                              arguments.jobs, arguments.out, arguments.report)
     except (NetlistError, OSError) as error:
         print(f"margins: {error}", file=sys.stderr)
         return 1
