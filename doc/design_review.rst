@@ -47,7 +47,7 @@ The findings of the first review are listed below.
        904 mV over the 20 points, and 67 mV at sf with a 16 um pull-up.
      - The write_margin row, run by the margins bench of
        signoff/pomx_core.toml at 20 points, and the fault entry
-       keeper_pullup_wide, whose factor of 24 comes from the sweep at sf in
+       keeper_pullup_wide, whose factor of 16 comes from the sweep at sf in
        doc/reports/margins.rst. The margin study on the extracted netlist
        found 253.5 mV writing a 1 at ss, 1.60 V, -40 C and at least
        584.6 mV writing a 0. Its second method, the open-loop sweep of ma,

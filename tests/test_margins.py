@@ -217,3 +217,13 @@ def test_deck_names_both_split_nets():
     assert "Vhold xdut.sf_t4 xdut.sf 0" in text
     assert text.count("while step < 12") == 2 and text.count("while step < 11") == 2
     assert "let lo = -0.9" in text
+
+
+def test_decision_at_a_printed_threshold_stands():
+    # the deck saw 10.000004 mV of drift and called it moving; six digits print 0.01
+    lines = good_output().splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("poise step hold0"))
+    words = lines[index].split()
+    words[3], words[4], words[5] = "0.5", str(0.5 + SETTLE_V), "1"
+    lines[index] = " ".join(words)
+    assert parse_margins("\n".join(lines), VDD)

@@ -29,6 +29,7 @@ SETTLE_V = 0.010
 STEP_PS = 20
 MAX_STEP_PS = 50
 RESOLUTION_V = 0.001
+PRINTED_V = 1e-5
 
 # A write that fails with no source against it has a negative margin, so the
 # write bracket reaches down to a source of half the supply aiding the write.
@@ -85,6 +86,16 @@ def flipped(case, vdd, final, early):
     moving = abs(final - early) > SETTLE_V
     across = final < vdd / 2 if case.forced_high else final > vdd / 2
     return moving or across
+
+
+def undecided(vdd, final, early):
+    """Whether the printed levels lie too near a threshold to decide again.
+
+    ngspice prints six significant digits, so a level within PRINTED_V of a
+    threshold may have fallen on either side of it in the deck.
+    """
+    return (abs(abs(final - early) - SETTLE_V) < PRINTED_V
+            or abs(final - vdd / 2) < PRINTED_V)
 
 
 def low_end(case, vdd):
@@ -202,7 +213,8 @@ def parse_margins(text, vdd, cases=CASES, source="ngspice"):
             raise MarginError(f"{source}: no result of {case.name}")
         low, high = results[case.name]
         for mid, final, early, decision in steps.get(case.name, []):
-            if bool(decision) != flipped(case, vdd, final, early):
+            if bool(decision) != flipped(case, vdd, final, early) and \
+                    not undecided(vdd, final, early):
                 raise MarginError(f"{case.name}: the deck's decision at {mid:g} V differs "
                                   "from its levels")
         if len(steps.get(case.name, [])) != steps_for(case, vdd):
