@@ -22,7 +22,7 @@ timed = start=$$(date +%s); $(2); status=$$?; \
 	printf 'stage %-24s %5d s\n' $(1) $$(( $$(date +%s) - start )); exit $$status
 
 .PHONY: all views layout extract char liberty update platform block gatesim block-report \
-	block-check margins-report test signoff check clean
+	block-check margins-report constraint-check constraint-sweep test signoff check clean
 
 all: views char liberty block
 
@@ -57,6 +57,19 @@ extract: $(VENV)/.installed
 
 char: extract
 	$(PY) -m poise characterise $(CELLS) $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
+
+# Second readings from swept waveforms: one setup and one removal point within
+# 10 ps of their bisection, and every pulse width working at its width and
+# failing 30% shorter, at both corners
+constraint-check: $(VENV)/.installed
+	$(MAKE) --no-print-directory -j$(JOBS) constraint-sweep \
+		$(addprefix constraint-pulses-,$(CORNERS))
+
+constraint-sweep:
+	$(PY) -m poise.characterise.sweepread --corner tt --work build/char/sweeps
+
+constraint-pulses-%:
+	$(PY) -m poise.characterise.sweepread --pulses --corner $* --work build/char/pulses
 
 # Liberty alone, from the results already in build/char
 liberty: $(VENV)/.installed
@@ -137,6 +150,7 @@ check:
 	@$(call timed,venv,$(MAKE) --no-print-directory $(VENV)/.installed)
 	@$(call timed,build,$(MAKE) --no-print-directory views)
 	@$(call timed,characterise,$(MAKE) --no-print-directory char liberty)
+	@$(call timed,constraint_check,$(MAKE) --no-print-directory constraint-check)
 	@$(call timed,block,$(MAKE) --no-print-directory block)
 	@$(call timed,block_checks,$(MAKE) --no-print-directory gatesim block-check)
 	@$(call timed,pytest,$(MAKE) --no-print-directory test)

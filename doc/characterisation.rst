@@ -336,10 +336,75 @@ outside 10% of the other edge's, so a factor of 2 or exchanged edges fail.
 The figures are from ``.venv/bin/pytest -q -s tests/test_hand_delay.py`` of
 2026-12-20 at commit bd9a2bd with local changes, on 8 cores.
 
-10. Not characterised
-=====================
+10. Constraint arcs
+===================
 
-Setup, hold, recovery and removal of pomx_dfbbp_1, and its minimum pulse
-widths of CLK, SET_B and RESET_B, are not characterised yet. The Liberty
-holds no constraint arcs for it, and its Verilog specify block holds no
-timing checks.
+Setup and hold of D (rising and falling), recovery and removal of SET_B and
+RESET_B are searched on 3 by 3 tables of constrained and CLK transition
+(0.01, 0.15 and 1.5 ns), and the shortest pulses of CLK high and low and of
+SET_B and RESET_B low as one figure each. A constraint is measured from the
+related pin at half the supply to the constrained pin at half the supply, as
+Liberty defines it, and a pulse between its two half-supply points. Each
+value is the least that meets its criterion, found by bisection to 1 ps.
+
+The criterion of each arc is given below.
+
+===================  ==============================================================
+Arc                  Criterion
+===================  ==============================================================
+setup, hold          CLK to Q within 10% of its value with D far from the edge, and
+                     Q and Q_N within 10% of their rails at the end of the window.
+                     Setup must capture the new D, hold the old one.
+recovery             The same, with SET_B (or RESET_B) released before CLK and D
+                     opposing the forced state, so Q must take D.
+removal              SET_B (or RESET_B) released after CLK rises, D opposing the
+                     forced state. Q and Q_N must stay on their forced sides from
+                     the release until CLK falls 3 ns after it rose, and be within
+                     10% of their rails there.
+SET_B, RESET_B low   The same kept-state test, for a pulse applied 0.5 ns after CLK
+                     rises, with CLK falling 1 ns after the release.
+CLK high, CLK low    The flop must capture a D that opposes Q and hold it: Q and Q_N
+                     within 10% of their rails 2.5 ns after the pulse.
+===================  ==============================================================
+
+The 10% clock-to-Q pushout is kept for setup, hold and recovery, because
+signoff's arcs check, which runs each of these at one grid point at its
+value and 30% short of it, passed all eight arcs at both corners with it
+(``signoff run signoff/pomx_core.toml --only liberty,arcs``, 142 of 142
+items). The failure boundary would lie closer to the edge and leave no
+room for the check's shortened run to be disturbed. Removal and the
+asynchronous pulses cannot use a pushout, because a correct release makes no
+Q edge, and while CLK is high the master is forced only through its keeper.
+A release that comes before the keeper has flipped ma lets the master's old
+value through T3, so they use the kept-state test. Recovery comes out
+negative, because D is still captured when SET_B or RESET_B is released
+shortly after CLK rises, until the keeper has flipped ma. The window between
+the recovery and the removal is the span in which a release may lose the
+forced state and the capture alike.
+
+Pulses are searched with edges of 0.01 ns, because a pulse can be no
+shorter than its own two ramps, 0.5 ns at the middle transition of 0.15 ns.
+signoff's arcs check does not simulate min_pulse_width, so ``make
+constraint-check`` runs every pulse of both corners at its width and 30%
+shorter, reading Q and Q_N from the written waveforms. Every pulse works at
+its width and fails shorter.
+
+Each table is one deck, whose searches run in an order in which each point
+follows a solved neighbour (a snake through the table). The first search of
+a table brackets -1 to 2 ns (a pulse from its two ramps to 2 ns), and every
+later one starts 50 ps beyond the least and the greatest of its solved
+neighbours. A bracket end that gives the wrong result is moved out by
+doubling steps, at most six times, and a bracket that still does not hold
+stops the search. Each try prints its offset, its figures and its decision,
+and the reader replays the whole search from the figures with the same
+rules, so a decision or a bracket that the deck got wrong fails the run. A
+measurement that ngspice cannot make, such as a Q that never crosses half
+the supply, reads as a failed try and never as a zero.
+
+One setup point (D rising, 0.15 and 0.15 ns) and one removal point (SET_B,
+0.15 and 0.15 ns) are found again at tt by a plain sweep of the data or
+release time in steps of 5 ps on a grid of whole steps, with Q read from the
+written waveforms by poise/characterise/sweepread.py (``make
+constraint-check``). The sweep gave 240.0 ps against the bisection's 238.6 ps
+for the setup, and 215.0 ps against 211.1 ps for the removal, each within
+the sweep's step.

@@ -128,6 +128,50 @@ def test_liberty_without_cell_writes_nothing(tmp_path, capsys):
 
 
 # ============================================================================
+# Liberty and Verilog with constraint arcs
+# ============================================================================
+
+CHAR_CASES = ROOT / "tests" / "cases" / "char"
+FLOP = "pomx_dfbbp_1"
+FLOP_LIBERTY = "pomx_core__tt_025C_1v80.lib"
+
+
+def write_liberty(out, char_dir=CHAR_CASES):
+    return main(["liberty", FLOP, "--library", "pomx_core", "--corner", "tt",
+                 "--cells-dir", str(CELLS_DIR), "--char", str(char_dir), "--out", str(out)])
+
+
+def test_liberty_command_writes_constraint_arcs(tmp_path):
+    assert write_liberty(tmp_path) == 0
+    text = (tmp_path / FLOP_LIBERTY).read_text()
+    for timing_type in ("setup_rising", "hold_rising", "recovery_rising", "removal_rising"):
+        assert f"timing_type : {timing_type};" in text, timing_type
+    assert "min_pulse_width_high : 0.21;" in text
+
+
+def test_liberty_command_without_constraints_writes_nothing(tmp_path, capsys):
+    char_dir = tmp_path / "char"
+    char_dir.mkdir()
+    text = (CHAR_CASES / f"{FLOP}.tt.json").read_text()
+    (char_dir / f"{FLOP}.tt.json").write_text(text.replace('"constraints"', '"dropped"'))
+    assert write_liberty(tmp_path / "lib", char_dir) != 0
+    assert not (tmp_path / "lib").exists()
+    assert "the constraint arc D setup_rising is missing" in capsys.readouterr().err
+
+
+def test_flop_verilog_from_liberty_holds_timing_checks(tmp_path):
+    assert write_liberty(tmp_path / "lib") == 0
+    status = main(["build", FLOP, "--rules", str(RULE_FILE), "--cells-dir", str(CELLS_DIR),
+                   "--out", str(tmp_path / "out"), "--liberty",
+                   str(tmp_path / "lib" / FLOP_LIBERTY)])
+    assert status == 0
+    text = (tmp_path / "out" / "views" / FLOP / f"{FLOP}.v").read_text()
+    checks = re.findall(r"^    \$(setuphold|recrem|width)\(", text, re.MULTILINE)
+    assert checks == ["setuphold"] * 2 + ["recrem"] * 2 + ["width"] * 4
+    assert "no timing checks" not in text
+
+
+# ============================================================================
 # Committed views
 # ============================================================================
 

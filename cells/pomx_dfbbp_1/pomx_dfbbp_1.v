@@ -44,5 +44,15 @@ module pomx_dfbbp_1 (CLK, D, Q, Q_N, RESET_B, SET_B, VGND, VPWR);
     (negedge SET_B => (Q_N +: SET_B)) = (0.603);
     (negedge RESET_B => (Q +: RESET_B)) = (0.458);
     (negedge RESET_B => (Q_N -: RESET_B)) = (0.381);
+
+    // timing checks at 0.15 ns data and clock transition
+    $setuphold(posedge CLK, posedge D, 0.239, -0.064);
+    $setuphold(posedge CLK, negedge D, 0.123, -0.030);
+    $recrem(posedge SET_B, posedge CLK, -0.132, 0.211);
+    $recrem(posedge RESET_B, posedge CLK, -0.315, 0.379);
+    $width(posedge CLK, 0.233);
+    $width(negedge CLK, 0.210);
+    $width(negedge SET_B, 0.497);
+    $width(negedge RESET_B, 0.640);
   endspecify
 endmodule

@@ -52,6 +52,9 @@ def corner(name):
 TRANSITIONS_NS = (0.01, 0.05, 0.15, 0.5, 1.5)
 LOADS_FF = (0.5, 5.0, 20.0, 50.0, 120.0)
 
+# Constraint tables: constrained and related pin transition in ns
+CONSTRAINT_NS = (0.01, 0.15, 1.5)
+
 # Thresholds of the kit: delay at half supply, slew from 20% to 80%
 DELAY_THRESHOLD = 0.5
 SLEW_LOW = 0.2

@@ -11,9 +11,10 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from poise.characterise import constraints
 from poise.characterise import deck as decks
 from poise.characterise.arcs import ArcError, cell_model
-from poise.characterise.grid import TRANSITIONS_NS, loads_ff
+from poise.characterise.grid import CONSTRAINT_NS, TRANSITIONS_NS, loads_ff
 from poise.characterise.measure import parse_output
 from poise.characterise.tables import reduce_arcs, reduce_leakage, reduce_pins
 from poise.characterise.units import cell_units
@@ -25,15 +26,19 @@ LOAD_SECONDS = 9.0
 SECONDS_PER_NS = 0.035
 FLOP_DEVICES = 40
 
+# tries of a constraint search, seeded or not, as seen on pomx_dfbbp_1
+TRIES_PER_SEARCH = 12
+
 
 @dataclass
 class Job:
     corner: object
     name: str
-    kind: str                           # transient or leakage
+    kind: str                           # transient, leakage or constraint
     cells: list                         # names of the cells it serves
     units: list = field(default_factory=list)
     states: list = field(default_factory=list)
+    searches: list = field(default_factory=list)
     devices: int = FLOP_DEVICES
     text: str = ""
     expected: dict = field(default_factory=dict)
@@ -43,6 +48,7 @@ class Job:
     @property
     def cost(self):
         simulated = sum(unit.stop for unit in self.units)
+        simulated += sum(search.stop.base for search in self.searches) * TRIES_PER_SEARCH
         return LOAD_SECONDS + simulated * SECONDS_PER_NS * self.devices / FLOP_DEVICES + 1.0
 
 
@@ -105,6 +111,19 @@ def plan(models, netlists, corners, workers):
         if leaking:
             jobs.append(Job(corner, "leakage", "leakage", leaking))
 
+    # one deck a constraint table, whose searches seed each other in order
+    searched = []
+    for corner in corners:
+        for name, model in models.items():
+            if model.kind != "flop":
+                continue
+            pins = [pin for pin in ("SET_B", "RESET_B") if pin in model.inputs]
+            tables = dict(constraints.arc_tables(pins))
+            tables["pulses"] = constraints.pulse_searches(pins)
+            for table, searches in tables.items():
+                searched.append(Job(corner, f"{name}.{table}", "constraint", [name],
+                                    searches=searches, devices=netlists[name][2]))
+
     # Two equal decks need both split before the estimate falls, so a split
     # that keeps the estimate is taken too, while the deck is worth two loads.
     while True:
@@ -120,10 +139,13 @@ def plan(models, netlists, corners, workers):
             break
         jobs = trial
 
+    jobs += searched
+
     # Number the parts of each cell and corner in unit order.
     for corner in corners:
         for name in models:
-            parts = [job for job in jobs if job.corner is corner and job.name == name]
+            parts = [job for job in jobs if job.corner is corner and job.name == name
+                     and job.kind == "transient"]
             parts.sort(key=lambda job: order[name][job.units[0].name])
             for number, job in enumerate(parts, 1):
                 job.name = f"{name}.part{number}"
@@ -140,6 +162,12 @@ def render(job, models, netlists, folder):
         job.text = decks.transient_deck(models[cell], ports, corner, path, job.units,
                                         part, deck_name)
         job.expected = {unit.name: [m.key for m in unit.measures] for unit in job.units}
+    elif job.kind == "constraint":
+        cell = job.cells[0]
+        path, ports, _ = netlists[cell]
+        job.text = constraints.render_deck(job.searches, corner, path,
+                                           [decks.node(port) for port in ports],
+                                           decks.pdk_file(decks.MODELS), job.name)
     else:
         cells = [(models[cell], netlists[cell][1]) for cell in job.cells]
         paths = [netlists[cell][0] for cell in job.cells]
@@ -168,8 +196,55 @@ def run_deck(job, folder):
     text = (folder / "deck.log").read_text(errors="replace")
     if result.returncode != 0:
         raise ArcError(f"{folder / 'deck.log'}: ngspice exited with {result.returncode}")
-    job.figures = parse_output(text, job.expected, source=str(folder / "deck.log"))
+    if job.kind == "constraint":
+        job.figures = constraints.parse_searches(text, job.searches, job.corner.vdd,
+                                                 source=str(folder / "deck.log"))
+    else:
+        job.figures = parse_output(text, job.expected, source=str(folder / "deck.log"))
     return job
+
+
+def constraint_tables(found, model):
+    """The Liberty constraint groups of a flop from its searches, in ns."""
+    def table(arc):
+        rows = []
+        for row in range(len(CONSTRAINT_NS)):
+            values = []
+            for column in range(len(CONSTRAINT_NS)):
+                key = f"{arc}.c{row}.r{column}"
+                if key not in found:
+                    raise ArcError(f"{model.name}: no search result {key}")
+                values.append(round(found[key], 4))
+            rows.append(values)
+        return rows
+
+    index = {"constrained_ns": list(CONSTRAINT_NS), "related_ns": list(CONSTRAINT_NS)}
+    groups = []
+    for family in ("setup", "hold"):
+        groups.append({"pin": "D", "related": "CLK", "timing_type": f"{family}_rising", **index,
+                       "tables": {"rise": table(f"{family}_rise"),
+                                  "fall": table(f"{family}_fall")}})
+    for pin in ("SET_B", "RESET_B"):
+        if pin not in model.inputs:
+            continue
+        for family in ("recovery", "removal"):
+            groups.append({"pin": pin, "related": "CLK", "timing_type": f"{family}_rising",
+                           **index, "tables": {"rise": table(f"{family}_{pin}")}})
+    return groups
+
+
+def pulse_widths(found, model):
+    def value(key):
+        if key not in found:
+            raise ArcError(f"{model.name}: no search result {key}")
+        return round(found[key], 4)
+
+    pulses = [{"pin": "CLK", "high_ns": value("pulse_CLK_high"),
+               "low_ns": value("pulse_CLK_low")}]
+    for pin in ("SET_B", "RESET_B"):
+        if pin in model.inputs:
+            pulses.append({"pin": pin, "low_ns": value(f"pulse_{pin}_low")})
+    return pulses
 
 
 def characterise(names, params, netlist_dir, corners, workers, out):
@@ -197,12 +272,15 @@ def characterise(names, params, netlist_dir, corners, workers, out):
     print(f"characterise: {len(jobs)} decks on {workers} workers")
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run_deck, job, folders[id(job)]): job for job in jobs}
+        # the longest decks first, so that the last ones to start are short
+        ordered = sorted(jobs, key=lambda job: -job.cost)
+        futures = {pool.submit(run_deck, job, folders[id(job)]): job for job in ordered}
         for done, future in enumerate(as_completed(futures), 1):
             job = future.result()
+            runs = len(job.units) or len(job.states) or len(job.searches)
             print(f"characterise: {done} of {len(jobs)} decks done "
-                  f"({job.corner.name} {job.name}, {len(job.units) or len(job.states)} runs, "
-                  f"{job.seconds:.0f} s)", flush=True)
+                  f"({job.corner.name} {job.name}, {runs} "
+                  f"{'searches' if job.searches else 'runs'}, {job.seconds:.0f} s)", flush=True)
     elapsed = time.monotonic() - start
 
     written = []
@@ -229,6 +307,14 @@ def characterise(names, params, netlist_dir, corners, workers, out):
                 "decks": len(parts),
                 "seconds": round(sum(job.seconds for job in parts), 1),
             }
+            searched = [job for job in jobs if job.corner is corner and job.kind == "constraint"
+                        and job.cells == [name]]
+            if searched:
+                found = {key: value for job in searched for key, value in job.figures.items()}
+                result["constraints"] = constraint_tables(found, model)
+                result["pulses"] = pulse_widths(found, model)
+                result["searches"] = len(found)
+                result["search_seconds"] = round(sum(job.seconds for job in searched), 1)
             path = Path(out) / "char" / f"{name}.{corner.name}.json"
             path.write_text(json.dumps(result, indent=1) + "\n")
             written.append(path)

@@ -3,12 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import json
+import math
 import re
+from collections import namedtuple
 from pathlib import Path
 
 from poise.characterise.arcs import cell_model
 from poise.characterise.grid import (
-    TRANSITIONS_NS, LOADS_FF, GridError, corner as find_corner, index_of)
+    CONSTRAINT_NS, TRANSITIONS_NS, LOADS_FF, GridError, corner as find_corner, index_of)
 from poise.netlist import TEMPLATES
 from poise.rules import RuleError
 
@@ -48,10 +50,48 @@ def footprint(name):
 
 
 # ============================================================================
+# Constraint arcs
+# ============================================================================
+
+CLOCK = "CLK"
+
+# A constraint arc against the clock: the constrained pin, the Liberty timing
+# type and the edges of the constrained pin that have a table
+Constraint = namedtuple("Constraint", "pin timing_type edges")
+
+# A pin's minimum pulse widths: the pin and the levels that are held
+PulseWidth = namedtuple("PulseWidth", "pin levels")
+
+
+def asynchronous_pins(model):
+    return [pin for pin in ("SET_B", "RESET_B") if pin in model.inputs]
+
+
+def constraint_arcs(model):
+    """The constraint arcs that a cell's result and Liberty must hold."""
+    if model.kind != "flop":
+        return []
+    arcs = [Constraint("D", "setup_rising", ("rise", "fall")),
+            Constraint("D", "hold_rising", ("rise", "fall"))]
+    for pin in asynchronous_pins(model):
+        arcs += [Constraint(pin, "recovery_rising", ("rise",)),
+                 Constraint(pin, "removal_rising", ("rise",))]
+    return arcs
+
+
+def pulse_widths(model):
+    """The minimum pulse widths that a cell's result and Liberty must hold."""
+    if model.kind != "flop":
+        return []
+    return [PulseWidth(CLOCK, ("high", "low"))] + [
+        PulseWidth(pin, ("low",)) for pin in asynchronous_pins(model)]
+
+
+# ============================================================================
 # Reading the results
 # ============================================================================
 
-def load_result(path, cell, corner):
+def load_result(path, model, corner):
     try:
         result = json.loads(Path(path).read_text())
     except OSError:
@@ -59,7 +99,7 @@ def load_result(path, cell, corner):
     except json.JSONDecodeError as error:
         raise LibertyError(f"{path}: not a result file ({error})") from None
     try:
-        check_result(result, cell, corner)
+        check_result(result, model, corner)
     except (KeyError, TypeError, AttributeError) as error:
         raise LibertyError(f"{path}: not a result file ({type(error).__name__} {error})") from None
     except RuleError as error:
@@ -68,13 +108,91 @@ def load_result(path, cell, corner):
 
 
 def is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool)
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value))
 
 
-def check_result(result, cell, corner):
-    if result["cell"] != cell or result["corner"]["name"] != corner.name:
+def on_grid(values, grid):
+    return (isinstance(values, list) and len(values) == len(grid)
+            and all(is_number(value) and math.isclose(value, point, rel_tol=1e-6)
+                    for value, point in zip(values, grid)))
+
+
+def check_constraints(result, model):
+    expected = {(arc.pin, arc.timing_type): arc for arc in constraint_arcs(model)}
+    if not expected:
+        if result.get("constraints") or result.get("pulses"):
+            raise LibertyError(f"{model.name} has no constraint arcs or pulse widths, "
+                               f"but the result holds some")
+        return
+
+    # Setup, hold, recovery and removal
+    found = {}
+    for entry in result.get("constraints", []):
+        key = (entry["pin"], entry["timing_type"])
+        name = " ".join(key)
+        if key not in expected:
+            raise LibertyError(f"{name} is no constraint arc of {model.name}")
+        if key in found:
+            raise LibertyError(f"{name} is given twice")
+        found[key] = entry
+        for field in ("related", "constrained_ns", "related_ns", "tables"):
+            if field not in entry:
+                raise LibertyError(f"{name} has no {field}")
+        if entry["related"] != CLOCK:
+            raise LibertyError(f"{name} is related to {entry['related']}, not {CLOCK}")
+        for axis in ("constrained_ns", "related_ns"):
+            if not on_grid(entry[axis], CONSTRAINT_NS):
+                raise GridError(f"{name} {axis} {entry[axis]} is not the grid "
+                                f"{row(CONSTRAINT_NS)}")
+        tables = entry["tables"]
+        for edge in expected[key].edges:
+            if edge not in tables:
+                raise LibertyError(f"{name} has no {edge} table")
+        for edge in tables:
+            if edge not in expected[key].edges:
+                raise LibertyError(f"{name} holds a {edge} table, which it must not")
+            rows = tables[edge]
+            size = len(CONSTRAINT_NS)
+            if (not isinstance(rows, list) or len(rows) != size
+                    or any(not isinstance(values, list) or len(values) != size
+                           for values in rows)):
+                raise GridError(f"{name} {edge} is not a {size} by {size} table")
+            if not all(is_number(value) for values in rows for value in values):
+                raise LibertyError(f"{name} {edge} holds a value that is not a number")
+    for key in expected:
+        if key not in found:
+            raise LibertyError(f"the constraint arc {' '.join(key)} is missing; run make char")
+
+    # Minimum pulse widths
+    widths = {width.pin: width for width in pulse_widths(model)}
+    given = {}
+    for entry in result.get("pulses", []):
+        pin = entry["pin"]
+        if pin not in widths:
+            raise LibertyError(f"{pin} has no pulse width in {model.name}")
+        if pin in given:
+            raise LibertyError(f"the pulse widths of {pin} are given twice")
+        given[pin] = entry
+        keys = {f"{level}_ns" for level in widths[pin].levels}
+        for key in entry:
+            if key != "pin" and key not in keys:
+                raise LibertyError(f"the pulse widths of {pin} hold {key}, which they must not")
+        for key in sorted(keys):
+            if key not in entry:
+                raise LibertyError(f"the {pin} pulse width {key} is missing; run make char")
+            if not is_number(entry[key]) or entry[key] <= 0:
+                raise LibertyError(f"the {pin} pulse width {key} {entry[key]!r} is not "
+                                   f"a positive number")
+    for pin in widths:
+        if pin not in given:
+            raise LibertyError(f"the pulse widths of {pin} are missing; run make char")
+
+
+def check_result(result, model, corner):
+    if result["cell"] != model.name or result["corner"]["name"] != corner.name:
         raise LibertyError(f"holds {result['cell']} at {result['corner']['name']}, "
-                           f"not {cell} at {corner.name}")
+                           f"not {model.name} at {corner.name}")
     index = result["index"]
     if index["transition_ns"] != list(TRANSITIONS_NS):
         raise GridError(f"the transitions {index['transition_ns']} are not the grid's")
@@ -100,6 +218,7 @@ def check_result(result, cell, corner):
             raise LibertyError(f"pin {pin} holds a value that is not a number")
     if not result["leakage"] or not all(is_number(state["power"]) for state in result["leakage"]):
         raise LibertyError("the leakage states are missing or not numbers")
+    check_constraints(result, model)
 
 
 # ============================================================================
@@ -115,21 +234,37 @@ def cell_entry(params, corner, char_dir, lef_path):
     if model.kind == "supply":
         return entry
 
-    result = load_result(Path(char_dir) / f"{name}.{corner.name}.json", name, corner)
+    result = load_result(Path(char_dir) / f"{name}.{corner.name}.json", model, corner)
     entry["leakage"] = result["leakage"]
     entry["leakage_mean"] = sum(state["power"] for state in result["leakage"]) / len(
         result["leakage"])
     if model.kind == "flop":
         entry["ff"] = model.flop
 
+    constraints = {(arc["pin"], arc["timing_type"]): arc
+                   for arc in result.get("constraints", [])}
+    pulses = {pulse["pin"]: pulse for pulse in result.get("pulses", [])}
     for pin in model.inputs:
         data = result["pins"][pin]
+        checks = []
+        for arc in constraint_arcs(model):
+            if arc.pin != pin:
+                continue
+            found = constraints[(arc.pin, arc.timing_type)]
+            checks.append({"related": found["related"], "timing_type": arc.timing_type,
+                           "constrained_ns": found["constrained_ns"],
+                           "related_ns": found["related_ns"],
+                           "edges": [{"name": edge, "rows": found["tables"][edge]}
+                                     for edge in arc.edges]})
+        widths = {level: pulses[pin][f"{level}_ns"]
+                  for width in pulse_widths(model) if width.pin == pin
+                  for level in width.levels}
         entry["inputs"].append({
-            "name": pin, "clock": model.kind == "flop" and pin == "CLK",
+            "name": pin, "clock": model.kind == "flop" and pin == CLOCK,
             "rise_capacitance": data["rise_capacitance"],
             "fall_capacitance": data["fall_capacitance"],
             "capacitance": (data["rise_capacitance"] + data["fall_capacitance"]) / 2,
-            "power": data["power"],
+            "power": data["power"], "pulse_widths": widths, "constraints": checks,
         })
     loads = result["index"]["load_pf"]
     for output in model.outputs:
@@ -161,6 +296,7 @@ def render_liberty(library, corner_name, cells, char_dir, cells_dir="cells"):
         sources=f"{char_dir}/*.{corner.name}.json",
         corner={"vdd": corner.vdd, "temp": corner.temp, "liberty": corner.liberty_name},
         max_transition=TRANSITIONS_NS[-1], transitions=TRANSITIONS_NS,
+        constraint_transitions=CONSTRAINT_NS,
         base_loads=[load * 1e-3 for load in LOADS_FF],
         cells=entries, num=num, row=row, table=table)
 

@@ -5,11 +5,12 @@
 import re
 
 from poise.characterise.arcs import cell_model
-from poise.characterise.grid import LOADS_FF, TRANSITIONS_NS, middle
+from poise.characterise.grid import CONSTRAINT_NS, LOADS_FF, TRANSITIONS_NS, middle
 from poise.layout import SUPPLIES
 from poise.netlist import TEMPLATES
 from poise.rules import RuleError
-from poise.views.liberty import LibertyError, table_value
+from poise.views.liberty import (CLOCK, LibertyError, constraint_arcs, pulse_widths,
+                                 table_value)
 
 MODELS = {
     "fill": "supply.v.j2",
@@ -56,7 +57,15 @@ ASYNC_PATHS = {
 
 
 def delay(value):
-    return f"{value:.3f}"
+    text = f"{value:.3f}"
+    return "0.000" if text == "-0.000" else text
+
+
+def liberty_cell(params, library):
+    cells = library.find("cell", params["name"])
+    if len(cells) != 1:
+        raise LibertyError(f"{params['name']} is not in the Liberty file")
+    return cells[0]
 
 
 def specify_paths(params, library):
@@ -64,10 +73,7 @@ def specify_paths(params, library):
     model = cell_model(params)
     if model.kind == "supply":
         return []
-    cells = library.find("cell", params["name"])
-    if len(cells) != 1:
-        raise LibertyError(f"{params['name']} is not in the Liberty file")
-    cell = cells[0]
+    cell = liberty_cell(params, library)
     transition = middle(TRANSITIONS_NS)
     load = middle(LOADS_FF) * model.drive * 1e-3
     paths = []
@@ -95,6 +101,94 @@ def specify_paths(params, library):
     return paths
 
 
+# ============================================================================
+# Timing checks
+# ============================================================================
+
+def constraint_limit(cell, arc, edge):
+    """A constraint table's value at the middle data and clock transition."""
+    name = f"{cell.args[0]}: {arc.pin} {arc.timing_type}"
+    timings = [timing for timing in cell.one("pin", arc.pin).find("timing")
+               if timing.attributes.get("related_pin") == CLOCK
+               and timing.attributes.get("timing_type") == arc.timing_type]
+    if len(timings) != 1:
+        raise LibertyError(f"{name}: {len(timings)} groups against {CLOCK} in the Liberty, "
+                           f"not one")
+    tables = timings[0].find(f"{edge}_constraint")
+    if len(tables) != 1:
+        raise LibertyError(f"{name}: {len(tables)} {edge}_constraint tables, not one")
+    try:
+        return table_value(tables[0], middle(CONSTRAINT_NS), middle(CONSTRAINT_NS))
+    except KeyError as error:
+        raise LibertyError(f"{name} {edge}_constraint has no {error.args[0]}") from None
+    except IndexError:
+        raise LibertyError(f"{name} {edge}_constraint is shorter than its index") from None
+    except RuleError as error:
+        raise LibertyError(f"{name} {edge}_constraint: {error}") from None
+
+
+def pulse_limit(cell, pin, level):
+    name = f"min_pulse_width_{level}"
+    text = cell.one("pin", pin).attributes.get(name)
+    if text is None:
+        raise LibertyError(f"{cell.args[0]}: {pin} has no {name} in the Liberty")
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise LibertyError(f"{cell.args[0]}: {pin} {name} {text!r} is not a number") from None
+    if not value > 0:
+        raise LibertyError(f"{cell.args[0]}: {pin} {name} {text} is not positive")
+    return value
+
+
+def holds_constraints(cell, model):
+    """Whether any input pin of the cell holds a constraint arc or pulse width."""
+    for pin in model.inputs:
+        group = cell.one("pin", pin)
+        if group.find("timing") or any(name.startswith("min_pulse_width_")
+                                       for name in group.attributes):
+            return True
+    return False
+
+
+def timing_checks(params, library):
+    """Timing checks from a Liberty's constraint tables, or none where it holds none.
+
+    A Liberty that holds any constraint arc of the cell must hold all of them.
+    """
+    model = cell_model(params)
+    arcs = constraint_arcs(model)
+    if not arcs:
+        return []
+    cell = liberty_cell(params, library)
+    if not holds_constraints(cell, model):
+        return []
+
+    # Setup and hold of D, recovery and removal of SET_B and RESET_B. Negative
+    # limits are written as the Liberty holds them. Icarus Verilog parses the
+    # checks but does not apply them, so the gate-level bench never sees them.
+    limits = {(arc.pin, arc.timing_type, edge): delay(constraint_limit(cell, arc, edge))
+              for arc in arcs for edge in arc.edges}
+    checks = []
+    for edge, event in (("rise", "posedge"), ("fall", "negedge")):
+        checks.append(f"$setuphold(posedge {CLOCK}, {event} D, "
+                      f"{limits[('D', 'setup_rising', edge)]}, "
+                      f"{limits[('D', 'hold_rising', edge)]});")
+    for arc in arcs:
+        if arc.timing_type == "recovery_rising":
+            checks.append(f"$recrem(posedge {arc.pin}, posedge {CLOCK}, "
+                          f"{limits[(arc.pin, 'recovery_rising', 'rise')]}, "
+                          f"{limits[(arc.pin, 'removal_rising', 'rise')]});")
+
+    # Minimum pulse widths
+    for width in pulse_widths(model):
+        for level in width.levels:
+            event = "posedge" if level == "high" else "negedge"
+            checks.append(f"$width({event} {width.pin}, "
+                          f"{delay(pulse_limit(cell, width.pin, level))});")
+    return checks
+
+
 def render_verilog(params, library=None):
     template = TEMPLATES.get_template(MODELS[params["generator"]])
     function = params.get("function", {})
@@ -110,4 +204,6 @@ def render_verilog(params, library=None):
     inputs = [port for port, kind in directions.items() if kind == "input"]
     assigns = [(output, to_verilog(expression, inputs)) for output, expression in function.items()]
     paths = specify_paths(params, library) if library is not None else []
-    return template.render(**params, directions=directions, assigns=assigns, paths=paths)
+    checks = timing_checks(params, library) if library is not None else []
+    return template.render(**params, directions=directions, assigns=assigns, paths=paths,
+                           checks=checks)

@@ -1,0 +1,283 @@
+# ----------------------------------------------------------------------------
+# test_constraints.py  Constraint criteria, searches and their readers
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from poise.characterise import constraints
+from poise.characterise.constraints import (EXPANSIONS, RESOLUTION_NS, SEED_NS, ConstraintError,
+                                            arc_tables, parse_searches, passes, pulse_searches,
+                                            render_deck, replay, seed, sweep_offsets)
+from poise.characterise.grid import corner
+from poise.characterise.sweepread import (SweepError, boundary, clock_to_q, crossing, find_search,
+                                          pushout_holds, read_wave, state_kept, sweep_passes)
+
+CASES = Path(__file__).parent / "cases" / "constraints"
+VDD = 1.8
+SETUP = find_search("setup_rise.c1.r1")
+REMOVAL = find_search("removal_SET_B.c1.r1")
+
+
+def wave(name):
+    return read_wave(CASES / f"{name}.txt", constraints.WAVES)
+
+
+def reference():
+    trigger = constraints.window_times(SETUP, constraints.REFERENCE_NS)["tcq.trig_at"]
+    return clock_to_q(wave("setup_rise_reference"), VDD, trigger, True)
+
+
+# ============================================================================
+# Criteria on recorded waveforms
+# ============================================================================
+
+def test_setup_either_side_of_the_pushout_bound():
+    assert sweep_passes(SETUP, wave("setup_240ps"), VDD, 0.240, reference())
+    assert not sweep_passes(SETUP, wave("setup_235ps"), VDD, 0.235, reference())
+
+
+def test_pushout_just_under_and_just_over_its_bound():
+    trigger = constraints.window_times(SETUP, 0.240)["tcq.trig_at"]
+    tcq = clock_to_q(wave("setup_240ps"), VDD, trigger, True)
+    assert pushout_holds(tcq, tcq / 1.0999)
+    assert not pushout_holds(tcq, tcq / 1.1001)
+
+
+def test_q_that_never_switches_fails_rather_than_reading_zero():
+    trigger = constraints.window_times(SETUP, -0.2)["tcq.trig_at"]
+    assert clock_to_q(wave("setup_late_d"), VDD, trigger, True) is None
+    assert not pushout_holds(None, reference())
+    assert not sweep_passes(SETUP, wave("setup_late_d"), VDD, -0.2, reference())
+    figures = {"tcq": None, "q_end": VDD, "qn_end": 0.0}
+    assert not passes(SETUP, VDD, figures, reference())
+
+
+def test_forced_state_lost_one_ps_before_clk_falls_fails():
+    times = constraints.window_times(REMOVAL, 0.205)
+    start = times["high_min.from"]
+    lost = crossing(wave("removal_205ps"), "v(q)", VDD / 2, False, start)
+    assert lost is not None
+    assert not state_kept(wave("removal_205ps"), VDD, 1, start, lost + 0.001)
+    assert not sweep_passes(REMOVAL, wave("removal_205ps"), VDD, 0.205, None)
+
+
+def test_forced_state_kept_until_clk_falls_passes():
+    assert sweep_passes(REMOVAL, wave("removal_215ps"), VDD, 0.215, None)
+
+
+def test_kept_state_on_figures():
+    good = {"high_min": 1.7, "low_max": 0.1, "high_end": 1.79, "low_end": 0.01}
+    assert passes(REMOVAL, VDD, good, None)
+    assert not passes(REMOVAL, VDD, {**good, "high_min": VDD / 2 - 0.001}, None)
+    assert not passes(REMOVAL, VDD, {**good, "low_max": VDD / 2 + 0.001}, None)
+
+
+def test_pushout_without_reference_fails():
+    with pytest.raises(ConstraintError, match="no reference"):
+        passes(SETUP, VDD, {"tcq": 0.7, "q_end": VDD, "qn_end": 0.0}, None)
+    with pytest.raises(SweepError, match="no reference"):
+        pushout_holds(0.7, None)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    (" time v(clk)\n 0 0\n", "columns"),
+    (" time " + " ".join(constraints.WAVES) + "\n 0 0 0 0 0 0\n", "6 columns"),
+    (" time " + " ".join(constraints.WAVES) + "\n 0 0 0 0 0 0 x\n", "unread"),
+    (" time " + " ".join(constraints.WAVES) + "\n 1e-9 0 0 0 0 0 0\n 0 0 0 0 0 0 0\n",
+     "does not run forward"),
+])
+def test_garbled_waveform_fails(tmp_path, text, message):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(SweepError, match=message):
+        read_wave(path, constraints.WAVES)
+
+
+# ============================================================================
+# Sweep boundary
+# ============================================================================
+
+@pytest.mark.parametrize("results, found", [
+    ([False, False, True, True], 0.010),
+    ([False, True, False, True], 0.015),
+])
+def test_sweep_boundary(results, found):
+    assert boundary([0.0, 0.005, 0.010, 0.015], results) == found
+
+
+@pytest.mark.parametrize("results", [[True, True, True], [False, False, False]])
+def test_sweep_without_a_boundary_fails(results):
+    with pytest.raises(SweepError, match="holds no boundary"):
+        boundary([0.0, 0.005, 0.010], results)
+
+
+def test_sweep_grid_lies_on_whole_steps():
+    offsets = sweep_offsets(0.2386)
+    assert offsets[0] == pytest.approx(0.190) and offsets[-1] == pytest.approx(0.285)
+    assert all(round(offset / 0.005, 6).is_integer() for offset in offsets)
+
+
+# ============================================================================
+# Searches
+# ============================================================================
+
+@pytest.mark.parametrize("first, second", [(0.20, 0.26), (0.26, 0.20)])
+def test_seed_spans_unequal_neighbours_in_either_order(first, second):
+    search = arc_tables(["SET_B", "RESET_B"])["setup_rise"][4]
+    assert len(search.neighbours) == 2
+    results = {search.neighbours[0]: first, search.neighbours[1]: second}
+    assert seed(search, results) == pytest.approx((0.20 - SEED_NS, 0.26 + SEED_NS))
+
+
+def test_snake_order_gives_each_search_a_solved_neighbour():
+    for table in arc_tables(["SET_B", "RESET_B"]).values():
+        assert not table[0].neighbours
+        for index, search in enumerate(table[1:], 1):
+            assert search.neighbours and max(search.neighbours) < index
+
+
+def figures_for(search, passed):
+    if search.criterion == "pushout":
+        return {"tcq": 0.65 if passed else 0.75, "q_end": VDD if search.expect["Q"] else 0.0,
+                "qn_end": 0.0 if search.expect["Q"] else VDD}
+    return {"high_min": 1.7 if passed else 0.2, "low_max": 0.1, "high_end": 1.79,
+            "low_end": 0.01}
+
+
+def tries_for(search, boundary_ns, start):
+    """The tries that a deck following the search rules would print."""
+    low, high = start
+    width = SEED_NS if search.neighbours else (high - low) / 2
+    phase, offset, tries = 0, low, []
+    for _ in range(constraints.TRIES):
+        passed = offset >= boundary_ns
+        tries.append((phase, offset, figures_for(search, passed), passed))
+        if phase == 0:
+            if passed:
+                low, width, offset = low - width, width * 2, low - width
+            else:
+                phase, offset = 1, high
+        elif phase == 1:
+            if passed:
+                phase, offset = 2, (low + high) / 2
+            else:
+                high, width, offset = high + width, width * 2, high + width
+        else:
+            if passed:
+                high = offset
+            else:
+                low = offset
+            offset = (low + high) / 2
+            if high - low <= RESOLUTION_NS:
+                break
+    return tries
+
+
+def test_replay_of_a_good_search():
+    low, high = replay(SETUP, tries_for(SETUP, 0.2386, (0.15, 0.30)), VDD, 0.63, (0.15, 0.30))
+    assert low < 0.2386 <= high and high - low <= RESOLUTION_NS
+
+
+def test_bracket_that_does_not_hold_fails():
+    # every try passes, so the low end keeps widening past its limit
+    tries = tries_for(SETUP, -100.0, (0.15, 0.30))[:EXPANSIONS + 2]
+    with pytest.raises(ConstraintError, match="does not hold"):
+        replay(SETUP, tries, VDD, 0.63, (0.15, 0.30))
+
+
+def test_decision_against_figures_fails():
+    tries = tries_for(SETUP, 0.2386, (0.15, 0.30))
+    phase, offset, figures, decision = tries[3]
+    tries[3] = (phase, offset, figures, not decision)
+    with pytest.raises(ConstraintError, match="decision"):
+        replay(SETUP, tries, VDD, 0.63, (0.15, 0.30))
+
+
+def test_search_that_stops_early_fails():
+    tries = tries_for(SETUP, 0.2386, (0.15, 0.30))[:-2]
+    with pytest.raises(ConstraintError, match="wider than"):
+        replay(SETUP, tries, VDD, 0.63, (0.15, 0.30))
+
+
+def deck_output(searches, boundaries):
+    lines, solved = [], {}
+    for index, search in enumerate(searches):
+        start = seed(search, solved)
+        if search.reference:
+            lines.append(f"poise reference {search.name} 6.3e-10")
+        tries = tries_for(search, boundaries[index], start)
+        for phase, offset, figures, passed in tries:
+            values = []
+            for name in constraints.MEASURE_ORDER[search.criterion]:
+                value = figures[name]
+                values.append(f"{value * 1e-9:.6g}" if name == "tcq" else f"{value:.6g}")
+            lines.append(f"poise try {search.name} {phase} {offset:.6g} {' '.join(values)} "
+                         f"{int(passed)}")
+        low, high = replay(search, [(p, float(f"{o:.6g}"), f, d) for p, o, f, d in tries],
+                           VDD, 0.63, start)
+        solved[index] = high
+        lines.append(f"poise result {search.name} {low:.6g} {high:.6g}")
+    lines.append(f"poise end {len(searches)}")
+    return "\n".join(lines) + "\n"
+
+
+def test_parse_of_a_seeded_table():
+    searches = arc_tables(["SET_B", "RESET_B"])["setup_rise"][:3]
+    values = parse_searches(deck_output(searches, [0.247, 0.190, 0.054]), searches, VDD)
+    assert values["setup_rise.c0.r1"] == pytest.approx(0.190, abs=RESOLUTION_NS)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("poise end 3", ""), "did not reach its end"),
+    (lambda text: text.replace("poise result setup_rise.c0.r2", "poise result setup_rise.c9"),
+     "names no search"),
+    (lambda text: text.replace("poise reference setup_rise.c0.r1 6.3e-10",
+                               "poise reference setup_rise.c0.r1 -1"), "never switched"),
+    (lambda text: text.replace("poise try setup_rise.c0.r0 0", "poise try setup_rise.c0.r0 x"),
+     "not a number"),
+    (lambda text: "Error: no such vector lo\n" + text, "no such vector"),
+    (lambda text: text.replace("poise end 3", "poise floor setup_rise.c0.r2\npoise end 3"),
+     "shortest that its edges allow"),
+])
+def test_garbled_deck_output_fails(change, message):
+    searches = arc_tables(["SET_B", "RESET_B"])["setup_rise"][:3]
+    with pytest.raises(ConstraintError, match=message):
+        parse_searches(change(deck_output(searches, [0.247, 0.190, 0.054])), searches, VDD)
+
+
+def test_result_that_differs_from_the_replay_fails():
+    searches = arc_tables(["SET_B", "RESET_B"])["setup_rise"][:1]
+    text = deck_output(searches, [0.247])
+    words = next(line for line in text.splitlines() if line.startswith("poise result")).split()
+    text = text.replace(" ".join(words), " ".join(words[:4] + [f"{float(words[4]) + 0.01:.6g}"]))
+    with pytest.raises(ConstraintError, match="differs from the replay"):
+        parse_searches(text, searches, VDD)
+
+
+def test_deck_seeds_from_both_neighbours():
+    searches = arc_tables(["SET_B", "RESET_B"])["hold_fall"]
+    text = render_deck(searches, corner("tt"), "flop.spice", ["clk"], "models.spice", "hold_fall")
+    # c1.r1 is fifth in the snake, after c0.r1 above it and c1.r2 beside it
+    assert searches[4].neighbours == [1, 3]
+    assert "let lo = results[1] - 0.05" in text
+    assert "if results[3] - 0.05 lt lo" in text
+    assert text.count("while tries lt 40") == 9
+
+
+def test_pulse_searches_cover_every_pin():
+    names = [search.name for search in pulse_searches(["SET_B", "RESET_B"])]
+    assert names == ["pulse_CLK_high", "pulse_CLK_low", "pulse_SET_B_low", "pulse_RESET_B_low"]
+
+
+def test_pulse_width_is_read_by_pin_and_level():
+    from poise.characterise.sweepread import pulse_value
+    result = {"pulses": [{"pin": "CLK", "high_ns": 0.2332, "low_ns": 0.21},
+                         {"pin": "SET_B", "low_ns": 0.4969}]}
+    assert pulse_value(result, "pulse_CLK_high") == 0.2332
+    assert pulse_value(result, "pulse_CLK_low") == 0.21
+    assert pulse_value(result, "pulse_SET_B_low") == 0.4969
+    with pytest.raises(SweepError, match="no low pulse of RESET_B"):
+        pulse_value(result, "pulse_RESET_B_low")
