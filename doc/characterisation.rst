@@ -285,26 +285,44 @@ leakage       24 states    12 s    12 s
 Of the flop's 430 transients, 400 are asserting edges of SET_B and RESET_B in
 their 16 side states.
 
+The constraint searches of pomx_dfbbp_1 (section 10) add eleven decks a
+corner: ten tables of nine searches and one deck of four pulses, 76 searches
+of about twelve tries each. ``make char`` of the five cells at tt and ss with
+``--jobs 8`` on 2026-12-21 at commit f3ef6cb (8 cores, no other run) took
+174 s. Its ngspice time, the models included, is given below.
+
+==========================  ======  ======
+Decks of pomx_dfbbp_1       tt      ss
+==========================  ======  ======
+delay arcs, five decks      180 s   180 s
+constraint searches, 11     465 s   456 s
+==========================  ======  ======
+
 The whole library of the architecture's cell list (steps 3 to 6) is estimated
 from these decks below, per corner and with the models loaded once per deck.
-A flop of another drive has the same units as pomx_dfbbp_1. pomx_dfrtp_4 and
-pomx_dfstp_4 have one asynchronous input, so 130 units, about 37 s. The
-estimate leaves out the constraint arcs, which are not built yet.
+A flop of another drive has the same units and searches as pomx_dfbbp_1.
+pomx_dfrtp_4 and pomx_dfstp_4 have one asynchronous input, so 130 units and
+56 searches, about 37 s and 340 s.
 
 ======================================================  =====  =======
 Cells                                                   Count  ngspice
 ======================================================  =====  =======
-pomx_inv_2, pomx_inv_8, pomx_buf_16                     3      33 s
+pomx_inv_2, pomx_inv_8, pomx_buf_16                     3      36 s
 pomx_nand2_2 (two arcs)                                 1      13 s
-pomx_dfbbp_1, pomx_dfbbp_2, pomx_dfbbp_4, pomx_dfbbp_8  4      588 s
-pomx_dfrtp_4, pomx_dfstp_4                              2      74 s
+pomx_dfbbp_1, pomx_dfbbp_2, pomx_dfbbp_4, pomx_dfbbp_8  4      2580 s
+pomx_dfrtp_4, pomx_dfstp_4                              2      754 s
 leakage deck                                            1      15 s
-total per corner                                               723 s
+total per corner                                               3398 s
 ======================================================  =====  =======
 
-Both corners take about 1450 s of ngspice, or about 12 minutes on 2 cores
-when the decks are split evenly, against the 18 minutes that the architecture
-gives both characterisation stages on 2 cores.
+Both corners take about 6800 s of ngspice, or about 57 minutes on 2 cores
+when the decks are split evenly. That is more than the 18 minutes that the
+architecture gives both characterisation stages on 2 cores, and more than the
+whole CI budget. The central cells alone fit (about 11 minutes on 2 cores),
+but the other flops cannot be characterised on every landing at this cost.
+The searches spend most of their time in the 4.7 ns that each transient
+takes to set and settle the start state before the searched edge, and in
+tries that a tighter seed would save.
 
 9. Hand calculation
 ===================

@@ -195,10 +195,12 @@ corrected the plan in three places, which are listed below.
      - Section 5 states the cost. The keeper's RESET_B pull-up is off in
        normal operation and can be sized for speed. The shortest pulse is
        given in Liberty and the datasheet.
-     - The minimum pulse widths in Liberty, simulated again by the arcs
-       check, when the characteriser writes Liberty. On the schematic the
-       shortest RESET_B and SET_B pulses at ss, 1.60 V, 100 C were 547 and
-       518 ps (doc/sizing.rst).
+     - The minimum pulse widths in both Liberty files, searched with the
+       kept-state criterion on the extracted flop: SET_B 497 and RESET_B
+       640 ps at tt, 795 and 967 ps at ss (doc/characterisation.rst,
+       section 10). signoff's arcs check does not simulate min_pulse_width,
+       so ``make constraint-check`` runs each pulse at its width and 30%
+       shorter in its place (pending row tool:arcs:min_pulse_width).
    * - 12
      - With SET_B or RESET_B asserted and CLK low, the fight current is 12 to
        50 uA rather than a few microamperes.
@@ -254,7 +256,12 @@ listed below.
      - For removal and for the SET_B and RESET_B minimum pulse widths, Q and
        Q_N must keep the forced state after release until CLK has fallen,
        with D opposing. Setup, hold and recovery keep the pushout criterion.
-     - The characteriser, when it writes Liberty.
+     - The characteriser's removal and pulse searches use the kept-state
+       criterion (poise/characterise/constraints.py), with tests on recorded
+       waveforms of a state lost 1 ps before the window ends. Removal of
+       SET_B is 211 ps at tt against a recovery of -132 ps, and the arcs
+       check passes both at both corners. A plain sweep found the SET_B
+       removal within 4 ps of the bisection.
    * - 15
      - The race through T1 and T3 when CLK falls with a 1.5 ns transition is
        never tested. The plan leaves it to the hold constraints, but they

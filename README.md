@@ -20,7 +20,7 @@ signoff/pomx_core.toml`. Every part not built yet stands as a row in
 | pomx_fill_1  | fill of one site                  | 0.46     | drc, abutment, lvs, pex, lef, liberty pass     |
 | pomx_inv_2   | Y = !A                            | 1.84     | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass |
 | pomx_buf_16  | X = A                             | 6.44     | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass |
-| pomx_dfbbp_1 | flip-flop with SET_B and RESET_B  | 27.60    | drc, abutment, lvs, pex, lef, original, logic, arcs pass; liberty lacks setup and hold; truth_table and divide_by_two pass at five corners; write_margin and hold_margin pass at 20 points |
+| pomx_dfbbp_1 | flip-flop with SET_B and RESET_B  | 27.60    | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass, setup, hold, recovery and removal included; truth_table and divide_by_two pass at five corners; write_margin and hold_margin pass at 20 points |
 
 The logic cells and the flop are generated from their CDL. The placer keeps
 the netlist order and groups the devices into inverting stages, NAND stacks
@@ -60,9 +60,13 @@ The Liberty files lib/pomx_core__tt_025C_1v80.lib and
 lib/pomx_core__ss_100C_1v60.lib come from the project's own ngspice runs on the
 netlists that `signoff extract` writes. They hold the delay, slew and energy
 tables of every arc, the pin capacitances and the leakage of every state,
-the master keeper's fight included. The flop's setup, hold, recovery, removal
-and pulse-width arcs are not characterised yet. The Verilog specify blocks take
-their delays from the tt Liberty. The method is in doc/characterisation.rst.
+the master keeper's fight included. The flop's setup and hold of D,
+recovery and removal of SET_B and RESET_B are searched on 3 by 3 tables by
+bisection to 1 ps, each search seeded from its neighbour, and its shortest
+CLK, SET_B and RESET_B pulses are given as min_pulse_width attributes. The
+Verilog specify blocks take their delays and timing checks ($setuphold,
+$recrem, $width) from the tt Liberty. The method and the criterion of each
+arc are in doc/characterisation.rst.
 
 ## 2. Commands
 
@@ -78,6 +82,7 @@ package into it.
 | `make layout`| writes GDS and LEF alone, for faults that break LVS                  |
 | `make char`  | extracts the cells with `signoff extract` and characterises them at tt and ss into `build/char` (`JOBS=N` ngspice processes, default the core count) |
 | `make liberty` | renders `build/lib` from the results in `build/char`, with no simulation |
+| `make constraint-check` | sweeps one setup and one removal point in 5 ps steps and runs every pulse width at its width and 30% shorter, reading Q from the waveforms |
 | `make platform` | assembles the flow's platform in `build/platform` from `$FLOW_HOME/platforms/sky130hd`, the overlay in `flow/` and the library's LEF, Liberty and GDS |
 | `make block` | runs OpenROAD-flow-scripts on counter16_core in `build/block/counter16_core`, printing the time of each flow stage |
 | `make gatesim` | simulates the routed netlist of counter16_core with Icarus Verilog |
@@ -149,10 +154,10 @@ clock-to-Q benches at five corners and the seven fault entries.
 | total                                         | 23 min        | 50 min        | 430 s             | 769 s             |
 
 The central cells' characterisation runs 960 transients and two leakage
-decks at the two corners, 860 of them for pomx_dfbbp_1. Its setup, hold,
-recovery, removal and pulse-width searches are not built yet and will add to
-this stage. doc/characterisation.rst gives the time of each deck and an
-estimate for the whole library.
+decks at the two corners, 860 of them for pomx_dfbbp_1, and 152 constraint
+searches of pomx_dfbbp_1 in 22 decks. doc/characterisation.rst gives the time
+of each deck and an estimate for the whole library, which at this cost would
+not fit the 2-core budget (pending row miss:budget:library_characterisation).
 
 The flow of counter16_core spends most of its time in the detailed router's
 pin access (about 40 s in each of the global and detailed routing steps,
