@@ -28,7 +28,8 @@ SLACK_AGREEMENT_NS = 0.01
 UTILISATION_AGREEMENT = 0.001
 TIMEOUT_S = 600
 
-ENDPOINT = re.compile(r"^(\S+) \((output|internal pin|input)\)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+"
+# an endpoint is an output port, or a cell pin named with its cell in parentheses
+ENDPOINT = re.compile(r"^(\S+) \(([\w ]+)\)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+"
                       r"(-?\d+\.\d+) \((MET|VIOLATED)\)$")
 
 
@@ -122,11 +123,12 @@ def endpoint_slacks(lines, where, requireds=None):
         match = ENDPOINT.fullmatch(line.strip())
         if not match:
             raise ReportError(f"OpenSTA {where}: unread line {line!r}")
-        name, _, required, _, slack, verdict = match.groups()
+        name, kind, required, _, slack, verdict = match.groups()
         if (float(slack) < 0) != (verdict == "VIOLATED"):
             raise ReportError(f"OpenSTA {where}: slack {slack} marked {verdict}")
         slacks[name] = float(slack)
-        requireds[name] = float(required)
+        if kind == "output":
+            requireds[name] = float(required)
     if not table or not slacks:
         raise ReportError(f"OpenSTA {where}: no endpoint")
     return slacks
@@ -172,6 +174,9 @@ def sdc_budget(text):
 
 def check_required(required_times, budget):
     """The output ports' required times against the SDC, worked by hand.
+
+    Register endpoints take their required times from the clock tree and the
+    Liberty's constraints, so only output ports are held to the SDC here.
 
     An output port is captured by the ideal clock at the port, so its setup
     check must end at the period less the uncertainty and the output delay,
@@ -298,8 +303,17 @@ def render(run, counts, areas, core, used, slacks, registers, times, cores):
     time_rows = [(stage, times[stage]) for stage in STAGES] + [("total", sum(times.values()))]
     timed = [corner for corner, timed in registers.items() if timed]
     if timed:
+        figures = []
+        for corner in timed:
+            for check in CHECKS:
+                data = {name: slack for name, slack in slacks[corner, check].items()
+                        if name.endswith("/D")}
+                if data:
+                    endpoint, slack = worst(data)
+                    figures.append(f"{check} {slack:.3f} ns at {corner} ({endpoint})")
         registers_text = (f"Paths that end at the D pins of the flip-flops are timed at "
-                          f"{' and '.join(timed)}.")
+                          f"{' and '.join(timed)}. The worst register-to-register slacks are "
+                          f"{', '.join(figures)}.")
     else:
         registers_text = (
             "No path ends at a D pin of a flip-flop at either corner, because the Liberty of "
@@ -343,8 +357,8 @@ The core is {core:.2f} um2 in {run['rows']} rows. The cells other than fill cove
 
 OpenSTA timed the routed netlist with the flow's SPEF and final SDC at each
 corner's Liberty. The table gives the worst slack and its endpoint. Every
-endpoint's required time equals the one worked from the SDC (the period less
-the uncertainty and the output delay for setup, the uncertainty less the
+output port's required time equals the one worked from the SDC (the period
+less the uncertainty and the output delay for setup, the uncertainty less the
 output delay for hold), and the worst slacks equal the flow's own final
 report within 10 ps.
 

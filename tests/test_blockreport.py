@@ -224,3 +224,22 @@ def test_slack_just_past_agreement_fails():
 def test_utilisation_just_past_agreement_fails():
     with pytest.raises(ReportError, match="utilisation"):
         agreement_case(1.608, 0.4 + 0.0011)
+
+
+def test_register_endpoints_read_and_left_out_of_the_sdc_check():
+    text = sta_text({"Q[0]": 2.0})
+    text = text.replace("poise table tt setup\nmax_delay/setup group clk\n\n"
+                        "                                     Required   Actual\n"
+                        "Endpoint                                Delay    Delay    Slack\n"
+                        "---------------------------------------------------------------\n",
+                        "poise table tt setup\nmax_delay/setup group clk\n\n"
+                        "                                     Required   Actual\n"
+                        "Endpoint                                Delay    Delay    Slack\n"
+                        "---------------------------------------------------------------\n"
+                        "stage14/SET_B (pomx_dfbbp_1)            4.336    1.027    3.309 (MET)\n"
+                        "stage15/D (pomx_dfbbp_1)                4.100    1.500    2.600 (MET)\n")
+    required = {}
+    slacks, _ = parse_sta(text, CORNERS, required)
+    assert worst(slacks["tt", "setup"]) == ("Q[0]", 2.0)
+    assert slacks["tt", "setup"]["stage15/D"] == 2.6
+    assert "stage15/D" not in required["tt", "setup"]

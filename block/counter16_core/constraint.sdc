@@ -4,10 +4,10 @@
 
 current_design counter16_core
 
-# At ss the Liberty gives CLK to Q of pomx_dfbbp_1 up to 1.13 ns at its middle
-# point (0.15 ns, 20 fF), and the divide bench found a setup of D up to
-# 0.20 ns, which the Liberty does not hold yet. A 4 ns period leaves more than half of each cycle
-# for the clock tree's skew, the wire and the setup still to come.
+# At ss the Liberty gives pomx_dfbbp_1 a CLK to Q of up to 1.13 ns and a
+# setup of D of up to 0.36 ns at its middle point (0.15 ns, 20 fF). A 4 ns
+# period leaves more than half of each cycle for the clock tree's skew and
+# the wire.
 set clock_period 4.0
 set io_fraction  0.2
 
