@@ -329,30 +329,32 @@ tries that a tighter seed would save.
 
 One delay point of pomx_inv_2 is held against a hand calculation by
 tests/test_hand_delay.py, at tt, 0.01 ns and 0.24 pF. The capacitance at Y is
-the load, the extracted wiring on Y (0.432 fF to the rails, and the 0.091 fF
+the load, the extracted wiring on Y (0.313 fF to the rails, and the 0.122 fF
 A to Y capacitor counted twice), the gate-drain overlap of both devices
 counted twice (0.847 fF, from cgdo) and the drain junctions averaged by
 charge over the swing (from cjd, cjswd and cjswgd with their grading and
-built-in potentials). The device currents come from a DC sweep of the
-extracted transistors in ngspice, and each is averaged over the swing from
-the rail to half the supply as the swing over the integral of dV/I. The
-figures are listed below.
+built-in potentials). Both fingers of each device are summed, taking the
+area and perimeter of the side on Y. The device currents come from a DC
+sweep of the extracted transistors in ngspice, and each is averaged over the
+swing from the rail to half the supply as the swing over the integral of
+dV/I. The figures are listed below.
 
 =================  ==================  ==================
 Figure             Y falling (nfet)    Y rising (pfet)
 =================  ==================  ==================
-Capacitance        242.948 fF          242.898 fF
-Current at 1.8 V   0.6310 mA           0.3705 mA
-Current at 0.9 V   0.5644 mA           0.2890 mA
-Average current    0.5990 mA           0.3308 mA
-C x 0.9 V / I      0.3650 ns           0.6609 ns
-Liberty            0.3720 ns           0.6702 ns
+Capacitance        242.338 fF          242.304 fF
+Current at 1.8 V   0.5923 mA           0.3659 mA
+Current at 0.9 V   0.5260 mA           0.2856 mA
+Average current    0.5605 mA           0.3271 mA
+C x 0.9 V / I      0.3891 ns           0.6666 ns
+Liberty            0.3965 ns           0.6760 ns
 =================  ==================  ==================
 
 The test requires each hand delay within 10% of its own Liberty value and
 outside 10% of the other edge's, so a factor of 2 or exchanged edges fail.
-The figures are from ``.venv/bin/pytest -q -s tests/test_hand_delay.py`` of
-2026-12-20 at commit bd9a2bd with local changes, on 8 cores.
+The figures are from ``.venv/bin/python -m pytest -q -s
+tests/test_hand_delay.py`` of 2026-12-21 on pomx_inv_2 in three sites (commit
+3771a33 with the three-site inverter applied), on 8 cores.
 
 10. Constraint arcs
 ===================

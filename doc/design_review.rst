@@ -281,6 +281,24 @@ listed below.
      - Each drive is signed off in pomx_extra and in its CI run. Until then
        each drive stands as a pending row, which blocks a release.
      - The drives command, with the pomx_extra sign-off.
+   * - 17
+     - pomx_inv_2 in three sites puts an outer strap's licon on column 0.23,
+       so its diffusion lies 0.105 um from the side, under difftap.3.
+     - serious
+     - Straps that are not pins may leave the column grid, inboard far
+       enough to keep 0.135 um from the side (section 4.1, means 4).
+     - pomx_inv_2 is drawn in three sites with outer straps at x = 0.26 and
+       1.12 and diffusion 0.135 um from each side, and passes drc and
+       abutment in every flip. The goal inv_2_area_to_kit gives 2.00
+       against at most 2.01. tests/test_placer.py fails an outer strap 5 nm
+       too close to either side.
+   * - 18 to 21
+     - The flop's bound of 36 sites, unequal-width strip sharing, gate
+       contacts over their own gate and the reachable bounds.
+     - serious
+     - Section 4.1, means 1 to 3, and the goals of pomx_core.
+     - Not built yet. pomx_dfbbp_1 is 60 sites, and its goal stands in the
+       pending list.
 
 Until its part is built and passes, each rule is carried by a row of the
 pending list in signoff/pending. The rows are given below.
@@ -295,9 +313,6 @@ pending list in signoff/pending. The rows are given below.
    * - ``miss:review:dfstp_write_margin``
      - 13
      - write_margin passes on pomx_dfstp_4 and pomx_dfrtp_4 at the 20 points
-   * - ``miss:review:removal_criterion``
-     - 14
-     - Liberty gives removal and the pulse widths by the forced-state rule
    * - ``miss:review:pomx_dfbbp_2``
      - 16
      - pomx_dfbbp_2 is signed off in pomx_extra and its CI run

@@ -27,6 +27,13 @@ GENERATOR_KEYS = {
     "flop": {"drive": int, "set": bool, "reset": bool, "output_stage": bool, "size": dict},
 }
 
+# Keys that a generator may be given, with their values where absent. Outer
+# straps stay off unless a cell asks for them, so a cell already signed off
+# and characterised keeps its drawn layout.
+OPTIONAL_KEYS = {
+    "logic": {"outer_straps": (bool, False)},
+}
+
 
 # ============================================================================
 # Parameters
@@ -44,9 +51,14 @@ def load_parameters(path):
     if isinstance(generator, str) and generator not in GENERATORS:
         raise RuleError(f"{path}: unknown generator {generator!r}")
     schema = {**PARAMETERS, **GENERATOR_KEYS.get(generator, {})}
+    optional = OPTIONAL_KEYS.get(generator, {})
     for key in data:
-        if key not in schema:
+        if key not in schema and key not in optional:
             raise RuleError(f"{path}: unknown key {key}")
+    for key, (kind, default) in optional.items():
+        data.setdefault(key, default)
+        if not isinstance(data[key], kind):
+            raise RuleError(f"{path}: {key} must be a {kind.__name__}")
     for key, kind in schema.items():
         if key not in data:
             raise RuleError(f"{path}: missing key {key}")

@@ -70,6 +70,7 @@ class Gate:
 class Strip:
     net: str
     contacted: bool = True
+    outer: bool = False    # an outer rail strap, inboard of its column
 
 
 @dataclass
@@ -83,6 +84,11 @@ class Device:
     x1: int = 0
     y0: int = 0
     y1: int = 0
+
+
+def side_clearance(rules):
+    """Least distance of diffusion from a cell side, half of difftap.3."""
+    return snap_up(-(-rules.rule["difftap.3"] // 2))
 
 
 def on_column(value, column):
@@ -99,7 +105,9 @@ def diffusion_run(rules, kind, width, items, x0=0, y0=0, column=None):
     items alternates Strip and Gate and starts and ends with a Strip. x0 is
     the leftmost place for the diffusion edge. With a column pitch, every
     strip is centred on column / 2 + k * column, the uncontacted ones of a
-    series stack too, so that the gates of an N and a P row line up.
+    series stack too, so that the gates of an N and a P row line up. An
+    end strip marked outer leaves the grid and takes its least place
+    instead, which is x0 on the left and the contacted pitch on the right.
     """
     if kind not in ("nfet", "pfet"):
         raise RuleError(f"unknown device kind {kind!r}")
@@ -112,6 +120,8 @@ def diffusion_run(rules, kind, width, items, x0=0, y0=0, column=None):
     for end in (items[0], items[-1]):
         if not end.contacted:
             raise RuleError("the outer strips of a diffusion run must be contacted")
+    if any(strip.outer for strip in items[2:-2:2]):
+        raise RuleError("only the end strips of a diffusion run may be outer straps")
     for gate in items[1::2]:
         rules.check_device(gate.name or gate.net, width, gate.length)
 
@@ -123,7 +133,8 @@ def diffusion_run(rules, kind, width, items, x0=0, y0=0, column=None):
     spacing = rules.rule["poly.2"]
 
     # strip centres and gate edges, left to right
-    centres = [on_column(snap_up(x0 + enclosure + half), column)]
+    first = snap_up(x0 + enclosure + half)
+    centres = [first if items[0].outer else on_column(first, column)]
     gate_edges = []
     for index in range(1, len(items), 2):
         gate, strip = items[index], items[index + 1]
@@ -134,7 +145,9 @@ def diffusion_run(rules, kind, width, items, x0=0, y0=0, column=None):
         else:
             left = gate_edges[-1][1] + spacing
         right = left + gate.length
-        if strip.contacted or aligned:
+        if strip.outer:
+            centre = right + to_gate + half
+        elif strip.contacted or aligned:
             least = right + to_gate + half
             centre = on_column(least, column)
             if aligned:

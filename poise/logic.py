@@ -4,14 +4,14 @@
 
 from dataclasses import dataclass
 
-from poise.devices import Rect, diffusion_run
+from poise.devices import Rect, diffusion_run, side_clearance
 from poise.layout import SUPPLIES, Label, add_wells, new_cell
 from poise.netlist import parse_cdl, render_cdl
 from poise.placer import (RAILS, PlaceError, find_stages, find_units, finger_count,
                           input_order, orientation_count, orientations, place, place_units)
 from poise.router import (GateLine, HeadError, RouteError, column_x, draw_channel, frame_for,
                           highest_n_top, implant_holes, plan_channel)
-from poise.rules import GRID_NM
+from poise.rules import GRID_NM, RuleError
 
 # Tracks tried above the channel minimum before the search gives up.
 TRACK_LIMIT = 16
@@ -54,6 +54,8 @@ def draw_runs(rules, placement, frame=None):
     devices = []
     for run in placement.runs:
         x0 = column_x(rules, run.column) - rules.rule["licon.1"] // 2 - rules.rule["licon.5a"]
+        if run.items[0].outer:
+            x0 = side_clearance(rules)
         if frame is None:
             y0 = 0
         elif run.kind == "nfet":
@@ -64,6 +66,22 @@ def draw_runs(rules, placement, frame=None):
                                column=rules.row["site_width"])
         devices.append(device)
     return devices
+
+
+def check_sides(rules, devices, width):
+    """Stop on diffusion closer to a cell side than half of difftap.3.
+
+    A flipped twin or any other row cell may abut on either side, so each
+    cell keeps its own half of the spacing.
+    """
+    least = side_clearance(rules)
+    for device in devices:
+        for gap, side in ((device.x0, "left"), (width - device.x1, "right")):
+            if gap < least:
+                raise PlaceError(f"the {device.kind} diffusion at x = {device.x0 / 1000:g} to "
+                                 f"{device.x1 / 1000:g} um lies {gap / 1000:g} um from the "
+                                 f"{side} side, under half of difftap.3 "
+                                 f"({least / 1000:g} um)")
 
 
 def gate_lines(rules, devices):
@@ -97,6 +115,12 @@ def gate_lines(rules, devices):
 # Search
 # ============================================================================
 
+def signal_diffusion(placement):
+    """Finger width summed over the contacted strips of signal nets, in nm."""
+    return sum(run.width for run in placement.runs for strip in run.items[0::2]
+               if strip.contacted and strip.net not in RAILS)
+
+
 def search(rules, name, candidates, levels=(False,)):
     """The placement and channel of fewest columns, then fewest tracks.
 
@@ -106,8 +130,9 @@ def search(rules, name, candidates, levels=(False,)):
     top) gives the routed placements for those rows, with gate contacts
     below the P row as well where top is set. The levels are tried in order
     and a later one only where no frame holds an earlier one. Among equal
-    cells the one whose N and P rows keep the most even room to the rails is
-    taken.
+    cells the one with the least diffusion on its signal strips is taken,
+    as it loads its outputs least, and then the one whose N and P rows keep
+    the most even room to the rails.
     """
     low_n, high_p = n_bottom(rules), p_top(rules)
     min_w = rules.devices["min_w"]
@@ -132,7 +157,7 @@ def search(rules, name, candidates, levels=(False,)):
                     break
                 fitted = None
                 for result in found:
-                    if isinstance(result, RouteError):
+                    if isinstance(result, RuleError):
                         errors.append(str(result))
                         continue
                     placement, lines, plan = result
@@ -142,7 +167,8 @@ def search(rules, name, candidates, levels=(False,)):
                     widest_n = max(run.width for run in placement.runs if run.kind == "nfet")
                     widest_p = max(run.width for run in placement.runs if run.kind == "pfet")
                     room = ((n_top - low_n) - widest_n, (high_p - used.p_bottom) - widest_p)
-                    score = (placement.width, plan.count, abs(room[0] - room[1]), n_top)
+                    score = (placement.width, plan.count, signal_diffusion(placement),
+                             abs(room[0] - room[1]), n_top)
                     if fitted is None or score < fitted.score:
                         fitted = Choice(placement, plan, used, score)
                 if fitted is not None:
@@ -156,23 +182,30 @@ def search(rules, name, candidates, levels=(False,)):
     return best
 
 
-def search_stages(rules, name, stages, inputs):
-    """Inverting stages alone: every flip set of the odd-fingered stages is routed."""
+def search_stages(rules, name, stages, inputs, outer=False):
+    """Inverting stages alone: every flip set of the odd-fingered stages is routed.
+
+    With outer set, each flip set is also placed with outer straps, and the
+    narrower placement wins as usual.
+    """
     plans = {}
 
     def candidates(max_n, max_p, top):
         fingers = tuple(finger_count(rules, stage, max_n, max_p) for stage in stages)
         found = []
         for flips in orientations(stages, fingers):
-            key = (fingers, flips)
-            if key not in plans:
-                placement = place(rules, stages, inputs, fingers, flips)
-                lines = gate_lines(rules, draw_runs(rules, placement))
-                try:
-                    plans[key] = (placement, lines, plan_channel(rules, placement, lines))
-                except RouteError as error:
-                    plans[key] = error
-            found.append(plans[key])
+            for straps in ((False, True) if outer else (False,)):
+                key = (fingers, flips, straps)
+                if key not in plans:
+                    placement = place(rules, stages, inputs, fingers, flips, straps)
+                    devices = draw_runs(rules, placement)
+                    lines = gate_lines(rules, devices)
+                    try:
+                        check_sides(rules, devices, placement.width * rules.row["site_width"])
+                        plans[key] = (placement, lines, plan_channel(rules, placement, lines))
+                    except RuleError as error:
+                        plans[key] = error
+                found.append(plans[key])
         return found
 
     return search(rules, name, candidates)
@@ -334,7 +367,8 @@ def build_cell(rules, params, outputs):
             raise PlaceError(f"{params['name']}: input {port} drives no gate")
     if all(unit.kind == "stage" for unit in units):
         stages = find_stages(rules, subcircuit)
-        choice = search_stages(rules, params["name"], stages, input_order(stages, inputs))
+        choice = search_stages(rules, params["name"], stages, input_order(stages, inputs),
+                               params.get("outer_straps", False))
     else:
         choice = search_units(rules, params["name"], units, inputs)
     placement, plan, frame = choice.placement, choice.plan, choice.frame
@@ -346,6 +380,7 @@ def build_cell(rules, params, outputs):
 
     # diffusion runs, with rail straps carried to their rails
     devices = draw_runs(rules, placement, frame)
+    check_sides(rules, devices, cell.width)
     straps = {}
     for device in devices:
         for rect in device.shapes:

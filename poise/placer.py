@@ -5,7 +5,7 @@
 import itertools
 from dataclasses import dataclass
 
-from poise.devices import Gate, Strip, diffusion_run
+from poise.devices import Gate, Strip, diffusion_run, side_clearance
 from poise.rules import GRID_NM, RuleError
 
 GROUND = "VGND"
@@ -52,6 +52,7 @@ class Placement:
     fingers: tuple
     flips: tuple
     starts: tuple = ()    # first column of each unit
+    outer: bool = False   # outer straps on a side column
 
     @property
     def width(self):
@@ -121,24 +122,41 @@ def strip_step(rules, length):
     return (device.strips[1][0] - device.strips[0][0]) // pitch
 
 
+def outer_fits(rules, length):
+    """Whether an outer strap and the strip on the next column hold a gate of this length."""
+    pitch = rules.row["site_width"]
+    items = [Strip("a", outer=True), Gate("g", length), Strip("b")]
+    device = diffusion_run(rules, "nfet", rules.devices["min_w"], items,
+                           x0=side_clearance(rules), column=pitch)
+    return device.strips[1][0] <= rules.row["column"] + pitch
+
+
 def strip_nets(source, drain, fingers, flipped):
     first, second = (drain, source) if flipped else (source, drain)
     return [first if index % 2 == 0 else second for index in range(fingers + 1)]
 
 
-def place(rules, stages, inputs, fingers, flips):
+def place(rules, stages, inputs, fingers, flips, outer=False):
     """Columns and diffusion runs of the stages in their netlist order.
 
     The first input pin takes column 0, which no diffusion can use because of
     the half diffusion spacing at the cell side. A stage shares its first
     strip with the last strip of the stage before when both rows agree and the
     finger widths match; otherwise one empty column breaks the diffusion.
+
+    With outer set, rail strips that begin or end the cell move onto its
+    side columns as outer straps, inboard far enough for side_clearance.
+    The left one shares column 0 with the first input, whose pin is then
+    drawn in the channel alone. The right one is used only where no other
+    input needs a column after the last strip.
     """
     columns = {}
     runs = []
     open_runs = None
     previous = None
-    column = 1
+    rails = {"nfet": GROUND, "pfet": POWER}
+    left = outer and not flips[0] and outer_fits(rules, stages[0].length)
+    column = 0 if left else 1
 
     for stage, count, flipped in zip(stages, fingers, flips):
         step = strip_step(rules, stage.length)
@@ -153,7 +171,8 @@ def place(rules, stages, inputs, fingers, flips):
             if open_runs is not None:
                 runs.extend(open_runs.values())
                 column += 2
-            open_runs = {kind: [kind, column, width, [Strip(nets[kind][0])]]
+            edge = left and column == 0
+            open_runs = {kind: [kind, column, width, [Strip(nets[kind][0], outer=edge)]]
                          for kind, width in zip(("nfet", "pfet"), widths)}
         for index in range(count):
             for kind, device in (("nfet", stage.nfet), ("pfet", stage.pfet)):
@@ -163,21 +182,28 @@ def place(rules, stages, inputs, fingers, flips):
             columns[column + index * step] = Column(nets["nfet"][index], nets["pfet"][index])
         column += count * step
         previous = (widths, (nets["nfet"][-1], nets["pfet"][-1]))
+    if not inputs:
+        raise PlaceError("a logic cell needs at least one input")
+
+    # right outer strap
+    right = (outer and len(inputs) == 1 and outer_fits(rules, stages[-1].length)
+             and all(run[3][-1].net == rails[kind] for kind, run in open_runs.items()))
+    if right:
+        for run in open_runs.values():
+            run[3][-1] = Strip(run[3][-1].net, outer=True)
     runs.extend(open_runs.values())
 
     # pin columns: the first input at the left side, the others after the last strip
-    if not inputs:
-        raise PlaceError("a logic cell needs at least one input")
     pins = {0: inputs[0]}
     for offset, name in enumerate(inputs[1:], 1):
         pins[column + offset] = name
-    total = column + max(len(inputs), 2)
+    total = column + 1 if right else column + max(len(inputs), 2)
     cells = []
     for index in range(total):
         strip = columns.get(index, Column())
         cells.append(Column(strip.nfet, strip.pfet, pins.get(index)))
     frozen = tuple(Run(kind, start, width, tuple(items)) for kind, start, width, items in runs)
-    return Placement(tuple(cells), frozen, tuple(fingers), tuple(flips))
+    return Placement(tuple(cells), frozen, tuple(fingers), tuple(flips), outer=left or right)
 
 
 def orientations(stages, fingers):

@@ -55,8 +55,9 @@ class Plan:
     top_bars: list = field(default_factory=list)    # (net, x0, x1) poly at that level
     bottom: dict = field(default_factory=dict)      # column: net entering from the N side
     top: dict = field(default_factory=dict)         # column: net entering from the P side
-    pins: set = field(default_factory=set)          # strap-free pin columns
+    pins: set = field(default_factory=set)          # pin columns
     bridges: list = field(default_factory=list)     # (net, left column) li1 at the contact level
+    shifted: dict = field(default_factory=dict)     # (level, column): x of a head moved inboard
     segments: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)      # segment: track, 0 at the top
     count: int = 0
@@ -210,6 +211,13 @@ def place_heads(rules, placement, lines, plan, limit=None, top=False):
     add a vertical constraint, then the nearest, then above the N row. Where a choice leaves a later
     group with no column, the search goes back and takes the next one, up
     to limit choices in all.
+
+    A side column is too close to the cell side for a head's npc. In a
+    placement with outer straps its head is moved inboard to the side
+    margin, as long as its li1 pad keeps li.3 from the li1 of the next
+    column, and such a column is tried after every other column of the
+    group. Other placements leave side columns without heads, so cells
+    drawn before outer straps keep their layout.
     """
     rule = rules.rule
     spacing = rule["poly.2"]
@@ -247,10 +255,23 @@ def place_heads(rules, placement, lines, plan, limit=None, top=False):
                     return False
         return True
 
+    reach = rule["licon.1"] // 2 + rule["li.3"] + rule["li.1"] // 2
+
+    def head_x(column, level):
+        """x of a head in this column, moved inboard from a side, or None where it cannot be."""
+        x = column_x(rules, column)
+        margin = max(head + -(-spacing // 2), npc + -(-rule["npc.2"] // 2))
+        if level == "top":
+            margin = max(margin, hole + rule["psd.1"])
+        moved = min(max(x, snap_up(margin)), width - snap_up(margin))
+        if moved != x and (not placement.outer or pitch - abs(moved - x) < reach):
+            return None
+        return moved
+
     def choices(group):
         net = group[0].net
         left, right = span(group)
-        inside, outside = [], []
+        inside, outside, moved = [], [], []
         for level in (("bottom", "top") if top else ("bottom",)):
             if not reaches(group, level):
                 continue
@@ -263,15 +284,14 @@ def place_heads(rules, placement, lines, plan, limit=None, top=False):
                     continue
                 if (strips.pin is not None and strips.pin != net) or column in sides[level][0]:
                     continue
-                x = column_x(rules, column)
-                margin = max(head + -(-spacing // 2), npc + -(-rule["npc.2"] // 2))
-                if level == "top":
-                    margin = max(margin, hole + rule["psd.1"])
-                if x < margin or x > width - margin:
+                x = head_x(column, level)
+                if x is None:
                     continue
                 if not clear(net, min(x - head, left), max(x + head, right), level):
                     continue
-                if left <= x <= right:
+                if x != column_x(rules, column):
+                    moved.append((level, [column]))
+                elif left <= x <= right:
                     found.append(column)
                 else:
                     facing = facing_net(column, level)
@@ -281,7 +301,7 @@ def place_heads(rules, placement, lines, plan, limit=None, top=False):
             if found:
                 inside.append((level, found))
         return inside + [("top" if upper else "bottom", [column])
-                         for _, _, upper, column in sorted(outside)]
+                         for _, _, upper, column in sorted(outside)] + moved
 
     def facing_net(column, level):
         """The net that enters the column from the other side of the channel."""
@@ -309,11 +329,13 @@ def place_heads(rules, placement, lines, plan, limit=None, top=False):
             if tried > limit:
                 return False
             heads, bars, _ = sides[level]
-            xs = [column_x(rules, column) for column in chosen]
+            xs = [head_x(column, level) for column in chosen]
             left, right = span(group)
             bars.append((net, min(left, min(xs) - head), max(right, max(xs) + head)))
-            for column in chosen:
+            for column, x in zip(chosen, xs):
                 heads[column] = net
+                if x != column_x(rules, column):
+                    plan.shifted[(level, column)] = x
             for line in group:
                 levels[id(line)] = level
             if assign(index + 1):
@@ -321,6 +343,7 @@ def place_heads(rules, placement, lines, plan, limit=None, top=False):
             bars.pop()
             for column in chosen:
                 del heads[column]
+                plan.shifted.pop((level, column), None)
             for line in group:
                 del levels[id(line)]
         return False
@@ -508,6 +531,7 @@ def draw_channel(rules, plan, placement, lines, frame, straps):
     height = rules.row["height"]
     pin_low = rules.rails["li1_width"] // 2 + rule["li.3"]
     pin_high = height - pin_low
+    strap_reach = rule["li.5"] - rule["licon.5c"]
     if plan.top_heads and not frame.top_contact:
         raise RouteError("contacts below the P row need a frame with a second contact level")
 
@@ -521,11 +545,12 @@ def draw_channel(rules, plan, placement, lines, frame, straps):
         shapes.append(Rect("poly", line.x0, low, line.x1, high, line.net))
 
     # contact heads and bars, npc merged level by level
-    for heads, bars, lowest in ((plan.heads, plan.bars, frame.contact),
-                                (plan.top_heads, plan.top_bars, frame.top_contact)):
+    for level, heads, bars, lowest in (("bottom", plan.heads, plan.bars, frame.contact),
+                                       ("top", plan.top_heads, plan.top_bars, frame.top_contact)):
         npcs = []
         for column, net in sorted(heads.items()):
-            contact = gate_contact(rules, column_x(rules, column), lowest + licon // 2, net)
+            x = plan.shifted.get((level, column), column_x(rules, column))
+            contact = gate_contact(rules, x, lowest + licon // 2, net)
             npcs.extend(rect for rect in contact if rect.layer == "npc")
             shapes.extend(rect for rect in contact if rect.layer != "npc")
         for net, x0, x1 in bars:
@@ -543,7 +568,11 @@ def draw_channel(rules, plan, placement, lines, frame, straps):
         x = column_x(rules, column)
         below, above = plan.bottom.get(column), plan.top.get(column)
         if column in plan.pins:
-            shapes.append(Rect("li1", x - half_li, pin_low, x + half_li, pin_high, below))
+            # A pin that shares its column with outer straps stays in the channel.
+            strips = placement.columns[column]
+            low = pin_low if strips.nfet is None else frame.n_top + strap_reach + rule["li.3"]
+            high = pin_high if strips.pfet is None else frame.p_bottom - strap_reach - rule["li.3"]
+            shapes.append(Rect("li1", x - half_li, low, x + half_li, high, below))
             continue
         upper_end = (straps[("pfet", column)].y1 if ("pfet", column) in straps else top_high)
         if below is not None:
@@ -585,7 +614,7 @@ def implant_holes(rules, plan, frame):
     top = frame.top_contact + rule["licon.1"] + rule["licon.9"]
     holes = []
     for column in sorted(plan.top_heads):
-        x = column_x(rules, column)
+        x = plan.shifted.get(("top", column), column_x(rules, column))
         if holes and x - half - holes[-1][1] < rule["psd.1"]:
             holes[-1] = (holes[-1][0], x + half, top)
         else:

@@ -137,6 +137,13 @@ def test_committed_sides(rules, path):
         check_sides(macro, rules)
 
 
+def test_inverter_input_reached_on_first_column(rules):
+    macro = read_lef(CELLS_DIR / "pomx_inv_2" / "pomx_inv_2.lef")["pomx_inv_2"]
+    assert macro.width == 3 * rules.row["site_width"]
+    points = check_access(macro, rules)["A"]
+    assert rules.row["column"] in {point.x for point in points}
+
+
 # ============================================================================
 # Reader
 # ============================================================================

@@ -234,6 +234,20 @@ def test_missing_parameter_file_fails(tmp_path):
     assert "pomx_absent.toml" in parameter_error(tmp_path / "pomx_absent.toml")
 
 
+def test_outer_straps_off_unless_asked():
+    assert load_parameters(parameter_file("pomx_inv_2"))["outer_straps"] is True
+    assert load_parameters(parameter_file("pomx_buf_16"))["outer_straps"] is False
+
+
+def test_outer_straps_wrong_type_fails(tmp_path):
+    path = variant_writer(tmp_path, "pomx_inv_2")("outer_straps", '"yes"')
+    assert "outer_straps must be a bool" in parameter_error(path)
+
+
+def test_outer_straps_on_tap_fails(parameter_variant):
+    assert "unknown key outer_straps" in parameter_error(parameter_variant("outer_straps", "true"))
+
+
 # ============================================================================
 # Flop parameters
 # ============================================================================

@@ -65,16 +65,31 @@ def number(text, where):
 
 
 def transistor(fields, where):
+    """One finger, with the area and perimeter of its side on Y as ad and pd."""
     sizes = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
-    missing = [key for key in ("ad", "pd", "w") if key not in sizes]
+    if fields[1] == "Y":
+        area, perimeter = "ad", "pd"
+    elif fields[3] == "Y":
+        area, perimeter = "as", "ps"
+    else:
+        raise HandError(f"{where}: {fields[0]} has no terminal on Y")
+    missing = [key for key in (area, perimeter, "w") if key not in sizes]
     if missing:
         raise HandError(f"{where}: no {', '.join(missing)} on {fields[0]}")
-    return {"line": " ".join(fields), "name": fields[0].lower(), "drain": fields[1],
-            **{key: number(sizes[key], where) for key in ("ad", "pd", "w")}}
+    return {"lines": [" ".join(fields)], "name": fields[0].lower(), "drain": "Y",
+            "ad": number(sizes[area], where), "pd": number(sizes[perimeter], where),
+            "w": number(sizes["w"], where)}
+
+
+def add_finger(device, finger):
+    """Two fingers of one transistor in parallel, as one of their summed sizes."""
+    device["lines"] += finger["lines"]
+    for key in ("ad", "pd", "w"):
+        device[key] += finger[key]
 
 
 def extracted(path):
-    """The two transistors and the capacitors of the extracted cell."""
+    """The two transistors, fingers summed, and the capacitors of the extracted cell."""
     try:
         lines = path.read_text().splitlines()
     except OSError:
@@ -90,9 +105,11 @@ def extracted(path):
                 raise HandError(f"{where}: {line!r} is not the {CELL} subcircuit")
         elif fields[0][0] in "Xx" and len(fields) > 5 and fields[5] in DEVICES:
             kind = DEVICES[fields[5]]
+            finger = transistor(fields, where)
             if kind in devices:
-                raise HandError(f"{where}: a second {kind}")
-            devices[kind] = transistor(fields, where)
+                add_finger(devices[kind], finger)
+            else:
+                devices[kind] = finger
         elif fields[0][0] in "Cc" and len(fields) == 4:
             capacitors.append((fields[1], fields[2], number(fields[3], where)))
         else:
@@ -123,7 +140,7 @@ def wiring_at_y(path, capacitors):
 # ============================================================================
 
 def render_deck(devices, models):
-    lines = "\n".join(devices[kind]["line"] for kind in ("nfet", "pfet"))
+    lines = "\n".join(line for kind in ("nfet", "pfet") for line in devices[kind]["lines"])
     parameters = " ".join(MODEL_PARAMETERS)
     nfet = f"m.xfall.{devices['nfet']['name']}.msky130_fd_pr__nfet_01v8"
     pfet = f"m.xrise.{devices['pfet']['name']}.msky130_fd_pr__pfet_01v8"
@@ -390,6 +407,21 @@ def test_extracted_capacitance_read():
     assert (devices["nfet"]["ad"], devices["pfet"]["pd"]) == (0.364, 4.56)
 
 
+def test_fingers_are_summed_whichever_side_faces_y(tmp_path):
+    text = (CASES / "pomx_inv_2.spice").read_text()
+    old = "X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 ad=0.364 pd=3.16 as=0.364 ps=3.16 w=1.3 l=0.15"
+    new = ("X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.9 as=0.1 ps=1.1 w=0.65 l=0.15\n"
+           "X2 VGND A Y VGND sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.1 as=0.164 ps=1.26 w=0.65 l=0.15")
+    assert old in text
+    path = tmp_path / "pomx_inv_2.spice"
+    path.write_text(text.replace(old, new))
+    devices, _ = extracted(path)
+    assert devices["nfet"]["w"] == pytest.approx(1.3)
+    assert devices["nfet"]["ad"] == pytest.approx(0.364)
+    assert devices["nfet"]["pd"] == pytest.approx(3.16)
+    assert len(devices["nfet"]["lines"]) == 2
+
+
 def synthetic_points(nfet=lambda volts: 4e-4 + 1e-4 * volts,
                      pfet=lambda volts: 2e-4 + 0.5e-4 * (VDD - volts)):
     count = round(VDD / SWEEP_STEP) + 1
@@ -463,8 +495,8 @@ def test_spoiled_liberty_fails(tmp_path, old, new, error, message):
     ("Cw1 A Y 1e-16\n", "", "no extracted capacitance"),
     ("Cw2 VGND Y 2e-16\nCw3 Y VPWR 3e-16\n", "", "no extracted capacitance"),
     ("Cw2 VGND Y", "Cw2 net7 Y", "join Y to an unknown node"),
-    ("X0 Y A VGND", "X0 net3 A VGND", "nfet drain is net3, not Y"),
-    ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8", "a second nfet"),
+    ("X0 Y A VGND", "X0 net3 A VGND", "X0 has no terminal on Y"),
+    ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8", "no pfet"),
     ("X1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8", "X1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt",
      "is not read"),
     (" w=2 l=0.15", " l=0.15", "no w on X1"),

@@ -48,6 +48,37 @@ def test_inverter_channel_is_minimum(rules):
     assert p_bottom - n_top == rules.channel["min_height"]
 
 
+def test_inverter_three_sites_two_fingers(rules):
+    params = parameters("pomx_inv_2")
+    cell = build(rules, params)
+    assert cell.width == 3 * rules.row["site_width"]
+    diffs = layer(cell, "diff")
+    assert len(diffs) == 2
+    totals = []
+    for diff in diffs:
+        gates = [poly for poly in layer(cell, "poly")
+                 if poly.y0 < diff.y0 and poly.y1 > diff.y1 and diff.x0 < poly.x0 < diff.x1]
+        assert len(gates) == 2
+        assert {poly.width for poly in gates} == {round(params["size"]["l"] * 1000)}
+        assert diff.x0 == cell.width - diff.x1 == rules.rule["difftap.3"] // 2
+        totals.append(len(gates) * diff.height)
+    assert sorted(totals) == [round(params["size"][key] * 1000) for key in ("wn", "wp")]
+
+
+def test_inverter_pin_in_channel_on_first_column(rules):
+    cell = build(rules, parameters("pomx_inv_2"))
+    n_top, p_bottom = cell.channel
+    centre = rules.row["column"]
+    pins = cell.pins["A"]
+    assert any(pin.x0 + pin.x1 == 2 * centre for pin in pins)
+    assert all(n_top < pin.y0 and pin.y1 < p_bottom for pin in pins)
+
+
+def test_inverter_without_outer_straps_keeps_four_sites(rules):
+    cell = build(rules, {**parameters("pomx_inv_2"), "outer_straps": False})
+    assert cell.width == 4 * rules.row["site_width"]
+
+
 def test_buffer_channel_has_tracks(rules):
     cell = build(rules, parameters("pomx_buf_16"))
     assert cell.tracks == 2

@@ -4,9 +4,12 @@
 
 import pytest
 
+from poise.devices import diffusion_run, side_clearance
+from poise.logic import check_sides, draw_runs
 from poise.netlist import parse_cdl
 from poise.placer import (EXHAUSTIVE_FLIPS, Column, PlaceError, find_stages, finger_count,
                           orientations, place)
+from poise.rules import GRID_NM
 
 INVERTER = """\
 .SUBCKT pomx_test A VGND VPWR Y
@@ -140,6 +143,76 @@ def test_broken_diffusion(rules, wn_out, flips):
     assert placement.columns[first + 1].nfet is not None
     assert placement.columns[second].nfet == "VGND"
     assert len(placement.runs) == 4
+
+
+# ============================================================================
+# Outer straps
+# ============================================================================
+
+def outer_inverter(rules, flips=(False,), inputs=("A",)):
+    return place(rules, [inverter(rules, "1.3u", "2u")], list(inputs), (2,), flips, outer=True)
+
+
+def side_gaps(rules, placement):
+    devices = draw_runs(rules, placement)
+    right = placement.width * rules.row["site_width"]
+    return devices, min(device.x0 for device in devices), min(right - device.x1
+                                                              for device in devices)
+
+
+def test_outer_straps_on_side_columns(rules):
+    placement = outer_inverter(rules)
+    assert placement.columns == (Column("VGND", "VPWR", "A"), Column("Y", "Y"),
+                                 Column("VGND", "VPWR"))
+    assert placement.outer
+    for run in placement.runs:
+        assert run.items[0].outer and run.items[-1].outer
+        assert not any(strip.outer for strip in run.items[2:-2:2])
+
+
+def test_outer_straps_keep_half_spacing(rules):
+    devices, left, right = side_gaps(rules, outer_inverter(rules))
+    assert left == right == rules.rule["difftap.3"] // 2
+    for device in devices:
+        pitches = {after[0] - before[0] for before, after in zip(device.strips, device.strips[1:])}
+        assert pitches == {rules.rule["licon.1"] + 2 * rules.rule["licon.11"]
+                           + rules.devices["min_l"]}
+
+
+def test_signal_strip_at_side_keeps_columns(rules):
+    placement = outer_inverter(rules, flips=(True,))
+    assert placement.columns[0] == Column(pin="A")
+    assert placement.width == 5 and not placement.outer
+
+
+def test_second_input_keeps_right_column(rules):
+    placement = outer_inverter(rules, inputs=("A", "B"))
+    assert placement.columns[0] == Column("VGND", "VPWR", "A")
+    assert placement.columns[2] == Column("VGND", "VPWR")
+    assert placement.columns[3] == Column(pin="B")
+    assert all(not run.items[-1].outer for run in placement.runs)
+
+
+def test_outer_strap_at_half_spacing_passes(rules):
+    placement = outer_inverter(rules)
+    devices, _, _ = side_gaps(rules, placement)
+    check_sides(rules, devices, placement.width * rules.row["site_width"])
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_outer_strap_one_step_too_close_fails(rules, side):
+    placement = outer_inverter(rules)
+    devices, _, _ = side_gaps(rules, placement)
+    width = placement.width * rules.row["site_width"]
+    if side == "left":
+        devices = [diffusion_run(rules, run.kind, run.width, list(run.items),
+                                 side_clearance(rules) - GRID_NM, column=rules.row["site_width"])
+                   for run in placement.runs]
+    else:
+        width -= GRID_NM
+    with pytest.raises(PlaceError, match=f"0.13 um from the {side} side, under half of "
+                                         r"difftap.3 \(0.135 um\)"):
+        check_sides(rules, devices, width)
 
 
 # ============================================================================

@@ -8,7 +8,7 @@ import pytest
 
 from conftest import CELLS_DIR
 from poise.cells import build, load_parameters
-from poise.devices import Rect
+from poise.devices import Rect, gate_contact
 from poise.placer import Column, Placement
 from poise.router import (CONNECTED, GateLine, HeadError, Plan, RouteError, Segment,
                           assign_tracks, column_x, place_heads, plan_channel, read_connectivity,
@@ -187,6 +187,35 @@ def test_contact_search_limit_fails(rules):
         place_heads(rules, placement(*blocked_columns()), [gate_at(rules, 2, "a"),
                                                            gate_at(rules, 4, "b")], Plan(), limit=1)
     assert caught.value.x == gate_at(rules, 4, "b").x0
+
+
+def inverter_columns(rules, outer):
+    """The two-finger inverter in three sites: outer rail straps, Y between them."""
+    columns = (Column("VGND", "VPWR", "a"), Column("y", "y"), Column("VGND", "VPWR"))
+    half = rules.devices["min_l"] // 2
+    lines = [GateLine(x - half, x + half, "a", frozenset({"nfet", "pfet"}))
+             for x in (475, 905)]
+    return Placement(columns, (), (), (), outer=outer), lines
+
+
+def test_side_head_moved_inboard(rules):
+    rule = rules.rule
+    placement, lines = inverter_columns(rules, outer=True)
+    plan = Plan()
+    place_heads(rules, placement, lines, plan)
+    assert plan.heads == {0: "a"}
+    x = plan.shifted[("bottom", 0)]
+    shapes = gate_contact(rules, x, 2000, "a")
+    npc, = [rect for rect in shapes if rect.layer == "npc"]
+    pad, = [rect for rect in shapes if rect.layer == "li1"]
+    assert npc.x0 >= -(-rule["npc.2"] // 2)
+    assert pad.x1 + rule["li.3"] <= column_x(rules, 1) - rule["li.1"] // 2
+
+
+def test_side_head_kept_without_outer_straps(rules):
+    placement, lines = inverter_columns(rules, outer=False)
+    with pytest.raises(HeadError, match="gate contact of a"):
+        place_heads(rules, placement, lines, Plan())
 
 
 def test_contact_with_no_column_fails(rules):

@@ -14,6 +14,6 @@ module pomx_inv_2 (A, VGND, VPWR, Y);
 
   // middle point of the tt Liberty: 0.15 ns input transition, 20 fF times the drive
   specify
-    (A -=> Y) = (0.181, 0.124);
+    (A -=> Y) = (0.180, 0.129);
   endspecify
 endmodule

@@ -18,7 +18,7 @@ signoff/pomx_core.toml`. Every part not built yet stands as a row in
 |--------------|-----------------------------------|----------|------------------------------------------------|
 | pomx_tap     | VPWR well tie, VGND substrate tie | 0.46     | drc, abutment, lvs, pex, lef, liberty pass     |
 | pomx_fill_1  | fill of one site                  | 0.46     | drc, abutment, lvs, pex, lef, liberty pass     |
-| pomx_inv_2   | Y = !A                            | 1.84     | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass |
+| pomx_inv_2   | Y = !A                            | 1.38     | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass |
 | pomx_buf_16  | X = A                             | 6.44     | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass |
 | pomx_dfbbp_1 | flip-flop with SET_B and RESET_B  | 27.60    | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass, setup, hold, recovery and removal included; truth_table and divide_by_two pass at five corners; write_margin and hold_margin pass at 20 points |
 
@@ -26,6 +26,10 @@ The logic cells and the flop are generated from their CDL. The placer keeps
 the netlist order and groups the devices into inverting stages, NAND stacks
 and pass gates, places them on the 0.46 um columns with shared diffusion
 where the nets allow, and keeps a strap-free column for each input pin. A
+cell may ask for outer straps (`outer_straps = true`), and then rail straps
+that begin or end its rows sit on the side columns, moved inboard of the
+column grid until their diffusion keeps half of difftap.3 from the cell side.
+The first input pin then shares column 0 and is drawn in the channel alone. A
 pass gate's nfet and pfet take neighbouring columns, so no column needs a
 split gate. The channel router puts the gate contacts above the N row, and
 in the flop also below the P row, and joins the nets between the rows with
@@ -33,8 +37,8 @@ li1 columns and met1 trunks on the block's 0.34 um tracks. The channel is
 made as tall as its tracks need, never below 1.15 um, and each row's finger
 width follows from the room that the channel leaves. A NAND stack keeps its
 series nfets as one finger each, and its parallel pfets take as many fingers
-as the P row needs. pomx_inv_2 has one
-finger in each row, pomx_buf_16 has fingers of 1.3 and 2.0 um, and
+as the P row needs. pomx_inv_2 has outer straps and two fingers in
+each row in three sites, pomx_buf_16 has fingers of 1.3 and 2.0 um, and
 pomx_dfbbp_1 has a channel of 3.25 um with six tracks. The flop's device
 sizes and their reasons are in doc/sizing.rst. Its truth, divide-by-two and
 clock-to-Q benches, with their results beside sky130_fd_sc_hd__dfbbp_1, are in
