@@ -22,7 +22,7 @@ timed = start=$$(date +%s); $(2); status=$$?; \
 	printf 'stage %-24s %5d s\n' $(1) $$(( $$(date +%s) - start )); exit $$status
 
 .PHONY: all views layout extract char liberty update platform block gatesim block-report \
-	block-check margins-report constraint-check constraint-sweep test signoff check clean
+	block-check margins-report pictures constraint-check constraint-sweep test signoff check clean
 
 all: views char liberty block
 
@@ -94,6 +94,14 @@ update: views
 # second methods, on the netlist that make extract wrote
 margins-report: extract
 	$(PY) -m poise.study.report --jobs $(JOBS) --report doc/reports/margins.rst
+
+# layout pictures of the central cells, named in doc/reports/density.rst
+pictures: views
+	mkdir -p build/pictures
+	for cell in pomx_inv_2 pomx_buf_16 pomx_dfbbp_1; do \
+		klayout -zz -r study/density/picture.py -rd gds=build/gds/$$cell.gds \
+			-rd png=build/pictures/$$cell.png || exit 1; \
+	done
 
 # ============================================================================
 # Block

@@ -1,0 +1,250 @@
+# ----------------------------------------------------------------------------
+# density.py  Widths, rows and wire loads of the central cells
+# ----------------------------------------------------------------------------
+
+import argparse
+import csv
+import json
+import re
+import sys
+from pathlib import Path
+
+from poise import cells
+from poise.logic import search_stages, search_units
+from poise.netlist import parse_cdl, render_cdl
+from poise.placer import find_stages, find_units, input_order
+from poise.rules import RuleError, load as load_rules
+
+CELLS = ["pomx_inv_2", "pomx_buf_16", "pomx_dfbbp_1"]
+
+# area of the kit cell of the same function, um2, as the locked goals give it
+KIT_AREA_UM2 = {"pomx_dfbbp_1": 32.5312, "pomx_inv_2": 3.7536, "pomx_buf_16": 27.5264}
+
+# best column counts of architecture section 4.1 (the flop's P row)
+BEST_COLUMNS = {("pomx_dfbbp_1", "pfet"): 32}
+
+WIRED_NETS = ["clkn", "clkp", "ma"]
+SPEC_ROWS = {"clock_to_q_rise": "tcq rise ps", "clock_to_q_fall": "tcq fall ps",
+             "divide_fmax": "divide fmax GHz"}
+
+
+class DensityError(RuleError):
+    pass
+
+
+# ============================================================================
+# Figures
+# ============================================================================
+
+def placement_of(rules, params):
+    """The placement that the generator chooses for a cell."""
+    subcircuit = parse_cdl(render_cdl(params, rules))
+    units = find_units(rules, subcircuit)
+    inputs = [port for port in params["ports"]
+              if port not in ("VGND", "VPWR") and port in {gate for unit in units
+                                                          for gate in unit.gates}]
+    if all(unit.kind == "stage" for unit in units):
+        stages = find_stages(rules, subcircuit)
+        return search_stages(rules, params["name"], stages, input_order(stages, inputs),
+                             params.get("outer_straps", False)).placement
+    return search_units(rules, params["name"], units, inputs).placement
+
+
+def row_columns(placement, kind):
+    """Columns from a row's first strip to its last, gates and breaks included."""
+    used = [index for index, column in enumerate(placement.columns)
+            if getattr(column, kind) is not None]
+    if not used:
+        raise DensityError(f"no {kind} strip in the placement")
+    return used[-1] - used[0] + 1
+
+
+def cell_figures(rules, params):
+    cell = cells.build(rules, params)
+    placement = placement_of(rules, params)
+    site = rules.row["site_width"]
+    area = cell.width * cell.height / 1e6
+    return {
+        "width_sites": cell.width // site,
+        "area_um2": round(area, 4),
+        "kit_ratio": round(area / KIT_AREA_UM2[params["name"]], 4),
+        "channel_um": (cell.channel[1] - cell.channel[0]) / 1000,
+        "tracks": cell.tracks,
+        "n_columns": row_columns(placement, "nfet"),
+        "p_columns": row_columns(placement, "pfet"),
+    }
+
+
+def wire_loads(netlist_text, nets):
+    """Extracted capacitance on each net, to ground and coupled, in fF."""
+    loads = {net: 0.0 for net in nets}
+    seen = set()
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0][:1].upper() == "C":
+            value = words[3]
+            match = re.fullmatch(r"([0-9.eE+-]+)([fp]?)", value)
+            if not match:
+                raise DensityError(f"capacitor {words[0]}: {value!r} is not read")
+            number = float(match.group(1)) * {"": 1e15, "f": 1.0, "p": 1e3}[match.group(2)]
+            for net in words[1:3]:
+                if net in loads:
+                    loads[net] += number
+                    seen.add(net)
+    missing = [net for net in nets if net not in seen]
+    if missing:
+        raise DensityError(f"no capacitor on {', '.join(missing)}")
+    return {net: round(value, 3) for net, value in loads.items()}
+
+
+def spec_figures(path):
+    """The flop's clock-to-Q and highest divide clock from a signoff run's values."""
+    try:
+        rows = list(csv.DictReader(Path(path).open()))
+    except OSError as error:
+        raise DensityError(f"{path}: {error.strerror}") from None
+    figures = {}
+    for row in rows:
+        if row.get("row") in SPEC_ROWS and row.get("where") in ("tt", "ss"):
+            figures[f"{row['row']}.{row['where']}"] = float(row["value"])
+    missing = [f"{name}.{corner}" for name in SPEC_ROWS for corner in ("tt", "ss")
+               if f"{name}.{corner}" not in figures]
+    if missing:
+        raise DensityError(f"{path}: no {', '.join(missing)}")
+    return figures
+
+
+def collect(root, values, rules_path="rules/sky130_tall.toml"):
+    root = Path(root)
+    rules = load_rules(root / rules_path)
+    state = {"generator": "poise (poise/study/density.py collect)", "cells": {}}
+    for name in CELLS:
+        params = cells.load_parameters(root / "cells" / name / f"{name}.toml")
+        state["cells"][name] = cell_figures(rules, params)
+    netlist = root / "build" / "extracted" / "pomx_dfbbp_1.spice"
+    try:
+        state["wires_fF"] = wire_loads(netlist.read_text(), WIRED_NETS)
+    except OSError as error:
+        raise DensityError(f"{netlist}: {error.strerror}") from None
+    state["spec"] = spec_figures(values)
+    return state
+
+
+# ============================================================================
+# Report
+# ============================================================================
+
+def table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda cells: "  ".join(str(cell).ljust(width)
+                                   for cell, width in zip(cells, widths)).rstrip()
+    return "\n".join([rule, line(header), rule, *[line(row) for row in rows], rule])
+
+
+def load_state(path):
+    try:
+        state = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise DensityError(f"{path}: {error}") from None
+    for key in ("cells", "wires_fF", "spec", "run"):
+        if key not in state:
+            raise DensityError(f"{path}: no {key}")
+    return state
+
+
+def render(before, after):
+    cell_rows = []
+    for name in CELLS:
+        for label, state in (("before", before), ("after", after)):
+            figures = state["cells"][name]
+            best = BEST_COLUMNS.get((name, "pfet"))
+            cell_rows.append((name, label, figures["width_sites"], f"{figures['area_um2']:.2f}",
+                              f"{figures['kit_ratio']:.2f}", f"{figures['channel_um']:.2f}",
+                              figures["tracks"], figures["n_columns"],
+                              f"{figures['p_columns']}" + (f" ({best})" if best else "")))
+    flop_rows = []
+    for key, label in (("clock_to_q_rise.tt", "CLK to Q rise at tt, ps"),
+                       ("clock_to_q_fall.tt", "CLK to Q fall at tt, ps"),
+                       ("divide_fmax.tt", "highest divide clock at tt, GHz"),
+                       ("divide_fmax.ss", "highest divide clock at ss, GHz")):
+        flop_rows.append((label, f"{before['spec'][key]:g}", f"{after['spec'][key]:g}"))
+    for net in WIRED_NETS:
+        flop_rows.append((f"capacitance of {net}, fF", f"{before['wires_fF'][net]:.3f}",
+                          f"{after['wires_fF'][net]:.3f}"))
+    return f"""\
+.. Generated by poise (poise/study/density.py) from the runs named in section 1.
+.. Do not edit.
+
+Density of the central cells
+============================
+
+The central cells are drawn on the pomx_tall row, twice as tall as the kit's,
+so a cell of the kit's width has twice its area. Their goals bound the area
+against the kit cell of the same function (architecture section 4.1).
+
+1. Runs
+=======
+
+The figures before come from {before['run']}. The figures after come from
+{after['run']}.
+
+2. Cells
+========
+
+The table gives each cell's width, its area and its ratio to the kit cell, the
+channel height with its met1 tracks, and the columns from the first to the
+last strip of the N and P rows. The flop's best P row count of 32 columns is
+given in parentheses.
+
+{table(("Cell", "State", "Sites", "Area um2", "To kit", "Channel um", "Tracks", "N columns",
+        "P columns"), cell_rows)}
+
+3. The flop's delay and wiring
+==============================
+
+The flop's clock-to-Q into 50 fF and its highest dividing clock come from the
+spec benches of the same signoff runs, and the capacitance of its clock and
+master nets from the netlist that ``signoff extract`` wrote.
+
+{table(("Figure", "Before", "After"), flop_rows)}
+
+4. Pictures
+===========
+
+``make pictures`` renders each cell's GDS with KLayout into
+build/pictures/CELL.png (pomx_inv_2.png, pomx_buf_16.png and pomx_dfbbp_1.png).
+The pictures are not committed.
+"""
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m poise.study.density")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("collect", help="figures of one state into a JSON file")
+    command.add_argument("--root", default=".")
+    command.add_argument("--values", default="build/signoff/pomx_core/spec/values.csv")
+    command.add_argument("--run", required=True, help="the run that made the figures")
+    command.add_argument("--out", required=True)
+    command = commands.add_parser("report", help="the report from two states")
+    command.add_argument("--before", required=True)
+    command.add_argument("--after", required=True)
+    command.add_argument("--out", default="doc/reports/density.rst")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "collect":
+            state = collect(arguments.root, arguments.values)
+            state["run"] = arguments.run
+            Path(arguments.out).write_text(json.dumps(state, indent=1) + "\n")
+        else:
+            text = render(load_state(arguments.before), load_state(arguments.after))
+            Path(arguments.out).write_text(text)
+    except (RuleError, OSError) as error:
+        print(f"density: {error}", file=sys.stderr)
+        return 1
+    print(f"density: wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
