@@ -235,7 +235,11 @@ the models, 1 s more, and 35 ms per simulated ns for a cell of 40 devices,
 scaled by the number of device lines in the cell's netlist. The largest
 deck is split into two of about equal simulated time while it costs at least
 two model loads and the estimated run does not grow by more than 0.5 s. The
-estimate gives each deck, largest first, to the least loaded process.
+estimate gives each deck, largest first, to the least loaded process. The
+decks are planned for 8 processes whatever the number of cores, because a
+unit's figures can move with the units that share its deck: one energy of
+pomx_dfbbp_1 moved by 2% between a plan for 6 processes and one for 8, which
+the rebuilt check of the Liberty caught.
 
 Each result file holds the corner, the drive, the grid, the delay, slew,
 energy and side-state tables of every arc, the pin capacitances and input
@@ -425,6 +429,6 @@ One setup point (D rising, 0.15 and 0.15 ns) and one removal point (SET_B,
 0.15 and 0.15 ns) are found again at tt by a plain sweep of the data or
 release time in steps of 5 ps on a grid of whole steps, with Q read from the
 written waveforms by poise/characterise/sweepread.py (``make
-constraint-check``). The sweep gave 240.0 ps against the bisection's 238.6 ps
-for the setup, and 215.0 ps against 211.1 ps for the removal, each within
-the sweep's step.
+constraint-check``). On 2026-12-21, on the flop of 58 sites, the sweep gave
+240.0 ps against the bisection's 237.7 ps for the setup, and 195.0 ps against
+191.2 ps for the removal, each within the sweep's step.

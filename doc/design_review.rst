@@ -196,8 +196,8 @@ corrected the plan in three places, which are listed below.
        normal operation and can be sized for speed. The shortest pulse is
        given in Liberty and the datasheet.
      - The minimum pulse widths in both Liberty files, searched with the
-       kept-state criterion on the extracted flop: SET_B 497 and RESET_B
-       640 ps at tt, 795 and 967 ps at ss (doc/characterisation.rst,
+       kept-state criterion on the extracted flop: SET_B 518 and RESET_B
+       669 ps at tt, 826 and 1002 ps at ss (doc/characterisation.rst,
        section 10). signoff's arcs check does not simulate min_pulse_width,
        so ``make constraint-check`` runs each pulse at its width and 30%
        shorter in its place (pending row tool:arcs:min_pulse_width).
@@ -259,7 +259,7 @@ listed below.
      - The characteriser's removal and pulse searches use the kept-state
        criterion (poise/characterise/constraints.py), with tests on recorded
        waveforms of a state lost 1 ps before the window ends. Removal of
-       SET_B is 211 ps at tt against a recovery of -132 ps, and the arcs
+       SET_B is 191 ps at tt against a recovery of -110 ps, and the arcs
        check passes both at both corners. A plain sweep found the SET_B
        removal within 4 ps of the bisection.
    * - 15
@@ -297,8 +297,10 @@ listed below.
        contacts over their own gate and the reachable bounds.
      - serious
      - Section 4.1, means 1 to 3, and the goals of pomx_core.
-     - Not built yet. pomx_dfbbp_1 is 60 sites, and its goal stands in the
-       pending list.
+     - Means 1 is built: the unit orders of tests/test_order.py, whose
+       reordered case saves two columns, and a search refused one order
+       past its limit. pomx_dfbbp_1 is 58 sites, down from 60, and its goal
+       stands in the pending list until means 2 and 3 are built.
 
 Until its part is built and passes, each rule is carried by a row of the
 pending list in signoff/pending. The rows are given below.

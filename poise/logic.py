@@ -22,6 +22,10 @@ ARRANGE_PASSES = 3
 # Extra empty columns that one junction may take for gate contacts.
 GAP_LIMIT = 2
 
+# Unit orders routed for each finger set, the netlist order among them. Each
+# order costs one arrangement, so the bound sets the flop's build time.
+ORDER_LIMIT = 8
+
 
 @dataclass(frozen=True)
 class Choice:
@@ -312,23 +316,74 @@ def arrange(rules, units, inputs, fingers, top=False):
     return best[1]
 
 
+def diffusion_nets(unit):
+    return {net for device in unit.devices for net in (device.drain, device.source)}
+
+
+def unit_orders(units, limit=None):
+    """Unit orders as index tuples, the netlist order first, at most limit of them.
+
+    The others are found depth first, each unit placed after one with which
+    it shares a source or drain net, since only such neighbours can share a
+    strip.
+    """
+    limit = ORDER_LIMIT if limit is None else limit
+    if not 1 <= limit <= ORDER_LIMIT:
+        raise PlaceError(f"the order search routes 1 to {ORDER_LIMIT} unit orders, "
+                         f"not {limit}")
+    netlist = tuple(range(len(units)))
+    nets = [diffusion_nets(unit) for unit in units]
+    found = [netlist]
+
+    # Pass gates share no rail, so a netlist may have few complete orders and
+    # many dead prefixes. The prefixes are bounded too, to keep the walk short.
+    steps = [limit * len(units) ** 2]
+
+    def extend(prefix, left):
+        steps[0] -= 1
+        if len(found) == limit or steps[0] < 0:
+            return
+        if not left:
+            if prefix != netlist:
+                found.append(prefix)
+            return
+        for index in sorted(left):
+            if prefix and not nets[prefix[-1]] & nets[index]:
+                continue
+            extend(prefix + (index,), left - {index})
+
+    extend((), frozenset(netlist))
+    return found
+
+
+def arrange_orders(rules, units, inputs, fingers, top=False, limit=None):
+    """One arrangement of each unit order; a failed order gives its error instead."""
+    results = []
+    for order in unit_orders(units, limit):
+        try:
+            results.append(arrange(rules, [units[index] for index in order], inputs,
+                                   tuple(fingers[index] for index in order), top))
+        except RouteError as error:
+            results.append(error)
+    return results
+
+
 def search_units(rules, name, units, inputs):
-    """Stacks and pass gates as well: one arrangement for each finger set.
+    """Stacks and pass gates as well: one arrangement for each finger set and unit order.
 
     Gate contacts below the P row as well as above the N row save columns
     and cost channel height, so contacts above the N row alone are tried
-    only where no frame holds the first.
+    only where no frame holds the first. The frame search scores every order
+    by columns and then by tracks, and the netlist order comes first, so a
+    reordered cell is never wider.
     """
     arranged = {}
 
     def candidates(max_n, max_p, top):
         key = (unit_fingers(rules, units, max_n, max_p), top)
         if key not in arranged:
-            try:
-                arranged[key] = arrange(rules, units, inputs, key[0], top)
-            except RouteError as error:
-                arranged[key] = error
-        return [arranged[key]]
+            arranged[key] = arrange_orders(rules, units, inputs, key[0], top)
+        return arranged[key]
 
     return search(rules, name, candidates, levels=(True, False))
 

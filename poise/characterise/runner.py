@@ -29,6 +29,12 @@ FLOP_DEVICES = 40
 # tries of a constraint search, seeded or not, as seen on pomx_dfbbp_1
 TRIES_PER_SEARCH = 12
 
+# Decks are planned for this many workers whatever the pool's size. A unit's
+# figures can move by a few percent with the units beside it in a deck (an
+# energy of pomx_dfbbp_1 moved by 2% between a plan for 6 and one for 8), so
+# the decks must not follow the machine.
+PLAN_WORKERS = 8
+
 
 @dataclass
 class Job:
@@ -262,7 +268,7 @@ def characterise(names, params, netlist_dir, corners, workers, out):
         netlists[name] = (path.resolve(), ports, devices)
     models = {name: model for name, model in models.items() if name in netlists}
 
-    jobs = plan(models, netlists, corners, workers)
+    jobs = plan(models, netlists, corners, PLAN_WORKERS)
     runs = Path(out) / "char" / "runs"
     folders = {}
     for job in jobs:

@@ -24,6 +24,12 @@ def num(value):
     return "0" if text == "-0" else text
 
 
+def area(value):
+    """An area to the um2 precision of its sides, which six digits would round."""
+    text = f"{value:.6f}".rstrip("0").rstrip(".")
+    return text or "0"
+
+
 def row(values):
     return ", ".join(num(value) for value in values)
 
@@ -298,7 +304,7 @@ def render_liberty(library, corner_name, cells, char_dir, cells_dir="cells"):
         max_transition=TRANSITIONS_NS[-1], transitions=TRANSITIONS_NS,
         constraint_transitions=CONSTRAINT_NS,
         base_loads=[load * 1e-3 for load in LOADS_FF],
-        cells=entries, num=num, row=row, table=table)
+        cells=entries, num=num, area=area, row=row, table=table)
 
 
 # ============================================================================
