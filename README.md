@@ -20,7 +20,7 @@ signoff/pomx_core.toml`. Every part not built yet stands as a row in
 | pomx_fill_1  | fill of one site                  | 0.46     | drc, abutment, lvs, pex, lef, liberty pass     |
 | pomx_inv_2   | Y = !A                            | 1.38     | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass |
 | pomx_buf_16  | X = A                             | 6.44     | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass |
-| pomx_dfbbp_1 | flip-flop with SET_B and RESET_B  | 27.60    | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass, setup, hold, recovery and removal included; truth_table and divide_by_two pass at five corners; write_margin and hold_margin pass at 20 points |
+| pomx_dfbbp_1 | flip-flop with SET_B and RESET_B  | 26.68    | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass, setup, hold, recovery and removal included; truth_table and divide_by_two pass at five corners; write_margin and hold_margin pass at 20 points |
 
 The logic cells and the flop are generated from their CDL. The placer keeps
 the netlist order and groups the devices into inverting stages, NAND stacks
@@ -132,30 +132,33 @@ list holds a row.
 ## 5. CI budget
 
 CI must end within 60 minutes on a 2-core machine, with 50 minutes as the
-budget. The table gives the planned time of each stage and, where the stage
-exists, the time that `.ci/run` printed on a fresh clone of commit f51d9bb on
-2026-12-21, with pomx_tap, pomx_fill_1, pomx_inv_2, pomx_buf_16 and
-pomx_dfbbp_1 and the block counter16_core. The 2-core column was measured on
-the same 8-core machine with the run limited to two cores by `taskset -c
-0,1`. The first row is the install, the virtual environment and the build of
-every view; the extraction of the cells runs in the characterisation stage,
-which characterises at tt and ss with as many ngspice processes as there are
-cores. The place-and-route row holds the platform assembly, the six stages of
-the flow for counter16_core, its gate-level simulation and its OpenSTA report.
-The sign-off stage includes the routed check of counter16_core, the liberty,
-logic and arcs checks of both Liberty files, the truth, divide-by-two and
-clock-to-Q benches at five corners and the seven fault entries.
+budget. The table gives the planned time of each stage and the time that
+`.ci/run` printed on fresh clones on 2026-12-21, with pomx_tap, pomx_fill_1,
+pomx_inv_2, pomx_buf_16 and pomx_dfbbp_1 and the block counter16_core. The
+8-core column is from commit 8ade626 and the 2-core column from commit
+3771a33, limited to two cores by `taskset -c 0,1`. Other runs of the project
+shared the machine's remaining cores in both, so the figures are high rather
+than low. The first row is the install, the virtual environment and the
+build of every view. The characterisation stage extracts the cells and
+characterises them at tt and ss, the flop's constraint searches included,
+and the row below it holds the second readings of `make constraint-check`.
+The place-and-route row holds the platform assembly, the six stages of the
+flow for counter16_core, its gate-level simulation and its OpenSTA report.
+The sign-off stage includes the routed check, the liberty, logic and arcs
+checks of both Liberty files, the truth, divide-by-two and clock-to-Q benches
+at five corners, the margins bench at 20 points and the nine fault entries.
 
 | Stage                                         | Plan, 8 cores | Plan, 2 cores | Measured, 8 cores | Measured, 2 cores |
 |-----------------------------------------------|---------------|---------------|-------------------|-------------------|
-| install, build and extract every cell         | 2 min         | 4 min         | 31 s              | 30 s              |
-| characterise the central cells, tt and ss     | 3 min         | 8 min         | 70 s              | 173 s             |
+| install, build and extract every cell         | 2 min         | 4 min         | 36 s              | 35 s              |
+| characterise the central cells, tt and ss     | 3 min         | 8 min         | 231 s             | 601 s             |
+| constraint second readings                    |               |               | 43 s              | 46 s              |
 | characterise the other cells, tt and ss       | 4 min         | 10 min        | not built         | not built         |
-| place and route both blocks                   | 3 min         | 6 min         | 136 s (counter16_core) | 131 s (counter16_core) |
-| pytest                                        | 1 min         | 2 min         | 31 s              | 29 s              |
-| signoff run pomx_core                         | 5 min         | 10 min        | 162 s             | 406 s             |
+| place and route both blocks                   | 3 min         | 6 min         | 145 s (counter16_core) | 112 s (counter16_core) |
+| pytest                                        | 1 min         | 2 min         | 38 s              | 31 s              |
+| signoff run pomx_core                         | 5 min         | 10 min        | 258 s             | 544 s             |
 | signoff run pomx_extra                        | 5 min         | 10 min        | not built         | not built         |
-| total                                         | 23 min        | 50 min        | 430 s             | 769 s             |
+| total                                         | 23 min        | 50 min        | 751 s             | 1369 s            |
 
 The central cells' characterisation runs 960 transients and two leakage
 decks at the two corners, 860 of them for pomx_dfbbp_1, and 152 constraint
