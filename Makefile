@@ -12,7 +12,6 @@ CORNERS := tt ss
 LIBS   := lib/$(CORE)__tt_025C_1v80.lib lib/$(CORE)__ss_100C_1v60.lib
 JOBS   ?= $(shell nproc)
 BLOCK  := counter16_core
-FLOW_HOME ?= /opt/orfs/flow
 BLOCK_WORK := build/block/$(BLOCK)
 BLOCK_RESULTS := $(BLOCK_WORK)/results/pomx/$(BLOCK)/base
 FLOW_STAGES := synth floorplan place cts route finish
@@ -110,6 +109,7 @@ pictures: views
 # The platform reads the committed LEF and Liberty and the GDS that make views
 # wrote.
 platform: views
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set (OpenROAD-flow-scripts)" >&2; exit 1; }
 	$(PY) -m poise platform $(CELLS) --library $(CORE) \
 		--corner tt_025C_1v80 --corner ss_100C_1v60 --flow-home $(FLOW_HOME)
 

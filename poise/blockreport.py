@@ -14,6 +14,7 @@ import textwrap
 from pathlib import Path
 
 from poise.rules import RuleError
+from poise.views.rst import table
 
 CORNERS = {
     "tt": "lib/pomx_core__tt_025C_1v80.lib",
@@ -173,7 +174,7 @@ def sdc_budget(text):
 
 
 def check_required(required_times, budget):
-    """The output ports' required times against the SDC, worked by hand.
+    """The output ports' required times against those that the SDC alone gives.
 
     Register endpoints take their required times from the clock tree and the
     Liberty's constraints, so only output ports are held to the SDC here.
@@ -285,13 +286,6 @@ def agreement(slacks, counts, areas, core, metrics):
 # Report
 # ============================================================================
 
-def rst_table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return "\n".join([rule, line(header), rule, *[line(row) for row in rows], rule])
-
-
 def render(run, counts, areas, core, used, slacks, registers, times, cores):
     cell_rows = [(name, counts[name], f"{areas[name]:.2f}") for name in sorted(counts)]
     cell_rows.append(("total", sum(counts.values()), f"{sum(areas.values()):.2f}"))
@@ -347,7 +341,7 @@ OpenSTA {run['sta']}. The clock period is {run['period']} ns.
 The table counts the instances of the routed DEF by cell, with their area from
 the library's LEF.
 
-{rst_table(("Cell", "Count", "Area um2"), cell_rows)}
+{table(("Cell", "Count", "Area um2"), cell_rows)}
 
 The core is {core:.2f} um2 in {run['rows']} rows. The cells other than fill cover
 {used * 100:.1f}% of it, as the flow's own final report gives.
@@ -362,7 +356,7 @@ less the uncertainty and the output delay for setup, the uncertainty less the
 output delay for hold), and the worst slacks equal the flow's own final
 report within 10 ps.
 
-{rst_table(("Corner", "Check", "Worst slack ns", "Endpoint", "Endpoints"), slack_rows)}
+{table(("Corner", "Check", "Worst slack ns", "Endpoint", "Endpoints"), slack_rows)}
 
 {registers_text}
 
@@ -371,7 +365,7 @@ report within 10 ps.
 
 The stages of the flow took the times below, in seconds.
 
-{rst_table(("Stage", "Seconds"), time_rows)}
+{table(("Stage", "Seconds"), time_rows)}
 """
 
 

@@ -48,3 +48,10 @@ def test_missing_flow_is_named(tmp_path):
     result = run_tools(tmp_path, TOOLS, flow_home=tmp_path / "noflow")
     assert result.returncode != 0
     assert "missing flow" in result.stderr
+
+
+def test_unset_flow_home_is_named(tmp_path, monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    result = run_tools(tmp_path, TOOLS)
+    assert result.returncode != 0
+    assert "FLOW_HOME is not set" in result.stderr

@@ -12,8 +12,9 @@ import pytest
 from poise.flow import PlatformError, assemble, kit_cells, merged_lef, site_block, technology_lef
 
 ROOT      = Path(__file__).resolve().parents[1]
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-PDK_ROOT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+# The machine sets both; a test run without them fails at collection.
+FLOW_HOME = Path(os.environ["FLOW_HOME"])
+PDK_ROOT  = Path(os.environ["PDK_ROOT"])
 CELLS     = ["pomx_tap", "pomx_fill_1", "pomx_inv_2", "pomx_buf_16", "pomx_dfbbp_1"]
 CORNERS   = ["tt_025C_1v80", "ss_100C_1v60"]
 

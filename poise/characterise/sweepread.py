@@ -194,14 +194,10 @@ def bisection_value(result, name):
     raise SweepError(f"the result holds no value of {name}")
 
 
-def run_sweep(name, corner_name, netlist, result_path, work):
-    search = find_search(name)
-    corner = find_corner(corner_name)
-    result = json.loads(Path(result_path).read_text())
-    centre = bisection_value(result, name)
-    offsets = constraints.sweep_offsets(centre)
+def swept_waves(search, offsets, corner, netlist, folder):
+    """Runs the search at fixed offsets in a fresh folder and reads each waveform."""
     ports, _ = netlist_ports(netlist, "pomx_dfbbp_1")
-    folder = Path(work) / corner_name / name
+    folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -215,16 +211,26 @@ def run_sweep(name, corner_name, netlist, result_path, work):
     runs = len(offsets) + (1 if search.reference else 0)
     if done.returncode != 0 or f"poise end {runs}" not in done.stdout:
         raise SweepError(f"{folder / 'sweep.log'}: the sweep did not finish")
+    reference = read_wave(folder / "reference.txt", constraints.WAVES) \
+        if search.reference else None
+    waves = [read_wave(folder / f"sweep_{index:03d}.txt", constraints.WAVES)
+             for index in range(len(offsets))]
+    return reference, waves
 
+
+def run_sweep(name, corner_name, netlist, result_path, work):
+    search = find_search(name)
+    corner = find_corner(corner_name)
+    centre = bisection_value(json.loads(Path(result_path).read_text()), name)
+    offsets = constraints.sweep_offsets(centre)
+    reference_wave, waves = swept_waves(search, offsets, corner, netlist,
+                                        Path(work) / corner_name / name)
     reference = None
-    if search.reference:
-        wave = read_wave(folder / "reference.txt", constraints.WAVES)
-        reference = clock_to_q(wave, corner.vdd,
-                               constraints.window_times(search, constraints.REFERENCE_NS)
-                               ["tcq.trig_at"], bool(search.expect["Q"]))
-    results = [sweep_passes(search, read_wave(folder / f"sweep_{index:03d}.txt",
-                                              constraints.WAVES), corner.vdd, offset, reference)
-               for index, offset in enumerate(offsets)]
+    if reference_wave is not None:
+        trigger = constraints.window_times(search, constraints.REFERENCE_NS)["tcq.trig_at"]
+        reference = clock_to_q(reference_wave, corner.vdd, trigger, bool(search.expect["Q"]))
+    results = [sweep_passes(search, wave, corner.vdd, offset, reference)
+               for wave, offset in zip(waves, offsets)]
     return centre, boundary(offsets, results), offsets, results
 
 
@@ -247,23 +253,9 @@ def run_pulse_check(name, corner_name, netlist, result_path, work):
     corner = find_corner(corner_name)
     width = pulse_value(json.loads(Path(result_path).read_text()), name)
     offsets = [round(width * (1 - SHORT_SHARE), 6), width]
-    ports, _ = netlist_ports(netlist, "pomx_dfbbp_1")
-    folder = Path(work) / corner_name / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copyfile(pdk_file(SPINIT), folder / ".spiceinit")
-    (folder / "sweep.sp").write_text(constraints.sweep_deck(
-        search, offsets, corner, Path(netlist).resolve(), [node(port) for port in ports],
-        pdk_file(MODELS)))
-    done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True,
-                          text=True)
-    (folder / "sweep.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or f"poise end {len(offsets)}" not in done.stdout:
-        raise SweepError(f"{folder / 'sweep.log'}: the pulse runs did not finish")
-    short, full = [sweep_passes(search, read_wave(folder / f"sweep_{index:03d}.txt",
-                                                  constraints.WAVES), corner.vdd, offset, None)
-                   for index, offset in enumerate(offsets)]
+    _, waves = swept_waves(search, offsets, corner, netlist, Path(work) / corner_name / name)
+    short, full = [sweep_passes(search, wave, corner.vdd, offset, None)
+                   for wave, offset in zip(waves, offsets)]
     return width, full, short
 
 

@@ -14,6 +14,7 @@ from poise.logic import search_stages, search_units
 from poise.netlist import parse_cdl, render_cdl
 from poise.placer import find_stages, find_units, input_order
 from poise.rules import RuleError, load as load_rules
+from poise.views.rst import table
 
 CELLS = ["pomx_inv_2", "pomx_buf_16", "pomx_dfbbp_1"]
 
@@ -133,14 +134,6 @@ def collect(root, values, rules_path="rules/sky130_tall.toml"):
 # ============================================================================
 # Report
 # ============================================================================
-
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(str(cell).ljust(width)
-                                   for cell, width in zip(cells, widths)).rstrip()
-    return "\n".join([rule, line(header), rule, *[line(row) for row in rows], rule])
-
 
 def load_state(path):
     try:

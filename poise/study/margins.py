@@ -12,7 +12,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from poise.characterise.deck import MODELS, SPINIT, pdk_file
 from poise.netlist import TEMPLATES
+from poise.rules import RuleError
 from poise.study.netedit import NetlistError, devices_between, split_net
 
 PORTS = ["clk", "d", "q", "q_n", "reset_b", "set_b", "0", "vpwr"]
@@ -34,9 +36,6 @@ PRINTED_V = 1e-5
 # A write that fails with no source against it has a negative margin, so the
 # write bracket reaches down to a source of half the supply aiding the write.
 WRITE_AID = 0.5
-
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
-SPINIT = "sky130A/libs.tech/ngspice/spinit"
 
 
 class MarginError(NetlistError):
@@ -117,16 +116,6 @@ def split_netlist(text):
     t4 = devices_between(text, "sf", "sa")
     text = split_net(text, "dn", t1, WRITE_NET)
     return split_net(text, "sf", t4, HOLD_NET)
-
-
-def pdk_file(relative):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise MarginError("PDK_ROOT is not set, so the kit's models cannot be found")
-    path = Path(root) / relative
-    if not path.is_file():
-        raise MarginError(f"{path}: no such file in the kit")
-    return path
 
 
 def own_header(process, temp):
@@ -300,7 +289,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except NetlistError as error:
+    except RuleError as error:
         print(f"margins: {error}", file=sys.stderr)
         return 1
     return 0

@@ -13,11 +13,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from poise.rules import RuleError
 from poise.study.folds import fold, hold_by_butterfly, write_by_open_loop
 from poise.study.margins import (CASES, BracketError, MarginError, margins_at, own_header,
                                  smallest)
 from poise.study.netedit import NetlistError, schematic_devices, schematic_map, widen
 from poise.study.variants import drawn_variant
+from poise.views.rst import table
 
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 SUPPLIES = [1.60, 1.95]
@@ -173,14 +175,6 @@ def millivolts(value, signed=False):
 
 def paragraph(text):
     return textwrap.fill(" ".join(text.split()), 79)
-
-
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(str(cell).ljust(width)
-                                   for cell, width in zip(cells, widths)).rstrip()
-    return "\n".join([rule, line(header), rule, *[line(row) for row in rows], rule])
 
 
 def describe_run(workers):
@@ -358,7 +352,7 @@ def main(argv=None):
     try:
         _, misses = run_study(arguments.netlist, arguments.cdl, arguments.params,
                               arguments.jobs, arguments.out, arguments.report)
-    except (NetlistError, OSError) as error:
+    except (RuleError, OSError) as error:
         print(f"margins: {error}", file=sys.stderr)
         return 1
     print(f"margins: wrote {arguments.report}")

@@ -116,7 +116,7 @@ name of any that is missing.
 | OpenSTA   | the slack of the routed block (`sta`)                |
 | Icarus Verilog | the gate-level simulation of the routed block   |
 
-OpenROAD-flow-scripts is taken from `$FLOW_HOME` (default /opt/orfs/flow).
+OpenROAD-flow-scripts is taken from `$FLOW_HOME`, which the machine sets.
 Python 3.11 or newer, GNU Make and patch are needed as well. The process kit is
 sky130A under `$PDK_ROOT`.
 
