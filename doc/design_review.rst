@@ -297,10 +297,16 @@ listed below.
        contacts over their own gate and the reachable bounds.
      - serious
      - Section 4.1, means 1 to 3, and the goals of pomx_core.
-     - Means 1 is built: the unit orders of tests/test_order.py, whose
-       reordered case saves two columns, and a search refused one order
-       past its limit. pomx_dfbbp_1 is 58 sites, down from 60, and its goal
-       stands in the pending list until means 2 and 3 are built.
+     - Means 1 to 3 are built. tests/test_order.py covers the unit orders,
+       whose reordered case saves two columns, and a search refused one
+       order past its limit. tests/test_steps.py covers the steps between
+       unequal widths: a step 5 nm too close and a third or fourth step
+       drawn without a break fail the generator's run check, and the
+       placer scores the third step as a break. tests/test_heads.py covers
+       the contacts over their own gate: two adjacent ones on one level
+       fail the head check. pomx_dfbbp_1 is 56 sites, down from 60. Its
+       goal stands in the pending list with the column account of
+       doc/reports/density.rst, section 3.
 
 Until its part is built and passes, each rule is carried by a row of the
 pending list in signoff/pending. The rows are given below.

@@ -162,6 +162,11 @@ strip on its own side carries no signal and whose neighbouring gates are of
 its own net or end at the other contact level, so most units are separated
 by an empty column, and the long keeper gates take nine sites.
 
+The density work since then has brought the flop to 56 sites with the same
+device sizes, by a search over unit orders, strips shared between unequal
+finger widths and gate contacts over their own gates. Its widths, columns
+and wire loads before and after are in doc/reports/density.rst.
+
 5. Limits of this study
 ========================
 

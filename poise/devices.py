@@ -64,6 +64,8 @@ class Gate:
     length: int
     name: str = ""
     span: int = 0      # least columns between the strips on either side, 0 for the rules' least
+    width: int = 0     # finger width where it differs from the run's, nm
+    offset: int = 0    # move to the right of the centred place, nm
 
 
 @dataclass(frozen=True)
@@ -80,6 +82,7 @@ class Device:
     shapes: list = field(default_factory=list)
     strips: list = field(default_factory=list)   # (x centre, net, contacted)
     gates: list = field(default_factory=list)    # (x centre, net, length, name)
+    bands: list = field(default_factory=list)    # (x0, x1, y0, y1) of each gate's channel
     x0: int = 0
     x1: int = 0
     y0: int = 0
@@ -108,6 +111,13 @@ def diffusion_run(rules, kind, width, items, x0=0, y0=0, column=None):
     series stack too, so that the gates of an N and a P row line up. An
     end strip marked outer leaves the grid and takes its least place
     instead, which is x0 on the left and the contacted pitch on the right.
+
+    A gate may carry its own finger width up to the run's width. The bands
+    of an N run share their top edge and those of a P run their bottom
+    edge, so each faces the channel. At a step between unequal widths the
+    wider band ends poly.7 past its own gate and the strip's licons sit in
+    the narrower band; the gates' offsets must keep poly.4 from the wider
+    band, which check_run measures.
     """
     if kind not in ("nfet", "pfet"):
         raise RuleError(f"unknown device kind {kind!r}")
@@ -122,8 +132,15 @@ def diffusion_run(rules, kind, width, items, x0=0, y0=0, column=None):
             raise RuleError("the outer strips of a diffusion run must be contacted")
     if any(strip.outer for strip in items[2:-2:2]):
         raise RuleError("only the end strips of a diffusion run may be outer straps")
-    for gate in items[1::2]:
-        rules.check_device(gate.name or gate.net, width, gate.length)
+    bands = [gate.width or width for gate in items[1::2]]
+    for gate, band in zip(items[1::2], bands):
+        rules.check_device(gate.name or gate.net, band, gate.length)
+        if band > width:
+            raise RuleError(f"{gate.name or gate.net}: finger width {band / 1000:g} um exceeds "
+                            f"the run's {width / 1000:g} um")
+    for index, strip in enumerate(items[2:-2:2], 1):
+        if bands[index - 1] != bands[index] and not strip.contacted:
+            raise RuleError(f"the step at strip {strip.net} needs a contacted strip")
 
     licon = rules.rule["licon.1"]
     half = licon // 2
@@ -157,7 +174,7 @@ def diffusion_run(rules, kind, width, items, x0=0, y0=0, column=None):
                 left, right = left + shift, right + shift
         else:
             centre = right + spacing // 2
-        gate_edges.append((left, right))
+        gate_edges.append((left + gate.offset, right + gate.offset))
         centres.append(centre)
 
     device = Device(kind=kind, width=width, y0=y0, y1=y0 + width)
@@ -166,18 +183,34 @@ def diffusion_run(rules, kind, width, items, x0=0, y0=0, column=None):
     if gate_edges[0][0] - device.x0 < drain:
         raise RuleError("the first strip is shorter than poly.7")
 
-    # diffusion
-    device.shapes.append(Rect("diff", device.x0, y0, device.x1, y0 + width))
+    def band_y(band):
+        return (y0 + width - band, y0 + width) if kind == "nfet" else (y0, y0 + band)
 
-    # licon columns and li1 straps
-    rows = contact_column(rules, y0, y0 + width, rules.rule["licon.5c"])
-    if not rows:
-        raise RuleError(f"a {kind} of W {width / 1000:g} um holds no licon")
+    # diffusion, one band a gate where the widths differ
+    if len(set(bands)) == 1:
+        device.shapes.append(Rect("diff", device.x0, y0, device.x1, y0 + width))
+    else:
+        for index, band in enumerate(bands):
+            low = device.x0 if index == 0 else centres[index] - half - enclosure
+            high = device.x1 if index == len(bands) - 1 else centres[index + 1] + half + enclosure
+            if index > 0 and bands[index - 1] < band:
+                low = gate_edges[index][0] - drain
+            if index < len(bands) - 1 and bands[index + 1] < band:
+                high = gate_edges[index][1] + drain
+            bottom, top = band_y(band)
+            device.shapes.append(Rect("diff", low, bottom, high, top))
+
+    # licon columns and li1 straps, in the narrower band at a step
     overhang = rules.rule["li.5"]
-    for strip, centre in zip(items[0::2], centres):
+    for index, (strip, centre) in enumerate(zip(items[0::2], centres)):
         device.strips.append((centre, strip.net, strip.contacted))
         if not strip.contacted:
             continue
+        beside = bands[max(index - 1, 0):index + 1]
+        low, high = band_y(min(beside))
+        rows = contact_column(rules, low, high, rules.rule["licon.5c"])
+        if not rows:
+            raise RuleError(f"a {kind} of W {min(beside) / 1000:g} um holds no licon")
         left = centre - half
         for row in rows:
             device.shapes.append(Rect("licon", left, row, left + licon, row + licon, strip.net))
@@ -186,11 +219,73 @@ def diffusion_run(rules, kind, width, items, x0=0, y0=0, column=None):
 
     # gates with their endcaps
     endcap = rules.rule["poly.8"]
-    for gate, (left, right) in zip(items[1::2], gate_edges):
+    for gate, band, (left, right) in zip(items[1::2], bands, gate_edges):
+        low, high = band_y(band)
         device.gates.append(((left + right) // 2, gate.net, gate.length, gate.name))
-        device.shapes.append(Rect("poly", left, y0 - endcap, right, y0 + width + endcap,
-                                  gate.net))
+        device.bands.append((left, right, low, high))
+        device.shapes.append(Rect("poly", left, low - endcap, right, high + endcap, gate.net))
     return device
+
+
+def rect_gap(a, b):
+    """Euclidean distance between two rectangles, 0 where they touch or overlap."""
+    dx = max(a.x0 - b.x1, b.x0 - a.x1, 0)
+    dy = max(a.y0 - b.y1, b.y0 - a.y1, 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def covered(target, rects):
+    """Whether the union of rects covers the target rectangle."""
+    xs = sorted({target.x0, target.x1} | {x for rect in rects for x in (rect.x0, rect.x1)
+                                          if target.x0 < x < target.x1})
+    ys = sorted({target.y0, target.y1} | {y for rect in rects for y in (rect.y0, rect.y1)
+                                          if target.y0 < y < target.y1})
+    for x0, x1 in zip(xs, xs[1:]):
+        for y0, y1 in zip(ys, ys[1:]):
+            x, y = (x0 + x1) / 2, (y0 + y1) / 2
+            if not any(rect.x0 <= x <= rect.x1 and rect.y0 <= y <= rect.y1 for rect in rects):
+                return False
+    return True
+
+
+def check_run(rules, device):
+    """Stop on a gate of a diffusion run that breaks licon.11, poly.7 or poly.4.
+
+    poly.4 is measured from each gate's field poly to the bands that reach
+    past its own band's rows, which are the wider bands beside a step.
+    """
+    rule = rules.rule
+    diffs = [rect for rect in device.shapes if rect.layer == "diff"]
+    licons = [rect for rect in device.shapes if rect.layer == "licon"]
+    polys = [rect for rect in device.shapes if rect.layer == "poly"]
+    for (x, net, _, name), (x0, x1, y0, y1), poly in zip(device.gates, device.bands, polys):
+        gate = Rect("poly", x0, y0, x1, y1, net)
+        label = f"{name or net} at x = {x / 1000:g} um"
+
+        # licon to gate
+        for licon in licons:
+            if rect_gap(licon, gate) < rule["licon.11"]:
+                raise RuleError(f"{label}: a diffusion licon lies "
+                                f"{rect_gap(licon, gate) / 1000:g} um from the gate, under "
+                                f"licon.11 ({rule['licon.11'] / 1000:g} um)")
+
+        # diffusion past the gate
+        for side in (Rect("diff", x0 - rule["poly.7"], y0, x0, y1),
+                     Rect("diff", x1, y0, x1 + rule["poly.7"], y1)):
+            if not covered(side, diffs):
+                raise RuleError(f"{label}: the diffusion reaches less than poly.7 "
+                                f"({rule['poly.7'] / 1000:g} um) past the gate")
+
+        # field poly to a wider band
+        fields = [Rect("poly", poly.x0, poly.y0, poly.x1, y0), Rect("poly", poly.x0, y1, poly.x1, poly.y1)]
+        for diff in diffs:
+            if y0 <= diff.y0 and diff.y1 <= y1:
+                continue
+            for field in fields:
+                if rect_gap(field, diff) < rule["poly.4"]:
+                    raise RuleError(f"{label}: its field poly lies {rect_gap(field, diff) / 1000:g} "
+                                    f"um from the diffusion of a wider band, under poly.4 "
+                                    f"({rule['poly.4'] / 1000:g} um)")
 
 
 def fet(rules, kind, width, length, fingers, gate, source, drain, x0=0, y0=0, column=None,

@@ -4,13 +4,13 @@
 
 from dataclasses import dataclass
 
-from poise.devices import Rect, diffusion_run, side_clearance
+from poise.devices import Rect, check_run, diffusion_run, side_clearance
 from poise.layout import SUPPLIES, Label, add_wells, new_cell
 from poise.netlist import parse_cdl, render_cdl
 from poise.placer import (RAILS, PlaceError, find_stages, find_units, finger_count,
                           input_order, orientation_count, orientations, place, place_units)
-from poise.router import (GateLine, HeadError, RouteError, column_x, draw_channel, frame_for,
-                          highest_n_top, implant_holes, plan_channel)
+from poise.router import (GateLine, HeadError, RouteError, check_heads, column_x, draw_channel,
+                          frame_for, highest_n_top, implant_holes, plan_channel)
 from poise.rules import GRID_NM, RuleError
 
 # Tracks tried above the channel minimum before the search gives up.
@@ -68,6 +68,7 @@ def draw_runs(rules, placement, frame=None):
             y0 = frame.p_bottom
         device = diffusion_run(rules, run.kind, run.width, list(run.items), x0, y0,
                                column=rules.row["site_width"])
+        check_run(rules, device)
         devices.append(device)
     return devices
 
@@ -268,7 +269,7 @@ def route_units(rules, units, inputs, fingers, orientation, limit=GAP_LIMIT, top
         placement = place_units(rules, units, orientation, inputs, fingers, tuple(gaps.items()))
         lines = gate_lines(rules, draw_runs(rules, placement))
         try:
-            return placement, lines, plan_channel(rules, placement, lines, top=top)
+            return placement, lines, plan_channel(rules, placement, lines, top=top, over=True)
         except HeadError as error:
             column = error.x // rules.row["site_width"]
             index = max(i for i, start in enumerate(placement.starts) if start <= column)
@@ -453,6 +454,7 @@ def build_cell(rules, params, outputs):
 
     lines = gate_lines(rules, devices)
     cell.add(draw_channel(rules, plan, placement, lines, frame, straps))
+    check_heads(rules, cell.shapes)
     cell.shapes = list(dict.fromkeys(cell.shapes))
     add_pins(rules, cell, inputs + outputs)
     cell.channel = (frame.n_top, frame.p_bottom)

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import itertools
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from poise.devices import Gate, Strip, diffusion_run, side_clearance
 from poise.rules import GRID_NM, RuleError
@@ -114,8 +114,27 @@ def finger_count(rules, stage, max_n, max_p):
 # Columns
 # ============================================================================
 
+STEPS = {}
+SLACKS = {}
+
+
+def run_key(rules):
+    """The values that place a gate between two strips, for the two caches below."""
+    rule = rules.rule
+    return (rules.row["site_width"], rules.devices["min_w"], rules.devices["min_l"],
+            rule["licon.1"], rule["licon.11"], rule["licon.5a"], rule["licon.5c"],
+            rule["poly.7"], rule["poly.2"], rule["poly.8"])
+
+
 def strip_step(rules, length):
     """Columns between the strips on either side of a gate of this length."""
+    key = (run_key(rules), length)
+    if key not in STEPS:
+        STEPS[key] = measure_step(rules, length)
+    return STEPS[key]
+
+
+def measure_step(rules, length):
     pitch = rules.row["site_width"]
     items = [Strip("a"), Gate("g", length), Strip("b")]
     device = diffusion_run(rules, "nfet", rules.devices["min_w"], items, column=pitch)
@@ -403,15 +422,83 @@ def side_span(rules, side):
 # Columns of a general netlist
 # ============================================================================
 
+def gate_slack(rules, length, span):
+    """How far a gate centred between its strips may move left and right before licon.11."""
+    key = (run_key(rules), length, span)
+    if key not in SLACKS:
+        SLACKS[key] = measure_slack(rules, length, span)
+    return SLACKS[key]
+
+
+def measure_slack(rules, length, span):
+    pitch = rules.row["site_width"]
+    items = [Strip("a"), Gate("g", length, span=span), Strip("b")]
+    device = diffusion_run(rules, "nfet", rules.devices["min_w"], items, column=pitch)
+    (first, _, _), (second, _, _) = device.strips
+    x0, x1, _, _ = device.bands[0]
+    reach = rules.rule["licon.1"] // 2 + rules.rule["licon.11"]
+    return x0 - (first + reach), (second - reach) - x1
+
+
+def step_need(rules, left, right):
+    """Least offset of the right gate over the left one at a step between unequal widths.
+
+    Each slot is (first column, last column, length). The wider band must
+    reach poly.7 past its gate and stop poly.4 short of the other gate.
+    """
+    reach = rules.rule["licon.1"] // 2 + rules.rule["licon.11"]
+    gap = 2 * reach + gate_slack(rules, left[2], left[1] - left[0])[1] \
+        + gate_slack(rules, right[2], right[1] - right[0])[0]
+    return rules.rule["poly.7"] + rules.rule["poly.4"] - gap
+
+
+def step_lows(rules, lows, steps):
+    """Least offsets of the gates right of each step, or None where one leaves its slack.
+
+    steps lists (left slot, right slot) pairs. The offsets of a chain of
+    steps add up, so a chain longer than the gates' slack is refused and
+    the placer breaks the diffusion there instead.
+    """
+    found = {}
+    for left, right in steps:
+        need = step_need(rules, left, right)
+        if need <= 0:
+            continue
+        room_left, room_right = gate_slack(rules, right[2], right[1] - right[0])
+        base = found.get(left, lows.get(left, -gate_slack(rules, left[2], left[1] - left[0])[0]))
+        least = max(-room_left, base + need, found.get(right, -room_left))
+        if least > room_right:
+            return None
+        found[left] = base
+        found[right] = least
+    return found
+
+
+def with_offsets(rules, runs, lows):
+    """Runs whose gates in a chain of steps take their least offsets."""
+    placed = []
+    for kind, start, width, items in runs:
+        column = start
+        moved = [items[0]]
+        for gate, strip in zip(items[1::2], items[2::2]):
+            after = column + max(gate.span, strip_step(rules, gate.length))
+            offset = lows.get((column, after, gate.length), 0)
+            moved += [replace(gate, offset=offset), strip]
+            column = after
+        placed.append(Run(kind, start, width, tuple(moved)))
+    return tuple(placed)
+
+
 def place_units(rules, units, orientations, inputs, fingers, gaps=()):
     """Columns and diffusion runs of the units in netlist order.
 
     A unit shares its first strips with the unit before when both rows end
-    on the same column with the same nets and finger widths. Otherwise one
-    empty column breaks the diffusion, and gaps maps a unit to the extra
-    empty columns before it. An
-    input takes the break column before the first unit whose gate it is,
-    and the first unit's input takes column 0.
+    on the same column with the same nets. Finger widths may differ there
+    while the gates' offsets allow the step (step_lows), so a third step in
+    a row is a break. Otherwise one empty column breaks the diffusion, and
+    gaps maps a unit to the extra empty columns before it. An input takes
+    the break column before the first unit whose gate it is, and the first
+    unit's input takes column 0.
     """
     strips = {}
     runs = []
@@ -419,19 +506,35 @@ def place_units(rules, units, orientations, inputs, fingers, gaps=()):
     ends = {}
     pins = {}
     starts = []
+    lows = {}
     end = None
     gaps = dict(gaps)
 
     for index, (unit, orientation) in enumerate(zip(units, orientations)):
         sides = unit_sides(rules, unit, orientation, fingers[index])
+        sides = {kind: replace(side, items=tuple(replace(item, width=side.width)
+                                                 if isinstance(item, Gate) else item
+                                                 for item in side.items))
+                 for kind, side in sides.items()}
         new = [net for net in unit.gates if net in inputs and net not in pins.values()]
-        shared = (end is not None and not new and not gaps.get(index)
-                  and set(sides) == set(ends)
-                  and all(side.offset == 0 and ends[kind] == (end, side.items[0].net, side.width)
-                          for kind, side in sides.items()))
-        if shared:
+        joinable = (end is not None and not new and not gaps.get(index)
+                    and set(sides) == set(ends)
+                    and all(side.offset == 0 and ends[kind][:2] == (end, side.items[0].net)
+                            for kind, side in sides.items()))
+        found = None
+        if joinable:
+            steps = []
+            for kind, side in sides.items():
+                gate = side.items[1]
+                if ends[kind][2] != side.width:
+                    after = end + max(gate.span, strip_step(rules, gate.length))
+                    steps.append((ends[kind][3], (end, after, gate.length)))
+            found = step_lows(rules, lows, steps)
+        if found is not None:
+            lows.update(found)
             start = end
             for kind, side in sides.items():
+                open_runs[kind][2] = max(open_runs[kind][2], side.width)
                 open_runs[kind][3].extend(side.items[1:])
         else:
             runs.extend(open_runs.values())
@@ -444,13 +547,16 @@ def place_units(rules, units, orientations, inputs, fingers, gaps=()):
             pins[start - 1] = new[0]
         for kind, side in sides.items():
             column = start + side.offset
+            slot = None
             for position, item in enumerate(side.items):
                 if position % 2:
-                    column += max(item.span, strip_step(rules, item.length))
+                    after = column + max(item.span, strip_step(rules, item.length))
+                    slot = (column, after, item.length)
+                    column = after
                     continue
                 if item.contacted:
                     strips.setdefault(column, {})[kind] = item.net
-            ends[kind] = (column, side.items[-1].net, side.width)
+            ends[kind] = (column, side.items[-1].net, side.width, slot)
         end = start + max(side_span(rules, side) for side in sides.values())
     runs.extend(open_runs.values())
 
@@ -463,5 +569,5 @@ def place_units(rules, units, orientations, inputs, fingers, gaps=()):
     for index in range(total):
         found = strips.get(index, {})
         columns.append(Column(found.get("nfet"), found.get("pfet"), pins.get(index)))
-    frozen = tuple(Run(kind, start, width, tuple(items)) for kind, start, width, items in runs)
+    frozen = with_offsets(rules, runs, lows)
     return Placement(tuple(columns), frozen, tuple(fingers), tuple(orientations), tuple(starts))

@@ -5,7 +5,7 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from poise.devices import Rect, gate_contact, snap_up
+from poise.devices import Rect, gate_contact, snap_down, snap_up
 from poise.placer import RAILS
 from poise.rules import RuleError
 
@@ -58,6 +58,7 @@ class Plan:
     pins: set = field(default_factory=set)          # pin columns
     bridges: list = field(default_factory=list)     # (net, left column) li1 at the contact level
     shifted: dict = field(default_factory=dict)     # (level, column): x of a head moved inboard
+    over: set = field(default_factory=set)          # (level, column) of heads over their own gate
     segments: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)      # segment: track, 0 at the top
     count: int = 0
@@ -196,7 +197,7 @@ def group_lines(lines):
     return groups
 
 
-def place_heads(rules, placement, lines, plan, limit=None, top=False):
+def place_heads(rules, placement, lines, plan, limit=None, top=False, over=False):
     """A gate contact for every group of gate lines, on a column free of signal strips.
 
     Contacts sit above the N diffusion, where every N gate line reaches, or
@@ -218,6 +219,14 @@ def place_heads(rules, placement, lines, plan, limit=None, top=False):
     column, and such a column is tried after every other column of the
     group. Other placements leave side columns without heads, so cells
     drawn before outer straps keep their layout.
+
+    With over set, a head may also sit over a gate line of its own group,
+    joined by a li1 jog at the pad level to the column on either side. Its
+    pad lies closer than li.3 to the li1 of both columns beside the gate,
+    so neither may hold a signal strip at that row or a pin of another net.
+    Heads on neighbouring gates are closer than poly.2, so such contacts
+    alternate between the levels. They are tried after the columns inside
+    the group and before those outside it.
     """
     rule = rules.rule
     spacing = rule["poly.2"]
@@ -257,21 +266,64 @@ def place_heads(rules, placement, lines, plan, limit=None, top=False):
 
     reach = rule["licon.1"] // 2 + rule["li.3"] + rule["li.1"] // 2
 
-    def head_x(column, level):
-        """x of a head in this column, moved inboard from a side, or None where it cannot be."""
-        x = column_x(rules, column)
+    def side_margin(level):
         margin = max(head + -(-spacing // 2), npc + -(-rule["npc.2"] // 2))
         if level == "top":
             margin = max(margin, hole + rule["psd.1"])
-        moved = min(max(x, snap_up(margin)), width - snap_up(margin))
+        return snap_up(margin)
+
+    def head_x(column, level):
+        """x of a head in this column, moved inboard from a side, or None where it cannot be."""
+        x = column_x(rules, column)
+        margin = side_margin(level)
+        moved = min(max(x, margin), width - margin)
         if moved != x and (not placement.outer or pitch - abs(moved - x) < reach):
             return None
         return moved
 
+    def free(column, level, net):
+        """A column beside a gate whose pad level holds no li1 of another net."""
+        if not 0 <= column < placement.width:
+            return False
+        strips = placement.columns[column]
+        strip = strips.nfet if level == "bottom" else strips.pfet
+        if strip is not None and strip not in RAILS:
+            return False
+        return strips.pin is None or strips.pin == net
+
+    def over_gate(group, level):
+        """(distance, crossed, upper, column, x) of each head over a gate line of the group."""
+        net = group[0].net
+        left, right = span(group)
+        margin = side_margin(level)
+        found = []
+        for line in group:
+            if not present(line, level):
+                continue
+            x = (line.x0 + line.x1) // 2
+            if not margin <= x <= width - margin:
+                continue
+            nearest = (x - rules.row["column"]) // pitch
+            if column_x(rules, nearest) == x:
+                continue
+            pair = (nearest, nearest + 1)
+            if not all(free(column, level, net) for column in pair):
+                continue
+            if not clear(net, min(x - head, left), max(x + head, right), level):
+                continue
+            for column in pair:
+                if column in sides[level][0]:
+                    continue
+                facing = facing_net(column, level)
+                crossed = facing is not None and facing != net
+                found.append((abs(x - column_x(rules, column)), crossed, level == "top",
+                              column, x))
+        return found
+
     def choices(group):
         net = group[0].net
         left, right = span(group)
-        inside, outside, moved = [], [], []
+        inside, outside, moved, over_heads = [], [], [], []
         for level in (("bottom", "top") if top else ("bottom",)):
             if not reaches(group, level):
                 continue
@@ -290,7 +342,7 @@ def place_heads(rules, placement, lines, plan, limit=None, top=False):
                 if not clear(net, min(x - head, left), max(x + head, right), level):
                     continue
                 if x != column_x(rules, column):
-                    moved.append((level, [column]))
+                    moved.append((level, [column], None))
                 elif left <= x <= right:
                     found.append(column)
                 else:
@@ -299,9 +351,15 @@ def place_heads(rules, placement, lines, plan, limit=None, top=False):
                     outside.append((crossed, min(abs(x - left), abs(x - right)), level == "top",
                                     column))
             if found:
-                inside.append((level, found))
-        return inside + [("top" if upper else "bottom", [column])
-                         for _, _, upper, column in sorted(outside)] + moved
+                inside.append((level, found, None))
+            if over:
+                over_heads.extend(over_gate(group, level))
+        return (inside
+                + [("top" if upper else "bottom", [column], x) for _, _, upper, column, x
+                   in sorted(over_heads)]
+                + [("top" if upper else "bottom", [column], None)
+                   for _, _, upper, column in sorted(outside)]
+                + moved)
 
     def facing_net(column, level):
         """The net that enters the column from the other side of the channel."""
@@ -324,12 +382,16 @@ def place_heads(rules, placement, lines, plan, limit=None, top=False):
         deepest = max(deepest, index)
         group = groups[index]
         net = group[0].net
-        for level, chosen in choices(group):
+        for level, chosen, gate_x in choices(group):
             tried += 1
             if tried > limit:
                 return False
             heads, bars, _ = sides[level]
-            xs = [head_x(column, level) for column in chosen]
+            if gate_x is None:
+                xs = [head_x(column, level) for column in chosen]
+            else:
+                xs = [gate_x]
+                plan.over.add((level, chosen[0]))
             left, right = span(group)
             bars.append((net, min(left, min(xs) - head), max(right, max(xs) + head)))
             for column, x in zip(chosen, xs):
@@ -344,6 +406,7 @@ def place_heads(rules, placement, lines, plan, limit=None, top=False):
             for column in chosen:
                 del heads[column]
                 plan.shifted.pop((level, column), None)
+                plan.over.discard((level, column))
             for line in group:
                 del levels[id(line)]
         return False
@@ -488,9 +551,9 @@ def assign_tracks(segments, pairs, max_tracks=None):
     return tracks, (max(tracks.values()) + 1 if tracks else 0)
 
 
-def plan_channel(rules, placement, lines, max_tracks=None, top=False):
+def plan_channel(rules, placement, lines, max_tracks=None, top=False, over=False):
     plan = Plan()
-    place_heads(rules, placement, lines, plan, top=top)
+    place_heads(rules, placement, lines, plan, top=top, over=over)
     collect_terminals(placement, plan)
     split_nets(plan)
     plan.tracks, plan.count = assign_tracks(plan.segments, constraints(plan), max_tracks)
@@ -558,6 +621,15 @@ def draw_channel(rules, plan, placement, lines, frame, straps):
                                lowest + licon + rule["li.5"], net))
         shapes.extend(merge_npc(rules, npcs))
 
+    # jogs from heads over their gates
+    for level, column in sorted(plan.over):
+        net = (plan.heads if level == "bottom" else plan.top_heads)[column]
+        low, high = (pad_low, pad_high) if level == "bottom" else (top_low, top_high)
+        x = column_x(rules, column)
+        pad = snap_down(plan.shifted[(level, column)] - licon // 2)
+        shapes.append(Rect("li1", min(x - half_li, pad), low, max(x + half_li, pad + licon), high,
+                           net))
+
     # li1 verticals
     track_y = frame.track_y
     reach = {}
@@ -600,6 +672,50 @@ def draw_channel(rules, plan, placement, lines, frame, straps):
         x, y = column_x(rules, column), track_y[track]
         shapes.append(Rect("mcon", x - half_via, y - half_via, x + half_via, y + half_via, net))
     return shapes
+
+
+def gap(a, b):
+    """Squared edge distance of two rectangles, 0 where they touch or overlap."""
+    dx = max(0, b.x0 - a.x1, a.x0 - b.x1)
+    dy = max(0, b.y0 - a.y1, a.y0 - b.y1)
+    return dx * dx + dy * dy
+
+
+def check_heads(rules, shapes):
+    """Stop on a gate contact closer to another net than poly.2 in poly or li.3 in li1.
+
+    A gate contact is a licon that lies on poly of its own net. Its head
+    and pad are taken as gate_contact draws them around the licon.
+    """
+    rule = rules.rule
+    poly = [rect for rect in shapes if rect.layer == "poly" and rect.net is not None]
+    li1 = [rect for rect in shapes if rect.layer == "li1" and rect.net is not None]
+    heads = []
+    for licon in shapes:
+        if licon.layer != "licon" or licon.net is None:
+            continue
+        if not any(rect.net == licon.net and rect.x0 <= licon.x0 and licon.x1 <= rect.x1
+                   and rect.y0 <= licon.y0 and licon.y1 <= rect.y1 for rect in poly):
+            continue
+        heads.append((
+            licon,
+            Rect("poly", licon.x0 - rule["licon.8"], licon.y0 - rule["licon.8a"],
+                 licon.x1 + rule["licon.8"], licon.y1 + rule["licon.8a"], licon.net),
+            Rect("li1", licon.x0, licon.y0 - rule["li.5"], licon.x1, licon.y1 + rule["li.5"],
+                 licon.net),
+        ))
+
+    def where(rect):
+        return f"x = {(rect.x0 + rect.x1) / 2000:g} um"
+
+    for licon, head, pad in heads:
+        for shape, others, name in ((head, poly, "poly.2"), (pad, li1, "li.3")):
+            spacing = rule[name]
+            for other in others:
+                if other.net != licon.net and gap(shape, other) < spacing * spacing:
+                    raise RouteError(f"the gate contact of {licon.net} at {where(licon)} is "
+                                     f"closer than {name} ({spacing / 1000:g} um) to "
+                                     f"{shape.layer} of {other.net} at {where(other)}")
 
 
 def implant_holes(rules, plan, frame):

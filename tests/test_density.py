@@ -1,10 +1,14 @@
 # ----------------------------------------------------------------------------
-# test_density.py  Readers of the density report
+# test_density.py  Readers and column account of the density report
 # ----------------------------------------------------------------------------
+
+from dataclasses import replace
 
 import pytest
 
-from poise.study.density import DensityError, spec_figures, wire_loads
+from poise.devices import Gate, Strip
+from poise.placer import Column, Placement, Run
+from poise.study.density import DensityError, column_account, spec_figures, wire_loads
 
 NETLIST = """\
 .subckt pomx_dfbbp_1 CLK D Q Q_N RESET_B SET_B VGND VPWR
@@ -60,3 +64,36 @@ def test_spec_figures_missing_row_fails(tmp_path):
         spec_figures(path)
     with pytest.raises(DensityError, match="No such file"):
         spec_figures(tmp_path / "absent.csv")
+
+
+# ============================================================================
+# Column account
+# ============================================================================
+
+def account_placement(breaks=0, pin=None):
+    gate = Gate("A", 150)
+    first = Run("pfet", 1, 420, (Strip("VPWR"), gate, Strip("Y")))
+    start = 3 + breaks
+    second = Run("pfet", start, 420, (Strip("Y"), gate, Strip("VPWR"), gate, Strip("Z")))
+    columns = [Column() for _ in range(start + 4)]
+    if pin is not None:
+        columns[pin] = Column(pin="B")
+    return Placement(tuple(columns), (first, second), (), ())
+
+
+def test_column_account_adds_up(rules):
+    account = column_account(rules, account_placement(breaks=2, pin=3), "pfet")
+    assert account == {"gate_columns": 3, "widened": 0, "runs": 2, "breaks": 2,
+                       "pin_breaks": 1, "sides": 2}
+
+
+def test_column_account_of_a_missing_row_fails(rules):
+    with pytest.raises(DensityError, match="no nfet run"):
+        column_account(rules, account_placement(), "nfet")
+
+
+def test_column_account_of_overlapping_runs_fails(rules):
+    placement = account_placement()
+    first, second = placement.runs
+    with pytest.raises(DensityError, match="overlap"):
+        column_account(rules, replace(placement, runs=(first, replace(second, column=2))), "pfet")

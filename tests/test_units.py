@@ -12,7 +12,7 @@ from poise.cells import build, load_parameters
 from poise.devices import Device
 from poise.netlist import Subcircuit, Transistor, parse_cdl, render_cdl
 from poise.placer import (Column, PlaceError, Unit, find_units, is_pass, is_stack, place_units,
-                          side_span, strip_step, unit_sides)
+                          side_span, step_need, strip_step, unit_sides)
 from poise.router import HeadError, RouteError, group_lines
 from poise.rules import RuleError
 from poise.views.verilog import render_verilog
@@ -332,11 +332,15 @@ def test_stages_share_rail_strip(rules):
 
 @pytest.mark.parametrize("wn_first, wn_second", [(2 * WIDTH, WIDTH), (WIDTH, 2 * WIDTH)],
                          ids=["first wider", "second wider"])
-def test_unequal_widths_break(rules, wn_first, wn_second):
+def test_unequal_widths_share_with_a_step(rules, wn_first, wn_second):
     placement = place_buffer(rules, [1, 0], wn_first=wn_first, wn_second=wn_second)
-    assert placement.starts == (1, 4)
-    assert placement.columns[3] == Column()
-    assert len(placement.runs) == 4
+    assert placement.starts == (1, 2)
+    assert len(placement.runs) == 2
+    nrun, = [run for run in placement.runs if run.kind == "nfet"]
+    first, second = nrun.items[1::2]
+    assert (first.width, second.width) == (wn_first, wn_second)
+    assert second.offset - first.offset == step_need(rules, (1, 2, first.length),
+                                                     (2, 3, second.length))
 
 
 def test_different_nets_break(rules):

@@ -12,7 +12,7 @@ from pathlib import Path
 from poise import cells
 from poise.logic import search_stages, search_units
 from poise.netlist import parse_cdl, render_cdl
-from poise.placer import find_stages, find_units, input_order
+from poise.placer import find_stages, find_units, input_order, strip_step
 from poise.rules import RuleError, load as load_rules
 from poise.views.rst import table
 
@@ -60,6 +60,42 @@ def row_columns(placement, kind):
     return used[-1] - used[0] + 1
 
 
+def column_account(rules, placement, kind):
+    """Where a row's columns go: gate pitches, first strips, breaks and the sides.
+
+    The gate pitches count the columns from strip to strip, and of them
+    the columns that a longer gate of the other row adds. The four parts
+    add up to the cell's width.
+    """
+    runs = sorted((run for run in placement.runs if run.kind == kind), key=lambda run: run.column)
+    if not runs:
+        raise DensityError(f"no {kind} run in the placement")
+    gates = widened = 0
+    ends = []
+    for run in runs:
+        column = run.column
+        for gate in run.items[1::2]:
+            own = strip_step(rules, gate.length)
+            taken = max(gate.span, own)
+            gates += taken
+            widened += taken - own
+            column += taken
+        ends.append((run.column, column))
+    breaks = pins = 0
+    for (_, end), (start, _) in zip(ends, ends[1:]):
+        if start <= end:
+            raise DensityError(f"{kind} runs overlap at column {start}")
+        breaks += start - end - 1
+        pins += sum(1 for column in range(end + 1, start) if placement.columns[column].pin)
+    sides = ends[0][0] + placement.width - 1 - ends[-1][1]
+    account = {"gate_columns": gates, "widened": widened, "runs": len(runs), "breaks": breaks,
+               "pin_breaks": pins, "sides": sides}
+    if gates + len(runs) + breaks + sides != placement.width:
+        raise DensityError(f"the {kind} row's columns add up to "
+                           f"{gates + len(runs) + breaks + sides}, not {placement.width}")
+    return account
+
+
 def cell_figures(rules, params):
     cell = cells.build(rules, params)
     placement = placement_of(rules, params)
@@ -73,6 +109,7 @@ def cell_figures(rules, params):
         "tracks": cell.tracks,
         "n_columns": row_columns(placement, "nfet"),
         "p_columns": row_columns(placement, "pfet"),
+        "account": {kind: column_account(rules, placement, kind) for kind in ("nfet", "pfet")},
     }
 
 
@@ -156,6 +193,18 @@ def render(before, after):
                               f"{figures['kit_ratio']:.2f}", f"{figures['channel_um']:.2f}",
                               figures["tracks"], figures["n_columns"],
                               f"{figures['p_columns']}" + (f" ({best})" if best else "")))
+    account = after["cells"]["pomx_dfbbp_1"].get("account")
+    if account is None:
+        raise DensityError("the state after has no column account of pomx_dfbbp_1")
+    account_rows = []
+    for kind, row in (("nfet", "N"), ("pfet", "P")):
+        figures = account[kind]
+        account_rows.append((row, f"{figures['gate_columns']} ({figures['widened']})",
+                             figures["runs"], f"{figures['breaks']} ({figures['pin_breaks']})",
+                             figures["sides"],
+                             figures["gate_columns"] + figures["runs"] + figures["breaks"]
+                             + figures["sides"]))
+    account_rows.append(("P, best count", "21 (0)", 5, "4 (0)", 2, 32))
     flop_rows = []
     for key, label in (("clock_to_q_rise.tt", "CLK to Q rise at tt, ps"),
                        ("clock_to_q_fall.tt", "CLK to Q fall at tt, ps"),
@@ -193,7 +242,19 @@ given in parentheses.
 {table(("Cell", "State", "Sites", "Area um2", "To kit", "Channel um", "Tracks", "N columns",
         "P columns"), cell_rows)}
 
-3. The flop's delay and wiring
+3. The flop's columns
+=====================
+
+The table splits each row of the flop after the change into its gate
+pitches, one first strip for each diffusion run, the empty columns that
+break the runs and the side columns. The gate pitches hold in parentheses
+the columns that a longer gate of the other row adds, and the breaks the
+columns that carry an input pin. The last line is the best count of the P
+row in architecture section 4.1, with single fingers of the 1.0 um pfets.
+
+{table(("Row", "Gate columns", "Runs", "Breaks", "Sides", "Total"), account_rows)}
+
+4. The flop's delay and wiring
 ==============================
 
 The flop's clock-to-Q into 50 fF and its highest dividing clock come from the
@@ -202,7 +263,7 @@ master nets from the netlist that ``signoff extract`` wrote.
 
 {table(("Figure", "Before", "After"), flop_rows)}
 
-4. Pictures
+5. Pictures
 ===========
 
 ``make pictures`` renders each cell's GDS with KLayout into

@@ -20,12 +20,19 @@ signoff/pomx_core.toml`. Every part not built yet stands as a row in
 | pomx_fill_1  | fill of one site                  | 0.46     | drc, abutment, lvs, pex, lef, liberty pass     |
 | pomx_inv_2   | Y = !A                            | 1.38     | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass |
 | pomx_buf_16  | X = A                             | 6.44     | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass |
-| pomx_dfbbp_1 | flip-flop with SET_B and RESET_B  | 26.68    | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass, setup, hold, recovery and removal included; truth_table and divide_by_two pass at five corners; write_margin and hold_margin pass at 20 points |
+| pomx_dfbbp_1 | flip-flop with SET_B and RESET_B  | 25.76    | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass, setup, hold, recovery and removal included; truth_table and divide_by_two pass at five corners; write_margin and hold_margin pass at 20 points |
 
-The logic cells and the flop are generated from their CDL. The placer keeps
-the netlist order and groups the devices into inverting stages, NAND stacks
-and pass gates, places them on the 0.46 um columns with shared diffusion
-where the nets allow, and keeps a strap-free column for each input pin. A
+The logic cells and the flop are generated from their CDL. The placer groups
+the devices into inverting stages, NAND stacks and pass gates, places them
+on the 0.46 um columns with shared diffusion where the nets allow, and keeps
+a strap-free column for each input pin. For the flop it routes up to eight
+unit orders, the netlist order first, and keeps the narrowest. Neighbouring
+units of unequal finger width share a strip with a step in the diffusion:
+the wider band ends poly.7 past its gate, the two gates move 15 nm apart
+within the licon.11 room so that the band stops poly.4 short of the other
+gate, and a third step in a row is drawn as a break. Gate contacts of the
+flop may also sit over their own gate, beside a supply strap or a stack
+node, and neighbouring ones then take the two contact levels in turn. A
 cell may ask for outer straps (`outer_straps = true`), and then rail straps
 that begin or end its rows sit on the side columns, moved inboard of the
 column grid until their diffusion keeps half of difftap.3 from the cell side.
