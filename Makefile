@@ -21,7 +21,8 @@ timed = start=$$(date +%s); $(2); status=$$?; \
 	printf 'stage %-24s %5d s\n' $(1) $$(( $$(date +%s) - start )); exit $$status
 
 .PHONY: all views layout extract char liberty update platform block gatesim block-report \
-	block-check margins-report pictures constraint-check constraint-sweep test signoff check clean
+	block-check margins-report pictures constraint-check constraint-sweep datasheets \
+	datasheets-update kit-comparison collect test signoff check clean
 
 all: views char liberty block
 
@@ -84,6 +85,33 @@ update: views
 			build/views/$$cell/$$cell.v cells/$$cell/; \
 	done
 	cp build/views/$(SITE).site.lef lef/
+
+# ============================================================================
+# Datasheets
+# ============================================================================
+
+# Datasheets from the committed Liberty, parameters and reports, beside the
+# kit's Liberty under PDK_ROOT; the delay pictures stay in build/datasheets.
+# CI builds them for the rebuilt check, so only datasheets-update copies them.
+datasheets: $(VENV)/.installed
+	$(PY) -m poise datasheets $(CELLS) --library $(CORE) $(addprefix --corner ,$(CORNERS)) \
+		--out build/datasheets
+
+datasheets-update: datasheets
+	mkdir -p doc/datasheets
+	for cell in $(CELLS); do cp build/datasheets/$$cell.rst doc/datasheets/; done
+
+# The central cells beside the kit's, from the same committed files; the run
+# that made the committed Liberty is named by hand, for example
+# make kit-comparison LIBERTY_RUN="make char at commit 13e7344 on 2026-12-21"
+kit-comparison: $(VENV)/.installed
+	@test -n "$(LIBERTY_RUN)" || { echo "kit-comparison: set LIBERTY_RUN" >&2; exit 1; }
+	$(PY) -m poise.views.comparison --liberty-run "$(LIBERTY_RUN)"
+
+# The spec figures of the last signoff run, committed for the datasheets
+collect: $(VENV)/.installed
+	$(PY) -m poise collect --run-dir build/signoff/$(CORE) --config signoff/$(CORE).toml \
+		--out doc/reports/$(CORE)_values.csv
 
 # ============================================================================
 # Studies
@@ -162,6 +190,7 @@ check:
 	@$(call timed,block,$(MAKE) --no-print-directory block)
 	@$(call timed,block_checks,$(MAKE) --no-print-directory gatesim block-check)
 	@$(call timed,pytest,$(MAKE) --no-print-directory test)
+	@$(call timed,datasheets,$(MAKE) --no-print-directory datasheets)
 	@$(call timed,signoff_pomx_core,signoff run signoff/pomx_core.toml)
 
 clean:

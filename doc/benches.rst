@@ -7,15 +7,17 @@ pomx_dfbbp_1 function benches
 ===============================
 
 The function of pomx_dfbbp_1 is judged by three ngspice testbenches in
-benches/, which ``signoff run signoff/pomx_core.toml`` runs on the netlist that
-it extracts from the layout, at the five corners of the specification. Each
+benches/, and its energy is measured by a fourth. ``signoff run
+signoff/pomx_core.toml`` runs them on the netlist that it extracts from the
+layout, at the five corners of the specification. Each
 bench has a post script that reads the written waveforms a second time, by a
 separate method. sky130_fd_sc_hd__dfbbp_1 is simulated in the same deck where a
 figure is set beside the kit, and signoff supplies it as extracted by Magic.
 
-The figures below are from ``signoff run signoff/pomx_core.toml`` of
-2026-12-20 at commit fa9a2d0 on 8 cores, read from
-build/signoff/pomx_core/spec/values.csv and the run logs of that run.
+Except where a section names its own run, the figures below are from
+``signoff run signoff/pomx_core.toml`` of 2026-12-20 at commit fa9a2d0 on 8
+cores, read from build/signoff/pomx_core/spec/values.csv and the run logs of
+that run.
 
 1. Benches
 ==========
@@ -46,6 +48,14 @@ The benches, their rows and their second readings are listed below.
        ramps, Q into 50 fF
      - clock_to_q_rise, clock_to_q_fall and both kit rows
      - tcq_read.py, the four delays from the waveform
+   * - energy.sp
+     - four flops at 500 MHz, each on its own supply, pomx_dfbbp_1 and the
+       kit flop dividing by two and with D held low, loads and clock as in
+       divide.sp
+     - energy, clock_energy, kit_energy, kit_clock_energy,
+       energy_second_method
+     - energy_read.py, the dividing energy from the capacitance and the
+       transitions of every net
 
 2. Clock-to-Q
 =============
@@ -202,7 +212,151 @@ the same bench. The kit's Liberty for ss_100C_1v60 gives CLK to Q_N falling of
 of 0.40 ns at its smallest transitions. Its 1 / (tcq + setup) is therefore
 0.71 to 0.76 GHz, and the bench gives the kit 0.88 to 0.94 of that.
 
-4. Faults
+4. Energy
+=========
+
+energy.sp runs four flops side by side at 500 MHz. Each has its VPWR (and the
+kit flop's VPB) on its own source, which therefore carries the flop alone,
+while the clock chains, the loads, RESET_B and SET_B are fed from a separate
+supply. One pomx_dfbbp_1 and one sky130_fd_sc_hd__dfbbp_1 divide by two with
+Q_N tied to D. The other two have D held low after the reset, so that only
+the clock moves. Every flop has four pomx_inv_2 on Q and four on Q_N, and its
+clock from a source with 100 ps edges through two pomx_inv_2. After the reset
+and four cycles, the current of each flop source is integrated over 16 cycles,
+and the energy of a cycle is that charge times the supply over 16. It contains
+the charge that the output stages put into the inputs of the load inverters,
+and the leakage.
+
+The table gives the energy per cycle at each corner. The figures are from
+``signoff run signoff/pomx_core.toml --only spec`` of 2026-12-21 at a3067f4,
+with this bench added but not yet committed, and ``signoff sim
+signoff/pomx_core.toml energy --corner CORNER`` on the same netlists gave the
+same figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 15 15 15 15 14 14
+
+   * - Corner
+     - pomx_dfbbp_1 dividing, fJ
+     - kit dividing, fJ
+     - pomx_dfbbp_1 clock alone, fJ
+     - kit clock alone, fJ
+     - second method, fJ
+     - gap, %
+   * - tt
+     - 239.3
+     - 168.4
+     - 57.0
+     - 43.3
+     - 225.5
+     - 5.74
+   * - ss
+     - 187.7
+     - 131.6
+     - 45.0
+     - 34.2
+     - 178.1
+     - 5.08
+   * - ff
+     - 281.3
+     - 198.8
+     - 65.9
+     - 50.0
+     - 264.7
+     - 5.91
+   * - sf
+     - 236.8
+     - 168.1
+     - 56.7
+     - 42.8
+     - 225.5
+     - 4.76
+   * - fs
+     - 241.8
+     - 169.0
+     - 57.4
+     - 43.8
+     - 225.4
+     - 6.79
+
+pomx_dfbbp_1 draws 1.41 to 1.43 times the kit flop's energy when dividing and
+1.31 to 1.33 times with the clock alone.
+
+energy_read.py finds the dividing energy of pomx_dfbbp_1 a second time, as
+the sum of C * VDD^2 * n / 2 over the nets that the flop's own supply charges,
+where n is the number of level changes of the net in a cycle. It reads every
+net of the flop from the written waveform, and the capacitors and devices of
+pomx_dfbbp_1 and pomx_inv_2 from cells.spice in the run folder, which is the
+netlist that signoff simulated. A level change is counted when a net passes
+from below 40% of the supply to above 60%, or back. The stack nodes rise to
+about 1.3 V at tt, so they count as full swings. The capacitance of a net is
+the sum of the following:
+
+- every extracted capacitor on it, to ground or coupled, where a coupling
+  capacitor counts in full on both of its nets, and one between D and Q_N,
+  which the bench ties, is left out
+- the gate capacitance of every device whose gate it is, as the oxide
+  capacitance over the drawn width and the channel length less dlc at each
+  end, and the overlap at both sides
+- the junction capacitance of every drain and source on it at zero bias, by
+  area, field sidewall and gate edge
+- on Q and on Q_N, the inputs of the four pomx_inv_2, from the same figures
+  (21.6 fF for each output)
+
+The device figures are those of the kit's tt models, given in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Parameter
+     - nfet_01v8
+     - pfet_01v8
+   * - oxide capacitance, fF/um2
+     - toxe
+     - 8.325
+     - 8.163
+   * - channel length cut at each end, nm
+     - dlc
+     - 9.88
+     - -3.0
+   * - overlap at each side, fF/um
+     - cgso, cgdo
+     - 0.2449
+     - 0.0525
+   * - junction area, fF/um2
+     - cjs
+     - 1.350
+     - 0.741
+   * - junction field sidewall, fF/um
+     - cjsws
+     - 0.0367
+     - 0.0989
+   * - junction gate edge, fF/um
+     - cjswgs
+     - 0.2382
+     - 0.2392
+
+The sum leaves out the capacitance of CLK itself, which the clock chain
+charges, the short-circuit current of every stage, the current of each keeper
+while it is overwritten, and the leakage. It also takes the gate and junction
+capacitance at their largest values over the swing, because the oxide
+capacitance is used throughout and the junctions are taken at zero bias. The
+missing currents make the sum low and the capacitance makes it high. The sum
+is 4.8% to 6.8% below the integrated energy at the five corners. Because
+the capacitance is the same at every corner, the sum moves only with the
+supply and the counted changes, and tt and sf give the same 225.5 fJ. Row
+energy_second_method holds the gap to at most 35% at tt alone, because the
+device figures are the tt ones.
+
+Each run of ``signoff sim`` took 29 to 42 s on 8 cores, of which ngspice
+took 25 to 38 s on one thread and the rest went mostly to the extraction of
+the cells.
+
+5. Faults
 =========
 
 Two planted faults are judged by the truth bench, each in a copy of the

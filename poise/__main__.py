@@ -15,8 +15,10 @@ from poise.rules import RuleError
 from poise.characterise.grid import corner as find_corner
 from poise.characterise.runner import characterise
 from poise.flow import PlatformError, assemble
+from poise.views.datasheet import load_sources, write_datasheets
 from poise.views.lef import render_lef, render_site
 from poise.views.liberty import read_liberty, render_liberty
+from poise.views.values import collect
 from poise.views.verilog import render_verilog
 
 
@@ -83,6 +85,21 @@ def run_platform(arguments):
     print(f"poise: assembled the platform in {out}")
 
 
+def run_datasheets(arguments):
+    sources = load_sources(arguments.cells, arguments.library, arguments.corner,
+                           lib_dir=arguments.lib_dir, cells_dir=arguments.cells_dir,
+                           rules=arguments.rules, margins=arguments.margins,
+                           values=arguments.values, kit_liberty=arguments.kit_liberty,
+                           kit_lef=arguments.kit_lef)
+    for path in write_datasheets(arguments.cells, sources, arguments.out):
+        print(f"poise: wrote {path}")
+
+
+def run_collect(arguments):
+    run = collect(arguments.run_dir, arguments.config, arguments.out)
+    print(f"poise: wrote {arguments.out} from {run}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="poise")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -122,6 +139,28 @@ def main(argv=None):
     command.add_argument("--flow-home", default=os.environ.get("FLOW_HOME", ""))
     command.add_argument("--out", default="build/platform")
     command.set_defaults(run=run_platform)
+
+    command = commands.add_parser("datasheets", help="datasheets from the committed views")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--library", required=True)
+    command.add_argument("--corner", action="append", required=True)
+    command.add_argument("--lib-dir", default="lib")
+    command.add_argument("--cells-dir", default="cells")
+    command.add_argument("--rules", default="rules/sky130_tall.toml")
+    command.add_argument("--margins", default="doc/reports/margins.rst")
+    command.add_argument("--values", default="doc/reports/pomx_core_values.csv")
+    command.add_argument("--kit-liberty",
+                         help="kit Liberty with {corner} for the corner name; "
+                              "the kit under PDK_ROOT by default")
+    command.add_argument("--kit-lef", help="kit LEF; the kit's under PDK_ROOT by default")
+    command.add_argument("--out", default="build/datasheets")
+    command.set_defaults(run=run_datasheets)
+
+    command = commands.add_parser("collect", help="the committed copy of a run's spec values")
+    command.add_argument("--run-dir", default="build/signoff/pomx_core")
+    command.add_argument("--config", default="signoff/pomx_core.toml")
+    command.add_argument("--out", default="doc/reports/pomx_core_values.csv")
+    command.set_defaults(run=run_collect)
 
     arguments = parser.parse_args(argv)
     try:

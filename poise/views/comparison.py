@@ -1,0 +1,271 @@
+# ----------------------------------------------------------------------------
+# comparison.py  The central cells beside their kit cells
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from poise.characterise.arcs import cell_model
+from poise.rules import RuleError
+from poise.views.datasheet import (ENERGY_ROWS, ENERGY_UNIT, KIT_CELLS, constraint_rows,
+                                   delay_rows, load_sources, worse)
+from poise.views.rst import table
+from poise.views.values import figure as value_figure
+
+CELLS = ("pomx_inv_2", "pomx_buf_16", "pomx_dfbbp_1")
+
+# Why a figure is behind the kit's; a figure behind at either corner must have one.
+TT_LEAKAGE = ("The figure is the mean of the input states in the characteriser's DC runs "
+              "with the kit's tt models, and it rises only 5 to 7 times from tt to ss where "
+              "the kit's rises 1000 to 1700 times; the cause of the gap at tt is not found.")
+
+REASONS = {
+    ("pomx_inv_2", "area"):
+        "The 16-track row is twice as tall as the kit's, so three sites hold twice "
+        "the kit cell's area.",
+    ("pomx_buf_16", "area"):
+        "The 16-track row is twice as tall as the kit's, so the 14 sites hold 1.27 "
+        "times the area of the kit's 22.",
+    ("pomx_dfbbp_1", "area"):
+        "The flop is 56 sites against the kit's 26 on a row twice as tall, because its "
+        "units are placed in one tier and every junction where neighbouring units share "
+        "no net costs a break (doc/reports/density.rst, section 3).",
+    ("pomx_inv_2", "input capacitance of A"):
+        "The devices have the kit cell's total widths (1.3 and 2.0 um), and the gate poly "
+        "and the pin's li1 cross the 1.15 um channel to the contact, which adds to the pin.",
+    ("pomx_buf_16", "input capacitance of A"):
+        "The first stage of 3.9 and 6.0 um is sized to drive the 10.4 and 16.0 um output "
+        "stage, and its gate poly and the pin's li1 cross the channel.",
+    ("pomx_dfbbp_1", "CLK to Q delay"):
+        "After T3 opens, the new value passes sa, sb and sf and then qi and the output "
+        "inverter to Q, and the wires of a cell 56 sites wide load each of them.",
+    ("pomx_dfbbp_1", "setup of D"):
+        "D is written through the input inverter and T1 against the master keeper, which "
+        "drives ma directly, so a write must overpower it.",
+    ("pomx_dfbbp_1", "hold of D"):
+        "T1 is fully closed only when clkp, two inverters after CLK, has risen, while a new D "
+        "reaches dn through one inverter, so D must be held until then.",
+    ("pomx_dfbbp_1", "energy a cycle"):
+        "Each write overpowers the master keeper, and clkn, clkp and the master nets run "
+        "across a cell more than twice the kit's width, so the flop charges more "
+        "capacitance a cycle.",
+    ("pomx_dfbbp_1", "clock energy"):
+        "The two clock inverters drive the gates of T1, T3 and T4 and the 10.2 fF that the "
+        "extracted netlist gives clkn and clkp (doc/reports/density.rst).",
+    ("pomx_dfbbp_1", "input capacitance of CLK"):
+        "The first clock inverter's gate poly crosses the 3.25 um channel between the rows.",
+    ("pomx_dfbbp_1", "input capacitance of D"):
+        "The input inverter has a 1.0 um pfet, which supplies the hard write of a 1 through "
+        "T1 (doc/sizing.rst), and its gate poly crosses the 3.25 um channel.",
+    ("pomx_dfbbp_1", "leakage, cell figure"):
+        "The Liberty's cell figure is the mean of every state, the three states in which "
+        "the master keeper fights T1 with SET_B or RESET_B asserted included.",
+    ("pomx_dfbbp_1", "leakage without the fight states"): TT_LEAKAGE,
+    ("pomx_inv_2", "leakage, cell figure"): TT_LEAKAGE,
+    ("pomx_buf_16", "leakage, cell figure"): TT_LEAKAGE,
+}
+
+
+class ComparisonError(RuleError):
+    pass
+
+
+@dataclass
+class Figure:
+    cell: str
+    label: str
+    unit: str
+    values: dict     # corner to (ours, kit)
+    run: str         # key of the run that made our figure
+
+    def behind(self):
+        """Whether ours is larger than the kit's at any corner, larger being worse."""
+        return any(ours > kit for ours, kit in self.values.values())
+
+
+# ============================================================================
+# Figures
+# ============================================================================
+
+def row_of(rows, label, cell):
+    found = [row for row in rows if row["label"] == label]
+    if len(found) != 1:
+        raise ComparisonError(f"{cell}: {len(found)} rows named {label!r}, not one")
+    return found[0]
+
+
+def leakage_without_fights(cell, model):
+    fights = {state.when for state in model.leakage if state.fight}
+    quiet = [value for when, value in cell.states if when not in fights]
+    if not quiet:
+        raise ComparisonError(f"{cell.name}: no leakage state outside the fight")
+    return sum(quiet) / len(quiet)
+
+
+def cell_figures(name, sources):
+    model = cell_model(sources.params[name])
+    kit_name = KIT_CELLS[name]
+    corners = [corner.name for corner in sources.corners]
+    found = {}
+
+    def add(label, unit, values, run="liberty"):
+        found[label] = Figure(name, label, unit, values, run)
+
+    def liberty(corner):
+        return sources.ours[corner].cell(name), sources.kit[corner].cell(kit_name)
+
+    add("area", "um2", {corner: (liberty(corner)[0].area, liberty(corner)[1].area)
+                        for corner in corners})
+    delays = {corner: delay_rows(name, model, sources.ours, sources.kit, corner)[0]
+              for corner in corners}
+    first = model.arcs[0]
+    label = f"{first.related} to {first.output} delay"
+    add(label, "ps", {corner: (worse(row_of(delays[corner], label, name)["ours"])[1] * 1000,
+                               worse(row_of(delays[corner], label, name)["kit"])[1] * 1000)
+                      for corner in corners})
+
+    if model.kind == "flop":
+        constraints = {corner: constraint_rows(name, model, sources.ours, sources.kit,
+                                               corner)[0] for corner in corners}
+        for label in ("setup of D", "hold of D"):
+            add(label, "ps", {corner: (
+                worse(row_of(constraints[corner], label, name)["ours"])[1] * 1000,
+                worse(row_of(constraints[corner], label, name)["kit"])[1] * 1000)
+                for corner in corners})
+        path, _, values = sources.values
+        for (ours_row, kit_row, _), label in zip(ENERGY_ROWS, ("energy a cycle", "clock energy")):
+            add(label, ENERGY_UNIT, {corner: (
+                value_figure(values, path, ours_row, corner, ENERGY_UNIT),
+                value_figure(values, path, kit_row, corner, ENERGY_UNIT))
+                for corner in corners}, run="signoff")
+        pins = ("CLK", "D")
+    else:
+        pins = tuple(pin for pin in sources.params[name]["ports"]
+                     if liberty(corners[0])[0].pins.get(pin) is not None
+                     and liberty(corners[0])[0].pin(pin).direction == "input")
+
+    for pin in pins:
+        add(f"input capacitance of {pin}", "fF", {corner: (
+            liberty(corner)[0].pin(pin).capacitance * 1000,
+            liberty(corner)[1].pin(pin).capacitance * 1000) for corner in corners})
+
+    add("leakage, cell figure", "nW", {corner: (liberty(corner)[0].leakage,
+                                               liberty(corner)[1].leakage)
+                                      for corner in corners})
+    if model.kind == "flop":
+        add("leakage without the fight states", "nW", {corner: (
+            leakage_without_fights(liberty(corner)[0], model), liberty(corner)[1].leakage)
+            for corner in corners})
+    return list(found.values())
+
+
+def reasons_for(figures, reasons=None):
+    """The reason of every figure behind the kit's, in order; a missing one stops."""
+    reasons = REASONS if reasons is None else reasons
+    found = []
+    for item in figures:
+        if not item.behind():
+            continue
+        key = (item.cell, item.label)
+        if key not in reasons:
+            raise ComparisonError(f"{item.cell} {item.label} is behind the kit's and has no "
+                                  f"written reason")
+        found.append((item, reasons[key]))
+    return found
+
+
+# ============================================================================
+# Report
+# ============================================================================
+
+def number(value, unit):
+    if unit == "nW":
+        return f"{value:.4g}"
+    return f"{value:.2f}" if unit in ("um2", "fF") else f"{value:.1f}"
+
+
+def render(figures, corners, runs):
+    """The report text; runs maps each run key to the sentence that names it."""
+    header = ["Cell", "Figure", "Unit"]
+    for corner in corners:
+        header += [corner, f"Kit {corner}"]
+    header.append("Run")
+    body = []
+    for item in figures:
+        cells = [item.cell, item.label, item.unit]
+        for corner in corners:
+            ours, kit = item.values[corner]
+            cells += [number(ours, item.unit), number(kit, item.unit)]
+        cells.append(item.run)
+        body.append(cells)
+    run_rows = [(key, text) for key, text in runs.items()]
+    behind = reasons_for(figures)
+    sentences = "\n".join(f"- {item.cell}, {item.label}: {reason}" for item, reason in behind)
+    return f"""\
+.. Generated by poise (poise/views/comparison.py) from the runs named in section 1.
+.. Do not edit.
+
+The central cells beside the kit
+================================
+
+Each central cell is set beside the sky130_fd_sc_hd cell of the same function
+at tt (1.80 V, 25 C) and ss (1.60 V, 100 C). Delays and constraints are read at
+the middle point of the cell's own Liberty tables, with the kit's tables
+interpolated at the same point, and the figure of the worse edge is given for
+each. The kit's figures come from its Liberty files, and its flop's energy
+from the same bench runs as the library's.
+
+1. Runs
+=======
+
+The last column of the table in section 2 names the run of each figure of the
+library as below.
+
+{table(("Run", "Made by"), run_rows)}
+
+2. Figures
+==========
+
+In every row a larger figure is worse.
+
+{table(header, body)}
+
+3. Where the library is behind
+==============================
+
+Each figure that is larger than the kit's at either corner is listed with its
+cause.
+
+{sentences}
+"""
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m poise.views.comparison")
+    parser.add_argument("--liberty-run", required=True,
+                        help="the run that made the committed Liberty files")
+    parser.add_argument("--values", default="doc/reports/pomx_core_values.csv")
+    parser.add_argument("--margins", default="doc/reports/margins.rst")
+    parser.add_argument("--out", default="doc/reports/kit_comparison.rst")
+    arguments = parser.parse_args(argv)
+    try:
+        sources = load_sources(list(CELLS), "pomx_core", ["tt", "ss"],
+                               margins=arguments.margins, values=arguments.values)
+        figures = [item for name in CELLS for item in cell_figures(name, sources)]
+        runs = {"liberty": f"{arguments.liberty_run}, in lib/pomx_core__tt_025C_1v80.lib "
+                           f"and lib/pomx_core__ss_100C_1v60.lib",
+                "signoff": f"the energy bench of {sources.values[1]}, copied into "
+                           f"{sources.values[0]}"}
+        text = render(figures, [corner.name for corner in sources.corners], runs)
+    except (RuleError, OSError) as error:
+        print(f"comparison: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.out).write_text(text)
+    print(f"comparison: wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------------
+# test_comparison.py  The library beside the kit
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from poise.views.comparison import CELLS, REASONS, ComparisonError, Figure, reasons_for, render
+
+
+def figure(tt, ss, label="delay"):
+    return Figure("pomx_test", label, "ps", {"tt": tt, "ss": ss}, "liberty")
+
+
+# ============================================================================
+# Behind the kit
+# ============================================================================
+
+@pytest.mark.parametrize("tt, ss, behind", [
+    ((2.0, 1.0), (1.0, 2.0), True),
+    ((1.0, 2.0), (2.0, 1.0), True),
+    ((1.0, 2.0), (1.0, 2.0), False),
+    ((2.0, 2.0), (1.0, 1.0), False),
+], ids=["tt behind", "ss behind", "ahead at both", "equal at tt"])
+def test_behind_at_either_corner(tt, ss, behind):
+    assert figure(tt, ss).behind() is behind
+
+
+def test_figure_behind_needs_a_reason():
+    with pytest.raises(ComparisonError, match="pomx_test delay is behind"):
+        reasons_for([figure((2.0, 1.0), (1.0, 1.0))], reasons={})
+
+
+def test_reasons_only_for_figures_behind():
+    figures = [figure((2.0, 1.0), (1.0, 1.0)), figure((1.0, 2.0), (1.0, 2.0), "area")]
+    reasons = {("pomx_test", "delay"): "slow", ("pomx_test", "area"): "large"}
+    assert [(item.label, reason) for item, reason in reasons_for(figures, reasons)] == \
+        [("delay", "slow")]
+
+
+def test_every_written_reason_names_a_central_cell():
+    assert {cell for cell, _ in REASONS} <= set(CELLS)
+
+
+def test_render_names_the_runs_and_the_figures(monkeypatch):
+    monkeypatch.setattr("poise.views.comparison.REASONS", {("pomx_test", "delay"): "slow"})
+    text = render([figure((2.0, 1.0), (1.0, 1.0))], ["tt", "ss"],
+                  {"liberty": "make char at 0000000"})
+    assert "make char at 0000000" in text
+    assert "- pomx_test, delay: slow" in text
+    assert "2.0" in text and "1.0" in text

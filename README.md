@@ -79,11 +79,23 @@ Verilog specify blocks take their delays and timing checks ($setuphold,
 $recrem, $width) from the tt Liberty. The method and the criterion of each
 arc are in doc/characterisation.rst.
 
+The energy bench runs the extracted pomx_dfbbp_1 and sky130_fd_sc_hd__dfbbp_1
+side by side, each on its own supply, dividing by two at 500 MHz and with the
+clock alone. In the signoff run at a3067f4 (with the bench not yet committed)
+the flop drew 239.2 fJ a cycle dividing and 57.0 fJ with the clock alone at
+tt, against the kit flop's 168.4 and 43.3 fJ. A second reading, the switched
+capacitance of the extracted nets over their counted transitions, lies 5.7%
+from the first at tt (doc/benches.rst). Every central cell has a datasheet in
+doc/datasheets, rendered by `make datasheets` from the committed Liberty, the
+cell parameters and the committed reports beside the kit's Liberty, and
+doc/reports/kit_comparison.rst sets the central cells beside their kit cells
+with the cause of every figure where the library is behind.
+
 ## 2. Commands
 
 Two commands cover the project on a fresh machine. Both create the virtual
-environment `.venv` with gdstk, numpy, jinja2 and pytest and install the
-package into it.
+environment `.venv` with gdstk, numpy, jinja2, liberty-parser, matplotlib
+and pytest and install the package into it.
 
 | Command      | Does                                                                 |
 |--------------|----------------------------------------------------------------------|
@@ -99,6 +111,10 @@ package into it.
 | `make gatesim` | simulates the routed netlist of counter16_core with Icarus Verilog |
 | `make block-report` | writes doc/reports/counter16_core.rst from the last `make block` |
 | `make margins-report` | runs the margin study on the extracted flop into `build/margins` and writes doc/reports/margins.rst |
+| `make collect` | copies the spec figures of the last `signoff run signoff/pomx_core.toml` into doc/reports/pomx_core_values.csv, under a line that names the run |
+| `make datasheets` | writes the datasheets of the central cells into `build/datasheets` from the committed Liberty, parameters and reports beside the kit's Liberty, with delay pictures |
+| `make datasheets-update` | builds the datasheets and copies their text into doc/datasheets |
+| `make kit-comparison LIBERTY_RUN=...` | writes doc/reports/kit_comparison.rst, the central cells beside their kit cells, from the same committed files |
 | `make -C study/sizing -j3` | reruns the flop's sizing sweeps on its schematic into `build/sizing` |
 | `make -C study/steps` | reruns the time-step study of the characterisation into `build/steps` |
 
