@@ -57,6 +57,8 @@ extract: $(VENV)/.installed
 
 char: extract
 	$(PY) -m poise characterise $(CELLS) $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
+	echo "make char at $$(git describe --always --dirty) on $$(date +%F) with $(JOBS) processes" \
+		> build/char/$(CORE).run
 
 # Second readings from swept waveforms: one setup and one removal point within
 # 10 ps of their bisection, and every pulse width working at its width and
@@ -79,6 +81,7 @@ liberty: $(VENV)/.installed
 # new Liberty, because its specify blocks read the committed tt file
 update: views
 	cp build/lib/$(CORE)__*.lib lib/
+	cp build/char/$(CORE).run lib/
 	$(PY) -m poise build $(CELLS) --liberty $(word 1,$(LIBS))
 	for cell in $(CELLS); do \
 		cp build/views/$$cell/$$cell.cdl build/views/$$cell/$$cell.lef \
@@ -101,12 +104,9 @@ datasheets-update: datasheets
 	mkdir -p doc/datasheets
 	for cell in $(CELLS); do cp build/datasheets/$$cell.rst doc/datasheets/; done
 
-# The central cells beside the kit's, from the same committed files; the run
-# that made the committed Liberty is named by hand, for example
-# make kit-comparison LIBERTY_RUN="make char at commit 13e7344 on 2026-12-21"
+# The central cells beside the kit's, from the same committed files
 kit-comparison: $(VENV)/.installed
-	@test -n "$(LIBERTY_RUN)" || { echo "kit-comparison: set LIBERTY_RUN" >&2; exit 1; }
-	$(PY) -m poise.views.comparison --liberty-run "$(LIBERTY_RUN)"
+	$(PY) -m poise.views.comparison
 
 # The spec figures of the last signoff run, committed for the datasheets
 collect: $(VENV)/.installed

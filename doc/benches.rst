@@ -245,7 +245,7 @@ same figures.
      - second method, fJ
      - gap, %
    * - tt
-     - 239.3
+     - 239.2
      - 168.4
      - 57.0
      - 43.3
@@ -253,14 +253,14 @@ same figures.
      - 5.74
    * - ss
      - 187.7
-     - 131.6
+     - 131.5
      - 45.0
      - 34.2
      - 178.1
      - 5.08
    * - ff
      - 281.3
-     - 198.8
+     - 198.7
      - 65.9
      - 50.0
      - 264.7

@@ -277,14 +277,16 @@ def check_run(rules, device):
                                 f"({rule['poly.7'] / 1000:g} um) past the gate")
 
         # field poly to a wider band
-        fields = [Rect("poly", poly.x0, poly.y0, poly.x1, y0), Rect("poly", poly.x0, y1, poly.x1, poly.y1)]
+        fields = [Rect("poly", poly.x0, poly.y0, poly.x1, y0),
+                  Rect("poly", poly.x0, y1, poly.x1, poly.y1)]
         for diff in diffs:
             if y0 <= diff.y0 and diff.y1 <= y1:
                 continue
             for field in fields:
-                if rect_gap(field, diff) < rule["poly.4"]:
-                    raise RuleError(f"{label}: its field poly lies {rect_gap(field, diff) / 1000:g} "
-                                    f"um from the diffusion of a wider band, under poly.4 "
+                distance = rect_gap(field, diff)
+                if distance < rule["poly.4"]:
+                    raise RuleError(f"{label}: its field poly lies {distance / 1000:g} um from "
+                                    f"the diffusion of a wider band, under poly.4 "
                                     f"({rule['poly.4'] / 1000:g} um)")
 
 

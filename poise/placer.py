@@ -452,26 +452,42 @@ def step_need(rules, left, right):
     return rules.rule["poly.7"] + rules.rule["poly.4"] - gap
 
 
-def step_lows(rules, lows, steps):
+def step_lows(rules, lows, steps, floors=None):
     """Least offsets of the gates right of each step, or None where one leaves its slack.
 
     steps lists (left slot, right slot) pairs. The offsets of a chain of
     steps add up, so a chain longer than the gates' slack is refused and
-    the placer breaks the diffusion there instead.
+    the placer breaks the diffusion there instead. A step that needs no
+    offset still bounds its right gate, which a later step must not move
+    left past that bound; floors holds those bounds. Returns the offsets
+    and the new bounds.
     """
-    found = {}
+    floors = {} if floors is None else floors
+    found, bounds = {}, {}
     for left, right in steps:
         need = step_need(rules, left, right)
-        if need <= 0:
-            continue
         room_left, room_right = gate_slack(rules, right[2], right[1] - right[0])
-        base = found.get(left, lows.get(left, -gate_slack(rules, left[2], left[1] - left[0])[0]))
-        least = max(-room_left, base + need, found.get(right, -room_left))
+        if need <= 0:
+            least = found.get(left, lows.get(left, 0)) + need
+            if least <= 0:
+                bounds[right] = max(least, bounds.get(right, least))
+                continue
+        else:
+            floor = max([-gate_slack(rules, left[2], left[1] - left[0])[0]]
+                        + [bound[left] for bound in (floors, bounds) if left in bound])
+            base = found.get(left, lows.get(left, floor))
+            found[left] = base
+            least = base + need
+        least = max(-room_left, least, found.get(right, -room_left))
         if least > room_right:
             return None
-        found[left] = base
         found[right] = least
-    return found
+
+    # a gate moved by one row's step keeps the bound of the other row's
+    for slot, bound in bounds.items():
+        if slot in found and found[slot] < bound:
+            return None
+    return found, bounds
 
 
 def with_offsets(rules, runs, lows):
@@ -507,6 +523,7 @@ def place_units(rules, units, orientations, inputs, fingers, gaps=()):
     pins = {}
     starts = []
     lows = {}
+    floors = {}
     end = None
     gaps = dict(gaps)
 
@@ -529,9 +546,11 @@ def place_units(rules, units, orientations, inputs, fingers, gaps=()):
                 if ends[kind][2] != side.width:
                     after = end + max(gate.span, strip_step(rules, gate.length))
                     steps.append((ends[kind][3], (end, after, gate.length)))
-            found = step_lows(rules, lows, steps)
+            found = step_lows(rules, lows, steps, floors)
         if found is not None:
-            lows.update(found)
+            lows.update(found[0])
+            for slot, bound in found[1].items():
+                floors[slot] = max(bound, floors.get(slot, bound))
             start = end
             for kind, side in sides.items():
                 open_runs[kind][2] = max(open_runs[kind][2], side.width)

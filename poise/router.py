@@ -57,7 +57,7 @@ class Plan:
     top: dict = field(default_factory=dict)         # column: net entering from the P side
     pins: set = field(default_factory=set)          # pin columns
     bridges: list = field(default_factory=list)     # (net, left column) li1 at the contact level
-    shifted: dict = field(default_factory=dict)     # (level, column): x of a head moved inboard
+    shifted: dict = field(default_factory=dict)     # (level, column): x of a head off its column
     over: set = field(default_factory=set)          # (level, column) of heads over their own gate
     segments: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)      # segment: track, 0 at the top

@@ -4,7 +4,9 @@
 
 import pytest
 
-from poise.views.comparison import CELLS, REASONS, ComparisonError, Figure, reasons_for, render
+from poise.views.comparison import (CELLS, REASONS, ComparisonError, Figure, capacitance,
+                                   reasons_for, render)
+from poise.views.libdata import Cell, Pin
 
 
 def figure(tt, ss, label="delay"):
@@ -48,3 +50,11 @@ def test_render_names_the_runs_and_the_figures(monkeypatch):
     assert "make char at 0000000" in text
     assert "- pomx_test, delay: slow" in text
     assert "2.0" in text and "1.0" in text
+
+
+def test_input_without_capacitance_stops():
+    cell = Cell("kit_flop", "kit", 1.0, 0.0, [], {}, {"D": Pin("D", "input")})
+    with pytest.raises(ComparisonError, match="kit_flop input D has no capacitance"):
+        capacitance(cell, "D")
+    cell.pins["D"].capacitance = 0.0016
+    assert capacitance(cell, "D") == pytest.approx(1.6)

@@ -76,6 +76,8 @@ def account_placement(breaks=0, pin=None):
     start = 3 + breaks
     second = Run("pfet", start, 420, (Strip("Y"), gate, Strip("VPWR"), gate, Strip("Z")))
     columns = [Column() for _ in range(start + 4)]
+    for column in (1, 2, start, start + 1, start + 2):
+        columns[column] = Column(pfet="Y")
     if pin is not None:
         columns[pin] = Column(pin="B")
     return Placement(tuple(columns), (first, second), (), ())
@@ -97,3 +99,17 @@ def test_column_account_of_overlapping_runs_fails(rules):
     first, second = placement.runs
     with pytest.raises(DensityError, match="overlap"):
         column_account(rules, replace(placement, runs=(first, replace(second, column=2))), "pfet")
+
+
+def test_column_account_of_a_run_past_the_cell_fails(rules):
+    placement = account_placement()
+    with pytest.raises(DensityError, match="outside"):
+        column_account(rules, replace(placement, columns=placement.columns[:-2]), "pfet")
+
+
+def test_column_account_of_a_run_ending_off_its_strips_fails(rules):
+    placement = account_placement()
+    columns = list(placement.columns)
+    columns[5] = Column()
+    with pytest.raises(DensityError, match="holds no pfet strip"):
+        column_account(rules, replace(placement, columns=tuple(columns)), "pfet")

@@ -40,6 +40,38 @@ def test_adjacent_heads_on_alternating_levels_pass(rules):
     check_heads(rules, shapes)
 
 
+def head_pitch(rules):
+    """Least centre distance of two heads on one level: poly.2 between their poly."""
+    return rules.rule["licon.1"] + 2 * rules.rule["licon.8"] + rules.rule["poly.2"]
+
+
+def test_heads_at_poly2_pass(rules):
+    check_heads(rules, gate_contact(rules, 920, LOW, "a")
+                + gate_contact(rules, 920 + head_pitch(rules), LOW, "b"))
+
+
+def test_heads_5nm_inside_poly2_fail(rules):
+    with pytest.raises(RouteError, match="poly.2"):
+        check_heads(rules, gate_contact(rules, 920, LOW, "a")
+                    + gate_contact(rules, 920 + head_pitch(rules) - 5, LOW, "b"))
+
+
+def pad_and_strap(rules, gap):
+    pad, = [rect for rect in gate_contact(rules, 1380, LOW, "g") if rect.layer == "li1"]
+    strap = Rect("li1", pad.x1 + gap, 0, pad.x1 + gap + rules.rule["li.1"],
+                 rules.row["height"], "s")
+    return gate_contact(rules, 1380, LOW, "g") + [strap]
+
+
+def test_pad_at_li3_passes(rules):
+    check_heads(rules, pad_and_strap(rules, rules.rule["li.3"]))
+
+
+def test_pad_5nm_inside_li3_fails(rules):
+    with pytest.raises(RouteError, match="li.3"):
+        check_heads(rules, pad_and_strap(rules, rules.rule["li.3"] - 5))
+
+
 def test_pad_beside_signal_strap_fails(rules):
     x = 1380 + rules.row["site_width"] // 2
     half = rules.rule["li.1"] // 2

@@ -36,8 +36,9 @@ def run(rules, widths, offsets, kind="nfet"):
 
 
 def chained_offsets(rules, widths):
-    lows = step_lows(rules, {}, chain(widths))
-    assert lows is not None
+    found = step_lows(rules, {}, chain(widths))
+    assert found is not None
+    lows, _ = found
     return [lows.get(slot(index + 1), 0) for index in range(len(widths))]
 
 
@@ -73,7 +74,7 @@ def test_step_one_grid_step_too_close_fails(rules, widths):
 
 
 def test_equal_widths_need_no_offset(rules):
-    assert step_lows(rules, {}, []) == {}
+    assert step_lows(rules, {}, []) == ({}, {})
     device = run(rules, (WIDE, WIDE), (0, 0))
     check_run(rules, device)
     assert len([rect for rect in device.shapes if rect.layer == "diff"]) == 1
@@ -112,20 +113,51 @@ def test_step_past_the_second_drawn_without_a_break_fails(rules, widths):
 
 def test_long_gate_step_needs_no_offset(rules):
     left, right = (1, 4, 1000), slot(4)
-    assert step_need(rules, left, right) <= 0
-    assert step_lows(rules, {}, [(left, right)]) == {}
+    need = step_need(rules, left, right)
+    assert need <= 0
+    assert step_lows(rules, {}, [(left, right)]) == ({}, {right: need})
+
+
+def test_step_that_needs_no_offset_bounds_a_later_move(rules):
+    # The long gate has moved right, so the short gate after it may move
+    # left only as far as the first step allows.
+    long, short, last = (1, 4, 1000), slot(4), slot(5)
+    need = step_need(rules, long, short)
+    room = gate_slack(rules, LENGTH, 1)[0]
+    moved = -need - room + 2 * GRID_NM
+    lows, bounds = step_lows(rules, {long: moved}, [(long, short)])
+    assert bounds == {short: moved + need} and moved + need > -room
+    later, _ = step_lows(rules, lows, [(short, last)], bounds)
+    assert later[short] == moved + need
+    assert later[last] == moved + need + step_need(rules, short, last)
 
 
 # ============================================================================
 # Other faults of a run
 # ============================================================================
 
-def test_short_diffusion_fails_poly7(rules):
-    device = run(rules, (WIDE, NARROW), chained_offsets(rules, (WIDE, NARROW)))
+@pytest.mark.parametrize("widths", [(WIDE, NARROW), (NARROW, WIDE)], ids=["wide first", "narrow first"])
+def test_short_diffusion_fails_poly7(rules, widths):
+    device = run(rules, widths, chained_offsets(rules, widths))
     wide = next(rect for rect in device.shapes if rect.layer == "diff" and rect.y1 - rect.y0 == WIDE)
-    device.shapes[device.shapes.index(wide)] = replace(wide, x1=wide.x1 - GRID_NM)
+    if widths[0] == WIDE:
+        shorter = replace(wide, x1=wide.x1 - GRID_NM)
+    else:
+        shorter = replace(wide, x0=wide.x0 + GRID_NM)
+    device.shapes[device.shapes.index(wide)] = shorter
     with pytest.raises(RuleError, match="poly.7"):
         check_run(rules, device)
+
+
+def test_gate_at_licon11_passes(rules):
+    room = gate_slack(rules, LENGTH, 1)[1]
+    check_run(rules, run(rules, (WIDE, WIDE), (room, 0)))
+
+
+def test_gate_5nm_inside_licon11_fails(rules):
+    room = gate_slack(rules, LENGTH, 1)[1]
+    with pytest.raises(RuleError, match="licon.11"):
+        check_run(rules, run(rules, (WIDE, WIDE), (room + GRID_NM, 0)))
 
 
 def test_licon_on_the_gate_fails(rules):

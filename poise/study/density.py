@@ -64,8 +64,9 @@ def column_account(rules, placement, kind):
     """Where a row's columns go: gate pitches, first strips, breaks and the sides.
 
     The gate pitches count the columns from strip to strip, and of them
-    the columns that a longer gate of the other row adds. The four parts
-    add up to the cell's width.
+    the columns that a longer gate of the other row adds. Every run must
+    end on a strip of its row inside the cell, so the four parts add up to
+    the cell's width.
     """
     runs = sorted((run for run in placement.runs if run.kind == kind), key=lambda run: run.column)
     if not runs:
@@ -80,6 +81,12 @@ def column_account(rules, placement, kind):
             gates += taken
             widened += taken - own
             column += taken
+        if not 0 <= run.column <= column < placement.width:
+            raise DensityError(f"the {kind} run at column {run.column} lies outside the "
+                               f"{placement.width} columns of the cell")
+        if getattr(placement.columns[column], kind) is None:
+            raise DensityError(f"the {kind} run at column {run.column} ends at column {column}, "
+                               f"which holds no {kind} strip")
         ends.append((run.column, column))
     breaks = pins = 0
     for (_, end), (start, _) in zip(ends, ends[1:]):
@@ -88,12 +95,8 @@ def column_account(rules, placement, kind):
         breaks += start - end - 1
         pins += sum(1 for column in range(end + 1, start) if placement.columns[column].pin)
     sides = ends[0][0] + placement.width - 1 - ends[-1][1]
-    account = {"gate_columns": gates, "widened": widened, "runs": len(runs), "breaks": breaks,
-               "pin_breaks": pins, "sides": sides}
-    if gates + len(runs) + breaks + sides != placement.width:
-        raise DensityError(f"the {kind} row's columns add up to "
-                           f"{gates + len(runs) + breaks + sides}, not {placement.width}")
-    return account
+    return {"gate_columns": gates, "widened": widened, "runs": len(runs), "breaks": breaks,
+            "pin_breaks": pins, "sides": sides}
 
 
 def cell_figures(rules, params):

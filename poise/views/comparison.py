@@ -17,9 +17,13 @@ from poise.views.values import figure as value_figure
 CELLS = ("pomx_inv_2", "pomx_buf_16", "pomx_dfbbp_1")
 
 # Why a figure is behind the kit's; a figure behind at either corner must have one.
-TT_LEAKAGE = ("The figure is the mean of the input states in the characteriser's DC runs "
-              "with the kit's tt models, and it rises only 5 to 7 times from tt to ss where "
-              "the kit's rises 1000 to 1700 times; the cause of the gap at tt is not found.")
+TT_LEAKAGE = ("The kit's own tt models give 3.8 pA for the two 0.65 um nfet fingers and 564 pA "
+              "for the two 1.0 um pfet fingers held off at 1.8 V and 25 C, 0.511 nW as the mean "
+              "of the two states (make -C study/leakage of 2026-12-21), which is the figure "
+              "here, so the kit's Liberty lies about 120 times below its own models at tt.")
+
+TT_LEAKAGE_LIKE = ("The pfets that are off leak as in pomx_inv_2, whose figure equals the kit's "
+                   "tt models (study/leakage), and the kit's Liberty lies far below them at tt.")
 
 REASONS = {
     ("pomx_inv_2", "area"):
@@ -62,9 +66,9 @@ REASONS = {
     ("pomx_dfbbp_1", "leakage, cell figure"):
         "The Liberty's cell figure is the mean of every state, the three states in which "
         "the master keeper fights T1 with SET_B or RESET_B asserted included.",
-    ("pomx_dfbbp_1", "leakage without the fight states"): TT_LEAKAGE,
+    ("pomx_dfbbp_1", "leakage without the fight states"): TT_LEAKAGE_LIKE,
     ("pomx_inv_2", "leakage, cell figure"): TT_LEAKAGE,
-    ("pomx_buf_16", "leakage, cell figure"): TT_LEAKAGE,
+    ("pomx_buf_16", "leakage, cell figure"): TT_LEAKAGE_LIKE,
 }
 
 
@@ -94,6 +98,14 @@ def row_of(rows, label, cell):
     if len(found) != 1:
         raise ComparisonError(f"{cell}: {len(found)} rows named {label!r}, not one")
     return found[0]
+
+
+def capacitance(cell, pin):
+    """An input pin's capacitance in fF, or a clear stop where the Liberty lacks it."""
+    value = cell.pin(pin).capacitance
+    if value is None:
+        raise ComparisonError(f"{cell.library}: {cell.name} input {pin} has no capacitance")
+    return value * 1000
 
 
 def leakage_without_fights(cell, model):
@@ -147,9 +159,8 @@ def cell_figures(name, sources):
                      and liberty(corners[0])[0].pin(pin).direction == "input")
 
     for pin in pins:
-        add(f"input capacitance of {pin}", "fF", {corner: (
-            liberty(corner)[0].pin(pin).capacitance * 1000,
-            liberty(corner)[1].pin(pin).capacitance * 1000) for corner in corners})
+        add(f"input capacitance of {pin}", "fF", {corner: tuple(
+            capacitance(cell, pin) for cell in liberty(corner)) for corner in corners})
 
     add("leakage, cell figure", "nW", {corner: (liberty(corner)[0].leakage,
                                                liberty(corner)[1].leakage)
@@ -244,8 +255,6 @@ cause.
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m poise.views.comparison")
-    parser.add_argument("--liberty-run", required=True,
-                        help="the run that made the committed Liberty files")
     parser.add_argument("--values", default="doc/reports/pomx_core_values.csv")
     parser.add_argument("--margins", default="doc/reports/margins.rst")
     parser.add_argument("--out", default="doc/reports/kit_comparison.rst")
@@ -254,8 +263,8 @@ def main(argv=None):
         sources = load_sources(list(CELLS), "pomx_core", ["tt", "ss"],
                                margins=arguments.margins, values=arguments.values)
         figures = [item for name in CELLS for item in cell_figures(name, sources)]
-        runs = {"liberty": f"{arguments.liberty_run}, in lib/pomx_core__tt_025C_1v80.lib "
-                           f"and lib/pomx_core__ss_100C_1v60.lib",
+        runs = {"liberty": f"{sources.names['liberty_run']}, in "
+                           f"lib/pomx_core__tt_025C_1v80.lib and lib/pomx_core__ss_100C_1v60.lib",
                 "signoff": f"the energy bench of {sources.values[1]}, copied into "
                            f"{sources.values[0]}"}
         text = render(figures, [corner.name for corner in sources.corners], runs)

@@ -163,8 +163,10 @@ def lef_sizes(path, names):
         raise DatasheetError(f"{path}: {error.strerror}") from None
     sizes = {}
     for name in names:
-        match = re.search(rf"^MACRO {re.escape(name)}\s*$.*?^\s*SIZE\s+([0-9.]+)\s+BY\s+"
-                          rf"([0-9.]+)\s*;", text, re.MULTILINE | re.DOTALL)
+        body = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", text,
+                         re.MULTILINE | re.DOTALL)
+        match = body and re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", body.group(1),
+                                   re.MULTILINE)
         if not match:
             raise DatasheetError(f"{path}: no SIZE of the macro {name}")
         sizes[name] = (float(match.group(1)), float(match.group(2)))
@@ -206,6 +208,19 @@ def shown(path):
         return path.name
 
 
+def liberty_run(path):
+    """The one line that names the run behind the committed Liberty files."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}; make update writes it with the "
+                             f"Liberty") from None
+    if len(lines) != 1 or not lines[0].strip():
+        raise DatasheetError(f"{path}: one line naming the run is expected, not "
+                             f"{len(lines)}")
+    return lines[0].strip()
+
+
 def load_sources(cells, library, corners, lib_dir="lib", cells_dir="cells",
                  rules="rules/sky130_tall.toml", margins="doc/reports/margins.rst",
                  values="doc/reports/pomx_core_values.csv", kit_liberty=None, kit_lef=None):
@@ -242,6 +257,7 @@ def load_sources(cells, library, corners, lib_dir="lib", cells_dir="cells",
         kit_sizes = lef_sizes(lef, outside)
         names["kit_lef"] = lef.name
     names["margins"], names["values_file"] = shown(margins), shown(values)
+    names["liberty_run"] = liberty_run(Path(lib_dir) / f"{library}.run")
     return Sources(corner_list, ours, kit, kit_sizes, params, rule_file.load(rules),
                    margin_figures, value_figures, names)
 
@@ -528,7 +544,13 @@ def pin_table(name, params, sources):
     kit_cell = sources.kit[first].cell(KIT_CELLS[name])
     body = []
     for pin in signals:
-        cells = [pin, ours[first].pin(pin).direction]
+        direction = ours[first].pin(pin).direction
+        if direction == "input":
+            for cell in [ours[corner.name] for corner in sources.corners] + [kit_cell]:
+                if cell.pin(pin).capacitance is None:
+                    raise DatasheetError(f"{cell.library}: {cell.name} input {pin} has no "
+                                         f"capacitance")
+        cells = [pin, direction]
         cells += [ff(ours[corner.name].pin(pin).capacitance) for corner in sources.corners]
         cells.append(ff(kit_cell.pin(pin).capacitance))
         body.append(cells)

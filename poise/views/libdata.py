@@ -344,8 +344,12 @@ def check_units(top, path):
         if text(top.get(key)) != unit:
             raise LibraryError(f"{path}: {key} is {text(top.get(key))}, not {unit}")
     load = top.get_attributes("capacitive_load_unit")
-    if len(load) != 1 or len(load[0]) != 2 or (
-            float(text(load[0][0])), text(load[0][1]).lower()) != LOAD_UNIT:
+    try:
+        found = (float(text(load[0][0])), text(load[0][1]).lower()) if len(load) == 1 \
+            and len(load[0]) == 2 else None
+    except (TypeError, ValueError):
+        found = None
+    if found != LOAD_UNIT:
         raise LibraryError(f"{path}: capacitive_load_unit is not 1 pf")
 
 

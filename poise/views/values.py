@@ -89,8 +89,16 @@ def describe_run(run_dir, config):
     try:
         commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
                                 text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
+        committed = int(subprocess.run(["git", "log", "-1", "--format=%ct"], capture_output=True,
+                                       text=True, check=True).stdout.strip())
+    except (OSError, ValueError, subprocess.CalledProcessError):
         raise ValuesError("git describe failed, so the run cannot be named") from None
+
+    # The run is named by the checkout, so a commit made after it would be
+    # stamped on figures that it did not make.
+    if os.path.getmtime(report_path) < committed:
+        raise ValuesError(f"{report_path} is older than the last commit, so the run cannot be "
+                          f"named by the checkout; run signoff again")
     date = datetime.date.fromtimestamp(os.path.getmtime(report_path)).isoformat()
     return (f"signoff run {config} at {commit} on {date}, signoff {version}, "
             f"verdict {verdict}")

@@ -114,9 +114,10 @@ and pytest and install the package into it.
 | `make collect` | copies the spec figures of the last `signoff run signoff/pomx_core.toml` into doc/reports/pomx_core_values.csv, under a line that names the run |
 | `make datasheets` | writes the datasheets of the central cells into `build/datasheets` from the committed Liberty, parameters and reports beside the kit's Liberty, with delay pictures |
 | `make datasheets-update` | builds the datasheets and copies their text into doc/datasheets |
-| `make kit-comparison LIBERTY_RUN=...` | writes doc/reports/kit_comparison.rst, the central cells beside their kit cells, from the same committed files |
+| `make kit-comparison` | writes doc/reports/kit_comparison.rst, the central cells beside their kit cells, from the same committed files |
 | `make -C study/sizing -j3` | reruns the flop's sizing sweeps on its schematic into `build/sizing` |
 | `make -C study/steps` | reruns the time-step study of the characterisation into `build/steps` |
+| `make -C study/leakage` | prints the off current of pomx_inv_2's fingers in the kit's tt models into `build/leakage`, the second reading behind the leakage in doc/reports/kit_comparison.rst |
 
 The test command of the project is `make check`. `.ci/run` calls it with an
 empty HOME after installing what it needs, and prints `signoff/pending` at
@@ -158,8 +159,9 @@ CI must end within 60 minutes on a 2-core machine, with 50 minutes as the
 budget. The table gives the planned time of each stage and the time that
 `.ci/run` printed on fresh clones on 2026-12-21, with pomx_tap, pomx_fill_1,
 pomx_inv_2, pomx_buf_16 and pomx_dfbbp_1 and the block counter16_core. The
-8-core column is from commit 8ade626 and the 2-core column from commit
-3771a33, limited to two cores by `taskset -c 0,1`. Other runs of the project
+8-core column is from commit 9d1e8cf and the 2-core column from commit
+3771a33, limited to two cores by `taskset -c 0,1`, before the energy bench,
+the datasheets and the density work were added. Other runs of the project
 shared the machine's remaining cores in both, so the figures are high rather
 than low. The first row is the install, the virtual environment and the
 build of every view. The characterisation stage extracts the cells and
@@ -168,26 +170,32 @@ and the row below it holds the second readings of `make constraint-check`.
 The place-and-route row holds the platform assembly, the six stages of the
 flow for counter16_core, its gate-level simulation and its OpenSTA report.
 The sign-off stage includes the routed check, the liberty, logic and arcs
-checks of both Liberty files, the truth, divide-by-two and clock-to-Q benches
-at five corners, the margins bench at 20 points and the nine fault entries.
+checks of both Liberty files, the truth, divide-by-two, clock-to-Q and energy
+benches at five corners, the margins bench at 20 points and the nine fault
+entries.
 
 | Stage                                         | Plan, 8 cores | Plan, 2 cores | Measured, 8 cores | Measured, 2 cores |
 |-----------------------------------------------|---------------|---------------|-------------------|-------------------|
-| install, build and extract every cell         | 2 min         | 4 min         | 36 s              | 35 s              |
-| characterise the central cells, tt and ss     | 3 min         | 8 min         | 231 s             | 601 s             |
-| constraint second readings                    |               |               | 43 s              | 46 s              |
+| install, build and extract every cell         | 2 min         | 4 min         | 93 s              | 35 s              |
+| characterise the central cells, tt and ss     | 3 min         | 8 min         | 211 s             | 601 s             |
+| constraint second readings                    |               |               | 48 s              | 46 s              |
 | characterise the other cells, tt and ss       | 4 min         | 10 min        | not built         | not built         |
-| place and route both blocks                   | 3 min         | 6 min         | 145 s (counter16_core) | 112 s (counter16_core) |
-| pytest                                        | 1 min         | 2 min         | 38 s              | 31 s              |
-| signoff run pomx_core                         | 5 min         | 10 min        | 258 s             | 544 s             |
+| place and route both blocks                   | 3 min         | 6 min         | 195 s (counter16_core) | 112 s (counter16_core) |
+| pytest                                        | 1 min         | 2 min         | 184 s             | 31 s              |
+| datasheets of the central cells               |               |               | 30 s              | not built         |
+| signoff run pomx_core                         | 5 min         | 10 min        | 415 s             | 544 s             |
 | signoff run pomx_extra                        | 5 min         | 10 min        | not built         | not built         |
-| total                                         | 23 min        | 50 min        | 751 s             | 1369 s            |
+| total                                         | 23 min        | 50 min        | 1176 s            | 1369 s            |
 
 The central cells' characterisation runs 960 transients and two leakage
 decks at the two corners, 860 of them for pomx_dfbbp_1, and 152 constraint
 searches of pomx_dfbbp_1 in 22 decks. doc/characterisation.rst gives the time
 of each deck and an estimate for the whole library, which at this cost would
 not fit the 2-core budget (pending row miss:budget:library_characterisation).
+
+pytest builds pomx_dfbbp_1 in several test modules, and since the unit-order
+search routes each order with steps and contacts over their gates, one build
+of the flop takes 20 to 40 s, which sets most of the pytest stage.
 
 The flow of counter16_core spends most of its time in the detailed router's
 pin access (about 40 s in each of the global and detailed routing steps,
@@ -203,12 +211,12 @@ The folders follow the flow.
 | rules/          | `sky130_tall.toml`, the row template and design rules      |
 | poise/          | the generator, the characteriser, templates and view writers |
 | cells/CELL/     | generator parameters and the committed CDL, LEF and Verilog |
-| lib/            | the Liberty files of pomx_core at tt and ss                 |
+| lib/            | the Liberty files of pomx_core at tt and ss, and pomx_core.run naming the run that made them |
 | lef/            | the site LEF                                               |
 | block/NAME/     | the block's netlist, testbench, flow configuration and SDC |
 | flow/           | the platform overlay of the block flow                     |
 | signoff/        | sign-off configuration, locked limits, pending list        |
 | benches/        | spec testbenches run by `signoff`, with their scripts      |
-| study/          | design studies: the flop's sizing sweeps, the characterisation time step |
+| study/          | design studies: the flop's sizing sweeps, the characterisation time step, the density figures and the off current at tt |
 | tests/          | pytest; tests/faults holds the planted faults              |
-| doc/            | the design review table, the flop's sizing, its benches, the characterisation method and reports |
+| doc/            | the datasheets, the design review table, the flop's sizing, its benches, the characterisation method and reports |
