@@ -228,10 +228,10 @@ the charge that the output stages put into the inputs of the load inverters,
 and the leakage.
 
 The table gives the energy per cycle at each corner. The figures are from
-``signoff run signoff/pomx_core.toml --only spec`` of 2026-12-21 at a3067f4,
-with this bench added but not yet committed, and ``signoff sim
-signoff/pomx_core.toml energy --corner CORNER`` on the same netlists gave the
-same figures.
+``signoff run signoff/pomx_core.toml`` of 2026-12-21 at 951cf2a, copied into
+doc/reports/pomx_core_values.csv. The second method's figures are from
+``signoff sim signoff/pomx_core.toml energy --corner CORNER`` on the same
+netlists, which gave the same energies.
 
 .. list-table::
    :header-rows: 1

@@ -81,9 +81,9 @@ arc are in doc/characterisation.rst.
 
 The energy bench runs the extracted pomx_dfbbp_1 and sky130_fd_sc_hd__dfbbp_1
 side by side, each on its own supply, dividing by two at 500 MHz and with the
-clock alone. In the signoff run at a3067f4 (with the bench not yet committed)
-the flop drew 239.2 fJ a cycle dividing and 57.0 fJ with the clock alone at
-tt, against the kit flop's 168.4 and 43.3 fJ. A second reading, the switched
+clock alone. In the signoff run at 951cf2a the flop drew 239.2 fJ a cycle
+dividing and 57.0 fJ with the clock alone at tt, against the kit flop's 168.4
+and 43.3 fJ. A second reading, the switched
 capacitance of the extracted nets over their counted transitions, lies 5.7%
 from the first at tt (doc/benches.rst). Every central cell has a datasheet in
 doc/datasheets, rendered by `make datasheets` from the committed Liberty, the
