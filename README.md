@@ -160,8 +160,7 @@ budget. The table gives the planned time of each stage and the time that
 `.ci/run` printed on fresh clones on 2026-12-21, with pomx_tap, pomx_fill_1,
 pomx_inv_2, pomx_buf_16 and pomx_dfbbp_1 and the block counter16_core. The
 8-core column is from commit 9d1e8cf and the 2-core column from commit
-3771a33, limited to two cores by `taskset -c 0,1`, before the energy bench,
-the datasheets and the density work were added. Other runs of the project
+0a383d5, limited to two cores by `taskset -c 0,1`. Other runs of the project
 shared the machine's remaining cores in both, so the figures are high rather
 than low. The first row is the install, the virtual environment and the
 build of every view. The characterisation stage extracts the cells and
@@ -176,16 +175,16 @@ entries.
 
 | Stage                                         | Plan, 8 cores | Plan, 2 cores | Measured, 8 cores | Measured, 2 cores |
 |-----------------------------------------------|---------------|---------------|-------------------|-------------------|
-| install, build and extract every cell         | 2 min         | 4 min         | 93 s              | 35 s              |
-| characterise the central cells, tt and ss     | 3 min         | 8 min         | 211 s             | 601 s             |
-| constraint second readings                    |               |               | 48 s              | 46 s              |
+| install, build and extract every cell         | 2 min         | 4 min         | 93 s              | 57 s              |
+| characterise the central cells, tt and ss     | 3 min         | 8 min         | 211 s             | 457 s             |
+| constraint second readings                    |               |               | 48 s              | 54 s              |
 | characterise the other cells, tt and ss       | 4 min         | 10 min        | not built         | not built         |
-| place and route both blocks                   | 3 min         | 6 min         | 195 s (counter16_core) | 112 s (counter16_core) |
-| pytest                                        | 1 min         | 2 min         | 184 s             | 31 s              |
-| datasheets of the central cells               |               |               | 30 s              | not built         |
-| signoff run pomx_core                         | 5 min         | 10 min        | 415 s             | 544 s             |
+| place and route both blocks                   | 3 min         | 6 min         | 195 s (counter16_core) | 144 s (counter16_core) |
+| pytest                                        | 1 min         | 2 min         | 184 s             | 131 s             |
+| datasheets of the central cells               |               |               | 30 s              | 19 s              |
+| signoff run pomx_core                         | 5 min         | 10 min        | 415 s             | 655 s             |
 | signoff run pomx_extra                        | 5 min         | 10 min        | not built         | not built         |
-| total                                         | 23 min        | 50 min        | 1176 s            | 1369 s            |
+| total                                         | 23 min        | 50 min        | 1176 s            | 1517 s            |
 
 The central cells' characterisation runs 960 transients and two leakage
 decks at the two corners, 860 of them for pomx_dfbbp_1, and 152 constraint
