@@ -5,7 +5,7 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from poise.devices import Rect, gate_contact, snap_down, snap_up
+from poise.devices import Rect, gate_contact, rect_gap, snap_down, snap_up
 from poise.placer import RAILS
 from poise.rules import RuleError
 
@@ -674,13 +674,6 @@ def draw_channel(rules, plan, placement, lines, frame, straps):
     return shapes
 
 
-def gap(a, b):
-    """Squared edge distance of two rectangles, 0 where they touch or overlap."""
-    dx = max(0, b.x0 - a.x1, a.x0 - b.x1)
-    dy = max(0, b.y0 - a.y1, a.y0 - b.y1)
-    return dx * dx + dy * dy
-
-
 def check_heads(rules, shapes):
     """Stop on a gate contact closer to another net than poly.2 in poly or li.3 in li1.
 
@@ -712,7 +705,7 @@ def check_heads(rules, shapes):
         for shape, others, name in ((head, poly, "poly.2"), (pad, li1, "li.3")):
             spacing = rule[name]
             for other in others:
-                if other.net != licon.net and gap(shape, other) < spacing * spacing:
+                if other.net != licon.net and rect_gap(shape, other) < spacing:
                     raise RouteError(f"the gate contact of {licon.net} at {where(licon)} is "
                                      f"closer than {name} ({spacing / 1000:g} um) to "
                                      f"{shape.layer} of {other.net} at {where(other)}")
