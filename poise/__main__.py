@@ -37,7 +37,7 @@ def build(arguments):
     layouts = []
     for name in arguments.cells:
         params = cells.load_parameters(Path(arguments.cells_dir) / name / f"{name}.toml")
-        cell = cells.build(rules, params)
+        cell = cells.build(rules, params, arguments.placements)
         views = out / "views" / name
         outputs[views / f"{name}.lef"] = render_lef(rules, cell)
         if arguments.only != "layout":
@@ -111,6 +111,8 @@ def main(argv=None):
     command.add_argument("--only", choices=["layout"],
                          help="write GDS, the connectivity list and LEF alone")
     command.add_argument("--liberty", help="Liberty whose tables give the specify blocks")
+    command.add_argument("--placements", default="build/placements",
+                         help="folder of placed cells, read back where their inputs are unchanged")
     command.set_defaults(run=build)
 
     command = commands.add_parser("characterise", help="ngspice runs of the named cells")

@@ -138,5 +138,8 @@ GENERATORS = {
 }
 
 
-def build(rules, params):
+def build(rules, params, placements=None):
+    """The cell's layout; placements is the folder of placed cells read back (logic cells)."""
+    if params["generator"] in ("logic", "flop"):
+        return GENERATORS[params["generator"]](rules, params, placements)
     return GENERATORS[params["generator"]](rules, params)

@@ -34,6 +34,8 @@ class Cell:
     lef_class: str = "CORE"
     channel: tuple = ()     # N diffusion top and P diffusion bottom of a logic cell
     tracks: int = 0         # met1 trunk tracks in the channel
+    choice: object = None       # the placer's choice, for logic cells
+    search: dict = None         # arrangements and placements routed, seconds
 
     def add(self, shapes):
         self.shapes.extend(shapes)

@@ -2,15 +2,20 @@
 # logic.py  Logic cells from their CDL through placer and router
 # ----------------------------------------------------------------------------
 
-from dataclasses import dataclass
+import hashlib
+import json
+import time
+from dataclasses import dataclass, replace
+from pathlib import Path
 
 from poise.devices import Rect, check_run, diffusion_run, side_clearance
 from poise.layout import SUPPLIES, Label, add_wells, new_cell
 from poise.netlist import parse_cdl, render_cdl
 from poise.placer import (RAILS, PlaceError, find_stages, find_units, finger_count,
-                          input_order, orientation_count, orientations, place, place_units)
-from poise.router import (GateLine, HeadError, RouteError, check_heads, column_x, draw_channel,
-                          frame_for, highest_n_top, implant_holes, plan_channel)
+                          input_order, orientation_count, orientations, place, place_rows,
+                          place_units)
+from poise.router import (GateLine, HeadError, RouteError, check_heads, check_split, column_x,
+                          draw_channel, frame_for, highest_n_top, implant_holes, plan_channel)
 from poise.rules import GRID_NM, RuleError
 
 # Tracks tried above the channel minimum before the search gives up.
@@ -26,6 +31,15 @@ GAP_LIMIT = 2
 # order costs one arrangement, so the bound sets the flop's build time.
 ORDER_LIMIT = 8
 
+# Unit orders arranged again with each row placed on its own. Such an
+# arrangement tries twice the orientations of a shared one.
+ROW_ORDER_LIMIT = 2
+
+
+# Modules whose code decides a placement; a placed cell is read back only
+# where none of them has changed.
+PLACING = ("devices", "logic", "placer", "router", "rules")
+
 
 @dataclass(frozen=True)
 class Choice:
@@ -33,6 +47,7 @@ class Choice:
     plan: object
     frame: object
     score: tuple
+    top: bool = False     # contacts below the P row were allowed
 
 
 # ============================================================================
@@ -94,26 +109,54 @@ def gate_lines(rules, devices):
 
     Gates of one net may differ in length between the rows, as in a NAND
     whose N and P devices of one input differ, and then keep a line each.
+    An N gate and a P gate of different nets at one x form a split column:
+    each keeps a line of its own row, cut in the channel.
     """
     lines = {}
     for device in devices:
         for x, net, length, name in device.gates:
-            key = (x - length // 2, x + length // 2)
-            if key in lines and lines[key][0] != net:
-                raise RouteError(f"{name}: gates of {lines[key][0]} and {net} meet at "
-                                 f"x = {x / 1000:g} um; a split gate needs a second contact "
-                                 f"level")
-            rows = lines.get(key, (net, frozenset()))[1] | {device.kind}
-            lines[key] = (net, rows)
-    found = [GateLine(x0, x1, net, frozenset(rows)) for (x0, x1), (net, rows) in sorted(lines.items())]
+            key = (x - length // 2, x + length // 2, net)
+            lines[key] = lines.get(key, frozenset()) | {device.kind}
+    found = [GateLine(x0, x1, net, rows) for (x0, x1, net), rows in sorted(lines.items())]
     for index, line in enumerate(found):
         for other in found[index + 1:]:
             if other.x0 >= line.x1:
                 break
-            if other.net != line.net:
+            if other.net != line.net and line.rows & other.rows:
                 raise RouteError(f"gates of {line.net} and {other.net} overlap at "
                                  f"x = {other.x0 / 1000:g} um")
     return found
+
+
+def check_crossings(rules, devices):
+    """Stop on a gate that must cross the channel and finds another net's gate across it.
+
+    A gate in the middle of a run, with a signal strip on each side that is
+    itself inside the run, can be contacted neither over itself nor beside
+    it in its own row, because the strips' li1 passes that contact level.
+    Its poly must cross the channel, so the other row may hold only a gate
+    of the same net at its place, or none.
+    """
+    spacing = rules.rule["poly.2"]
+    gates = {"nfet": [], "pfet": []}
+    for device in devices:
+        for gate in device.gates:
+            gates[device.kind].append(gate)
+    for device in devices:
+        strips = device.strips
+        other = "pfet" if device.kind == "nfet" else "nfet"
+        for index, (x, net, length, name) in enumerate(device.gates):
+            beside = (strips[index], strips[index + 1])
+            inner = 0 < index and index + 2 < len(strips)
+            if not inner or not all(strip[2] and strip[1] not in RAILS for strip in beside):
+                continue
+            for across, across_net, across_length, across_name in gates[other]:
+                reach = (length + across_length) // 2 + spacing
+                if across_net != net and abs(across - x) < reach:
+                    raise RouteError(f"{name or net} ({net}) lies between the signal strips "
+                                     f"{beside[0][1]} and {beside[1][1]} inside its run, so its "
+                                     f"poly must cross the channel, and {across_name or across_net} "
+                                     f"({across_net}) stands across it at x = {across / 1000:g} um")
 
 
 # ============================================================================
@@ -126,12 +169,14 @@ def signal_diffusion(placement):
                if strip.contacted and strip.net not in RAILS)
 
 
-def search(rules, name, candidates, levels=(False,)):
+def search(rules, name, candidates, levels=(False,), every_track=False):
     """The placement and channel of fewest columns, then fewest tracks.
 
     The N diffusion top is tried at every grid step. At each, the channel is
     taken one track taller until the route fits it, and the finger widths
-    follow from the rows that the channel leaves. candidates(max_n, max_p,
+    follow from the rows that the channel leaves. With every_track set the
+    channel grows on until no finger fits, so that a narrower placement
+    that needs more tracks is scored too. candidates(max_n, max_p,
     top) gives the routed placements for those rows, with gate contacts
     below the P row as well where top is set. The levels are tried in order
     and a later one only where no frame holds an earlier one. Among equal
@@ -169,16 +214,21 @@ def search(rules, name, candidates, levels=(False,)):
                     if plan.count > tracks:
                         continue
                     used = frame_for(rules, n_top, plan.count, bool(plan.top_heads))
+                    try:
+                        check_split(rules, lines, used)
+                    except RouteError as error:
+                        errors.append(str(error))
+                        continue
                     widest_n = max(run.width for run in placement.runs if run.kind == "nfet")
                     widest_p = max(run.width for run in placement.runs if run.kind == "pfet")
                     room = ((n_top - low_n) - widest_n, (high_p - used.p_bottom) - widest_p)
                     score = (placement.width, plan.count, signal_diffusion(placement),
                              abs(room[0] - room[1]), n_top)
                     if fitted is None or score < fitted.score:
-                        fitted = Choice(placement, plan, used, score)
-                if fitted is not None:
-                    if best is None or fitted.score < best.score:
-                        best = fitted
+                        fitted = Choice(placement, plan, used, score, top)
+                if fitted is not None and (best is None or fitted.score < best.score):
+                    best = fitted
+                if fitted is not None and not every_track:
                     break
 
     if best is None:
@@ -187,13 +237,14 @@ def search(rules, name, candidates, levels=(False,)):
     return best
 
 
-def search_stages(rules, name, stages, inputs, outer=False):
+def search_stages(rules, name, stages, inputs, outer=False, tally=None):
     """Inverting stages alone: every flip set of the odd-fingered stages is routed.
 
     With outer set, each flip set is also placed with outer straps, and the
-    narrower placement wins as usual.
+    narrower placement wins as usual. tally counts the placements routed.
     """
     plans = {}
+    tally = {} if tally is None else tally
 
     def candidates(max_n, max_p, top):
         fingers = tuple(finger_count(rules, stage, max_n, max_p) for stage in stages)
@@ -202,6 +253,8 @@ def search_stages(rules, name, stages, inputs, outer=False):
             for straps in ((False, True) if outer else (False,)):
                 key = (fingers, flips, straps)
                 if key not in plans:
+                    tally["arrangements"] = tally.get("arrangements", 0) + 1
+                    tally["routed"] = tally.get("routed", 0) + 1
                     placement = place(rules, stages, inputs, fingers, flips, straps)
                     devices = draw_runs(rules, placement)
                     lines = gate_lines(rules, devices)
@@ -257,17 +310,21 @@ def unit_fingers(rules, units, max_n, max_p):
     return tuple(counts)
 
 
-def route_units(rules, units, inputs, fingers, orientation, limit=GAP_LIMIT, top=False):
+def route_units(rules, units, inputs, fingers, orientation, limit=GAP_LIMIT, top=False,
+                rows=False):
     """Placement, gate lines and channel plan, with a break column added where a head lacks room.
 
     A gate group with no column for its contact gets an extra empty column
     after its unit, then before it, up to limit at each junction; a group
-    that still has none fails.
+    that still has none fails. With rows set, each row is placed on its own.
     """
     gaps = {}
+    placer = place_rows if rows else place_units
     while True:
-        placement = place_units(rules, units, orientation, inputs, fingers, tuple(gaps.items()))
-        lines = gate_lines(rules, draw_runs(rules, placement))
+        placement = placer(rules, units, orientation, inputs, fingers, tuple(gaps.items()))
+        devices = draw_runs(rules, placement)
+        check_crossings(rules, devices)
+        lines = gate_lines(rules, devices)
         try:
             return placement, lines, plan_channel(rules, placement, lines, top=top, over=True)
         except HeadError as error:
@@ -281,29 +338,38 @@ def route_units(rules, units, inputs, fingers, orientation, limit=GAP_LIMIT, top
                 raise
 
 
-def arrange(rules, units, inputs, fingers, top=False):
-    """Orientations by passes of single changes, keeping each that narrows the cell or its channel."""
+def arrange(rules, units, inputs, fingers, top=False, rows=False, capacity=None, tally=None):
+    """Orientations by passes of single changes, keeping each that narrows the cell or its channel.
+
+    An arrangement within capacity tracks beats any that needs more. tally
+    counts the arrangements and the placements routed.
+    """
     def attempt(orientation):
         # one extra column at a junction often suffices and packs tighter
         found, failure = None, None
         for limit in sorted({min(1, GAP_LIMIT), GAP_LIMIT}):
+            if tally is not None:
+                tally["routed"] = tally.get("routed", 0) + 1
             try:
                 placement, lines, plan = route_units(rules, units, inputs, fingers, orientation,
-                                                     limit, top)
+                                                     limit, top, rows)
             except RouteError as error:
                 failure = error
                 continue
-            score = (placement.width, plan.count)
+            over = capacity is not None and plan.count > capacity
+            score = (over, placement.width, plan.count)
             if found is None or score < found[0]:
                 found = (score, (placement, lines, plan))
         return found, (None if found else failure)
 
+    if tally is not None:
+        tally["arrangements"] = tally.get("arrangements", 0) + 1
     current = [0] * len(units)
     best, error = attempt(current)
     for _ in range(ARRANGE_PASSES):
         changed = False
         for index, unit in enumerate(units):
-            for orientation in range(orientation_count(unit)):
+            for orientation in range(orientation_count(unit, rows)):
                 if orientation == current[index]:
                     continue
                 trial = current[:index] + [orientation] + current[index + 1:]
@@ -357,36 +423,160 @@ def unit_orders(units, limit=None):
     return found
 
 
-def arrange_orders(rules, units, inputs, fingers, top=False, limit=None):
-    """One arrangement of each unit order; a failed order gives its error instead."""
+def finger_widths(rules, units, fingers):
+    """The widest N and P finger of the units at these finger counts."""
+    widest = {"nfet": 0, "pfet": 0}
+    for unit, counts in zip(units, fingers):
+        for device in unit.devices:
+            kind = "nfet" if device.model == rules.devices["nfet"] else "pfet"
+            count = 1 if unit.kind == "stack" and kind == "nfet" else counts[kind == "pfet"]
+            widest[kind] = max(widest[kind], device.width // count)
+    return widest
+
+
+def channel_capacity(rules, units, fingers, top):
+    """The most tracks at which some N diffusion top leaves both rows room for these fingers."""
+    widest = finger_widths(rules, units, fingers)
+    low_n, high_p = n_bottom(rules), p_top(rules)
+    highest = min(highest_n_top(rules), rules.wells["nwell_bottom"] - rules.rule["difftap.9"])
+    most = None
+    for n_top in range(highest, low_n + widest["nfet"] - 1, -GRID_NM):
+        for tracks in range(TRACK_LIMIT + 1):
+            frame = frame_for(rules, n_top, tracks, top)
+            if high_p - frame.p_bottom < widest["pfet"]:
+                break
+            most = tracks if most is None else max(most, tracks)
+    return most
+
+
+def arrange_orders(rules, units, inputs, fingers, top=False, limit=None, rows=False,
+                   tally=None):
+    """One arrangement of each unit order; a failed order gives its error instead.
+
+    An order whose best arrangement needs more tracks than the channel
+    holds at these finger counts is refused with its count of tracks.
+    """
+    capacity = channel_capacity(rules, units, fingers, top)
     results = []
     for order in unit_orders(units, limit):
+        ordered = [units[index] for index in order]
         try:
-            results.append(arrange(rules, [units[index] for index in order], inputs,
-                                   tuple(fingers[index] for index in order), top))
+            placement, lines, plan = arrange(rules, ordered, inputs,
+                                             tuple(fingers[index] for index in order), top,
+                                             rows, capacity, tally)
         except RouteError as error:
             results.append(error)
+            continue
+        placement = replace(placement, order=tuple(order))
+        if capacity is None or plan.count > capacity:
+            held = "no track" if capacity is None else f"{capacity}"
+            results.append(RouteError(
+                f"the unit order {' '.join(str(index) for index in order)} "
+                f"{'in rows of their own ' if rows else ''}needs {plan.count} tracks, and the "
+                f"channel holds {held} at these finger counts"))
+            continue
+        results.append((placement, lines, plan))
     return results
 
 
-def search_units(rules, name, units, inputs):
+def search_units(rules, name, units, inputs, tally=None):
     """Stacks and pass gates as well: one arrangement for each finger set and unit order.
 
-    Gate contacts below the P row as well as above the N row save columns
-    and cost channel height, so contacts above the N row alone are tried
-    only where no frame holds the first. The frame search scores every order
-    by columns and then by tracks, and the netlist order comes first, so a
-    reordered cell is never wider.
+    Each finger set is arranged in the shared order first, where both rows
+    of a unit start together, and then, where a shared arrangement fits the
+    channel, with each row placed on its own in the first ROW_ORDER_LIMIT
+    unit orders. Gate contacts below the P row as
+    well as above the N row save columns and cost channel height, so
+    contacts above the N row alone are tried only where no frame holds the
+    first. The frame search scores every arrangement by columns and then by
+    tracks, and the shared netlist order comes first, so neither a
+    reordered cell nor rows of their own are ever wider.
     """
     arranged = {}
 
     def candidates(max_n, max_p, top):
         key = (unit_fingers(rules, units, max_n, max_p), top)
         if key not in arranged:
-            arranged[key] = arrange_orders(rules, units, inputs, key[0], top)
+            shared = arrange_orders(rules, units, inputs, key[0], top, tally=tally)
+            # Rows of their own add vertical constraints, so where no shared
+            # arrangement fits the channel, none of theirs is tried.
+            rows = []
+            if any(not isinstance(result, RuleError) for result in shared):
+                rows = arrange_orders(rules, units, inputs, key[0], top,
+                                      min(ROW_ORDER_LIMIT, ORDER_LIMIT), rows=True, tally=tally)
+            arranged[key] = shared + rows
         return arranged[key]
 
-    return search(rules, name, candidates, levels=(True, False))
+    return search(rules, name, candidates, levels=(True, False), every_track=True)
+
+
+# ============================================================================
+# Placed cells read back
+# ============================================================================
+
+def placement_key(rules, text, inputs, outputs):
+    """A digest of everything that decides a placement: the CDL, the ports, the rules
+    and the generator's placing code."""
+    digest = hashlib.sha256()
+    for module in PLACING:
+        digest.update((Path(__file__).parent / f"{module}.py").read_bytes())
+    digest.update(text.encode())
+    digest.update(repr((tuple(inputs), tuple(outputs), rules)).encode())
+    return digest.hexdigest()
+
+
+def write_choice(path, key, choice, search):
+    placement = choice.placement
+    data = {
+        "generator": "poise (poise/logic.py), read back where the key is unchanged",
+        "key": key,
+        "rows": placement.rows,
+        "order": list(placement.order),
+        "orientations": list(placement.flips),
+        "fingers": [list(pair) for pair in placement.fingers],
+        "gaps": [list(pair) for pair in placement.gaps],
+        "top": choice.top,
+        "n_top": choice.frame.n_top,
+        "width": placement.width,
+        "tracks": choice.plan.count,
+        "score": list(choice.score),
+        "search": search,
+    }
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
+def read_choice(rules, path, key, units, inputs):
+    """The choice stored under this key, placed and routed again, with its search figures.
+
+    Anything that does not read or route back as stored gives None, and the
+    search runs instead.
+    """
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError):
+        return None
+    if not isinstance(data, dict) or data.get("key") != key:
+        return None
+    try:
+        ordered = [units[index] for index in data["order"]]
+        placer = place_rows if data["rows"] else place_units
+        placement = placer(rules, ordered, tuple(data["orientations"]), inputs,
+                           tuple(tuple(pair) for pair in data["fingers"]),
+                           tuple(tuple(pair) for pair in data["gaps"]))
+        devices = draw_runs(rules, placement)
+        check_crossings(rules, devices)
+        lines = gate_lines(rules, devices)
+        plan = plan_channel(rules, placement, lines, top=data["top"], over=True)
+        frame = frame_for(rules, data["n_top"], plan.count, bool(plan.top_heads))
+        check_split(rules, lines, frame)
+        if placement.width != data["width"] or plan.count != data["tracks"]:
+            return None
+        choice = Choice(replace(placement, order=tuple(data["order"])), plan, frame,
+                        tuple(data["score"]), data["top"])
+        return choice, dict(data["search"])
+    except (RuleError, KeyError, IndexError, TypeError, ValueError):
+        return None
 
 
 # ============================================================================
@@ -408,12 +598,21 @@ def ports_and_directions(params, subcircuit, outputs):
     return inputs, outputs
 
 
-def build_logic(rules, params):
-    return build_cell(rules, params, list(params["function"]))
+def build_logic(rules, params, placements=None):
+    return build_cell(rules, params, list(params["function"]), placements)
 
 
-def build_cell(rules, params, outputs):
-    subcircuit = parse_cdl(render_cdl(params, rules))
+def build_cell(rules, params, outputs, placements=None):
+    return place_netlist(rules, params, render_cdl(params, rules), outputs, placements)
+
+
+def place_netlist(rules, params, text, outputs, placements=None):
+    """The layout of a CDL netlist; params gives its name, ports and outer straps.
+
+    With placements, a folder where a cell of stacks and pass gates is
+    read back where its key is unchanged, and written after a search.
+    """
+    subcircuit = parse_cdl(text)
     if subcircuit.name != params["name"]:
         raise PlaceError(f"{params['name']}: the CDL defines {subcircuit.name}")
     inputs, outputs = ports_and_directions(params, subcircuit, outputs)
@@ -421,12 +620,27 @@ def build_cell(rules, params, outputs):
     for port in inputs:
         if port not in {gate for unit in units for gate in unit.gates}:
             raise PlaceError(f"{params['name']}: input {port} drives no gate")
+    start = time.perf_counter()
+    tally = {}
     if all(unit.kind == "stage" for unit in units):
         stages = find_stages(rules, subcircuit)
         choice = search_stages(rules, params["name"], stages, input_order(stages, inputs),
-                               params.get("outer_straps", False))
+                               params.get("outer_straps", False), tally)
+        search = path = None
     else:
-        choice = search_units(rules, params["name"], units, inputs)
+        key = placement_key(rules, text, inputs, outputs)
+        path = Path(placements) / f"{params['name']}.json" if placements else None
+        found = read_choice(rules, path, key, units, inputs) if path else None
+        if found is None:
+            choice = search_units(rules, params["name"], units, inputs, tally)
+            search = None
+        else:
+            choice, search = found
+    if search is None:
+        search = {"arrangements": tally.get("arrangements", 0), "routed": tally.get("routed", 0),
+                  "seconds": round(time.perf_counter() - start, 1)}
+        if path is not None:
+            write_choice(path, key, choice, search)
     placement, plan, frame = choice.placement, choice.plan, choice.frame
 
     cell = new_cell(rules, params["name"], placement.width, params["ports"])
@@ -459,6 +673,8 @@ def build_cell(rules, params, outputs):
     add_pins(rules, cell, inputs + outputs)
     cell.channel = (frame.n_top, frame.p_bottom)
     cell.tracks = plan.count
+    cell.choice = choice
+    cell.search = search
     return cell
 
 

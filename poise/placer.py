@@ -53,6 +53,9 @@ class Placement:
     flips: tuple
     starts: tuple = ()    # first column of each unit
     outer: bool = False   # outer straps on a side column
+    order: tuple = ()     # unit indices in netlist order, left to right
+    gaps: tuple = ()      # (unit, extra empty columns before it)
+    rows: bool = False    # each row placed on its own
 
     @property
     def width(self):
@@ -333,7 +336,10 @@ def find_units(rules, subcircuit):
     return units
 
 
-def orientation_count(unit):
+def orientation_count(unit, rows=False):
+    """Orientations of a unit: in rows of their own each row may be mirrored apart."""
+    if rows:
+        return 8 if unit.kind == "pass" else 4
     return 4 if unit.kind == "pass" else 2
 
 
@@ -346,14 +352,17 @@ def fingered(first, second, fingers, device, span=0):
     return items
 
 
-def unit_sides(rules, unit, orientation, fingers=(1, 1)):
+def unit_sides(rules, unit, orientation, fingers=(1, 1), rows=False):
     """The N and P sides of a unit; orientation 1 mirrors a stage or stack.
 
     fingers gives the N and P finger counts, which a stage and a pass gate
     may choose apart. A pass gate's N and P devices take neighbouring gate
-    columns, so that no column needs a split gate, and meet on a strip of
-    one of their ends: bit 0 picks which end, bit 1 puts the P device first.
+    columns and meet on a strip of one of their ends: bit 0 picks which
+    end, bit 1 puts the P device first. With rows set, the sides come from
+    row_sides.
     """
+    if rows:
+        return row_sides(rules, unit, orientation, fingers)
     nfet, pfet = sorted(unit.devices[:2], key=lambda device: kinds(rules, [device]))
     counts = {"nfet": fingers[0], "pfet": fingers[1]}
     if unit.kind == "stage":
@@ -403,6 +412,43 @@ def unit_sides(rules, unit, orientation, fingers=(1, 1)):
         items = fingered(begin, end, counts[kind], device)
         sides[kind] = Side(offset, tuple(items), device.width // counts[kind])
     return sides
+
+
+def split_sides(rules, unit, ends, fingers):
+    """A pass gate's N and P devices in the same columns, each from the end that ends picks."""
+    nfet, pfet = sorted(unit.devices[:2], key=lambda device: kinds(rules, [device]))
+    nets = sorted({nfet.drain, nfet.source})
+    sides = {}
+    for device, first, count in ((nfet, ends[0], fingers[0]), (pfet, ends[1], fingers[1])):
+        begin, end = (nets[1], nets[0]) if first else (nets[0], nets[1])
+        items = fingered(begin, end, count, device)
+        sides[kinds(rules, [device]) + "fet"] = Side(0, tuple(items), device.width // count)
+    return sides
+
+
+def row_sides(rules, unit, orientation, fingers):
+    """The sides of a unit whose rows are placed on their own.
+
+    Bit 0 mirrors the N side and bit 1 the P side. A stage keeps one span
+    for both gates, since they share a line. A stack's rows take their own
+    gate spans, so the short P gates need not stand under the long keeper.
+    A pass gate is split in orientations 0 to 3 and takes neighbouring
+    columns, as unit_sides draws them, in 4 to 7.
+    """
+    if unit.kind == "pass":
+        if orientation >= 4:
+            return unit_sides(rules, unit, orientation - 4, fingers)
+        return split_sides(rules, unit, (orientation & 1, orientation & 2), fingers)
+    sides = unit_sides(rules, unit, 0, fingers)
+    found = {}
+    for kind, bit in (("nfet", 1), ("pfet", 2)):
+        items = list(sides[kind].items)
+        if unit.kind == "stack":
+            items = [replace(item, span=0) if isinstance(item, Gate) else item for item in items]
+        if orientation & bit:
+            items = mirror(items)
+        found[kind] = replace(sides[kind], items=tuple(items))
+    return found
 
 
 def mirror(items):
@@ -589,4 +635,129 @@ def place_units(rules, units, orientations, inputs, fingers, gaps=()):
         found = strips.get(index, {})
         columns.append(Column(found.get("nfet"), found.get("pfet"), pins.get(index)))
     frozen = with_offsets(rules, runs, lows)
-    return Placement(tuple(columns), frozen, tuple(fingers), tuple(orientations), tuple(starts))
+    return Placement(tuple(columns), frozen, tuple(fingers), tuple(orientations), tuple(starts),
+                     gaps=tuple(sorted(gaps.items())))
+
+
+# ============================================================================
+# Rows placed on their own
+# ============================================================================
+
+def place_rows(rules, units, orientations, inputs, fingers, gaps=()):
+    """Columns and diffusion runs of the units, each row joining on its own.
+
+    A row's side of a unit shares its first strip with that row's last
+    strip where the nets and the step of finger widths allow, and otherwise
+    follows one empty column later. An inverting stage keeps its N and P
+    gates on one line and a pass gate in neighbouring columns keeps its two
+    halves together, so both rows start such a unit at one column. A stack
+    or a split pass gate starts in each row where that row allows. A unit
+    that brings a new input starts both rows after one empty column, which
+    holds the pin, and gaps maps a unit to extra empty columns before it.
+    """
+    strips = {}
+    runs = []
+    open_runs = {}
+    ends = {}
+    pins = {}
+    starts = []
+    lows, floors = {}, {}
+    gaps = dict(gaps)
+
+    for index, (unit, orientation) in enumerate(zip(units, orientations)):
+        sides = unit_sides(rules, unit, orientation, fingers[index], rows=True)
+        sides = {kind: replace(side, items=tuple(replace(item, width=side.width)
+                                                 if isinstance(item, Gate) else item
+                                                 for item in side.items))
+                 for kind, side in sides.items()}
+        new = [net for net in unit.gates if net in inputs and net not in pins.values()]
+        gap = gaps.get(index, 0)
+
+        def joined(kind, side, start):
+            """The step offsets of a join at start, or None where the row breaks."""
+            end = ends.get(kind)
+            column = start + side.offset
+            if end is None or new or gap or end[0] != column or end[1] != side.items[0].net:
+                return None
+            gate = side.items[1]
+            steps = []
+            if end[2] != side.width:
+                after = column + max(gate.span, strip_step(rules, gate.length))
+                steps.append((end[3], (column, after, gate.length)))
+            found = step_lows(rules, lows, steps, floors)
+            if found is not None and any(slot in lows and lows[slot] != offset
+                                         for slot, offset in found[0].items()):
+                return None
+            return found
+
+        def least(kind, side):
+            """The first unit column at which this row's side may start after a break."""
+            end = ends.get(kind)
+            first = 1 + gap if end is None else end[0] + 2 + gap
+            # the pin column before the unit must stay empty in both rows
+            return first if new else first - side.offset
+
+        together = unit.kind == "stage" or bool(new) or any(side.offset for side in sides.values())
+        chosen = {}
+        if together:
+            options = sorted({least(kind, side) for kind, side in sides.items()}
+                             | {ends[kind][0] - side.offset for kind, side in sides.items()
+                                if kind in ends})
+            for start in options:
+                trial = {}
+                for kind, side in sides.items():
+                    found = joined(kind, side, start)
+                    if found is None and start < least(kind, side):
+                        break
+                    trial[kind] = (start, found)
+                else:
+                    chosen = trial
+                    break
+        else:
+            for kind, side in sides.items():
+                start = ends[kind][0] if kind in ends else least(kind, side)
+                found = joined(kind, side, start)
+                chosen[kind] = (start, found) if found is not None else (least(kind, side), None)
+
+        for kind, side in sides.items():
+            start, found = chosen[kind]
+            column = start + side.offset
+            if found is not None:
+                lows.update(found[0])
+                for slot, bound in found[1].items():
+                    floors[slot] = max(bound, floors.get(slot, bound))
+                open_runs[kind][2] = max(open_runs[kind][2], side.width)
+                open_runs[kind][3].extend(side.items[1:])
+            else:
+                if kind in open_runs:
+                    runs.append(open_runs[kind])
+                open_runs[kind] = [kind, column, side.width, list(side.items)]
+            slot = None
+            for position, item in enumerate(side.items):
+                if position % 2:
+                    after = column + max(item.span, strip_step(rules, item.length))
+                    slot = (column, after, item.length)
+                    column = after
+                    continue
+                if item.contacted:
+                    strips.setdefault(column, {})[kind] = item.net
+            ends[kind] = (column, side.items[-1].net, side.width, slot)
+        start = min(start for start, _ in chosen.values())
+        starts.append(start)
+        if new:
+            pins[start - 1] = new[0]
+    runs.extend(open_runs.values())
+    end = max(found[0] for found in ends.values())
+
+    # inputs that no unit pinned, after the last strip of either row
+    extra = [net for net in inputs if net not in pins.values()]
+    for offset, name in enumerate(extra, 1):
+        pins[end + offset] = name
+    total = end + max(len(extra) + 1, 2)
+    columns = []
+    for index in range(total):
+        found = strips.get(index, {})
+        columns.append(Column(found.get("nfet"), found.get("pfet"), pins.get(index)))
+    frozen = with_offsets(rules, runs, lows)
+    return Placement(tuple(columns), frozen, tuple(fingers), tuple(orientations), tuple(starts),
+                     gaps=tuple(sorted(gaps.items())), rows=True)

@@ -2,6 +2,7 @@
 # router.py  Channel router between the N and P rows
 # ----------------------------------------------------------------------------
 
+import bisect
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -178,6 +179,33 @@ def frame_for(rules, n_top, tracks, top=False):
 
 
 # ============================================================================
+# Split columns
+# ============================================================================
+
+def split_pairs(rules, lines):
+    """(N line, P line) pairs of different nets that stand closer than poly.2.
+
+    Each is contacted from its own row, so its poly ends at its own level.
+    """
+    spacing = rules.rule["poly.2"]
+    lower = [line for line in lines if line.rows == {"nfet"}]
+    upper = [line for line in lines if line.rows == {"pfet"}]
+    return [(low, high) for low in lower for high in upper
+            if low.net != high.net and high.x0 < low.x1 + spacing and high.x1 > low.x0 - spacing]
+
+
+def check_split(rules, lines, frame):
+    """Stop on a split column in a channel under the rule file's second minimum."""
+    pairs = split_pairs(rules, lines)
+    least = rules.channel["split_min_height"]
+    if pairs and frame.p_bottom - frame.n_top < least:
+        low, high = pairs[0]
+        raise RouteError(f"the split column of {low.net} and {high.net} at "
+                         f"x = {low.x0 / 1000:g} um needs a channel of {least / 1000:g} um, "
+                         f"and this one is {(frame.p_bottom - frame.n_top) / 1000:g} um")
+
+
+# ============================================================================
 # Gate contacts
 # ============================================================================
 
@@ -244,10 +272,19 @@ def place_heads(rules, placement, lines, plan, limit=None, top=False, over=False
         own_row = sides[level][2]
         return own_row in line.rows or levels.get(id(line)) == level
 
+    # lines by left edge, to find the neighbours of a span
+    ordered = sorted(lines, key=lambda line: line.x0)
+    lefts = [line.x0 for line in ordered]
+    longest = max((line.x1 - line.x0 for line in lines), default=0)
+
+    def near(x0, x1):
+        first = bisect.bisect_left(lefts, x0 - spacing - longest)
+        last = bisect.bisect_left(lefts, x1 + spacing)
+        return [line for line in ordered[first:last] if line.x1 > x0 - spacing]
+
     def clear(net, x0, x1, level):
-        for line in lines:
-            if (line.net != net and present(line, level) and line.x0 < x1 + spacing
-                    and line.x1 > x0 - spacing):
+        for line in near(x0, x1):
+            if line.net != net and present(line, level):
                 return False
         for other, bar0, bar1 in sides[level][1]:
             if other != net and bar0 < x1 + spacing and bar1 > x0 - spacing:
@@ -255,10 +292,17 @@ def place_heads(rules, placement, lines, plan, limit=None, top=False, over=False
         return True
 
     def reaches(group, level):
-        """Lines of the other row, which come to this level only for their contact."""
+        """Lines of the other row, which come to this level only for their contact.
+
+        Such a line crosses the channel, so no line of another net may stand
+        in its way in this level's row, as in a split column.
+        """
         for line in group:
             if sides[level][2] in line.rows:
                 continue
+            for other in near(line.x0, line.x1):
+                if other.net != line.net and sides[level][2] in other.rows:
+                    return False
             for other, bar0, bar1 in sides[level][1]:
                 if other != line.net and bar0 < line.x1 + spacing and bar1 > line.x0 - spacing:
                     return False
@@ -266,11 +310,15 @@ def place_heads(rules, placement, lines, plan, limit=None, top=False, over=False
 
     reach = rule["licon.1"] // 2 + rule["li.3"] + rule["li.1"] // 2
 
-    def side_margin(level):
+    margins = {}
+    for level in ("bottom", "top"):
         margin = max(head + -(-spacing // 2), npc + -(-rule["npc.2"] // 2))
         if level == "top":
             margin = max(margin, hole + rule["psd.1"])
-        return snap_up(margin)
+        margins[level] = snap_up(margin)
+
+    def side_margin(level):
+        return margins[level]
 
     def head_x(column, level):
         """x of a head in this column, moved inboard from a side, or None where it cannot be."""
@@ -597,6 +645,7 @@ def draw_channel(rules, plan, placement, lines, frame, straps):
     strap_reach = rule["li.5"] - rule["licon.5c"]
     if plan.top_heads and not frame.top_contact:
         raise RouteError("contacts below the P row need a frame with a second contact level")
+    check_split(rules, lines, frame)
 
     # gate lines into the channel, each to the level of its contact
     levels = line_levels(plan, lines)
@@ -607,10 +656,11 @@ def draw_channel(rules, plan, placement, lines, frame, straps):
                                                           else top_high)
         shapes.append(Rect("poly", line.x0, low, line.x1, high, line.net))
 
-    # contact heads and bars, npc merged level by level
+    # contact heads and bars; npc closer than npc.2 is merged, in a split
+    # column across both levels
+    npcs = []
     for level, heads, bars, lowest in (("bottom", plan.heads, plan.bars, frame.contact),
                                        ("top", plan.top_heads, plan.top_bars, frame.top_contact)):
-        npcs = []
         for column, net in sorted(heads.items()):
             x = plan.shifted.get((level, column), column_x(rules, column))
             contact = gate_contact(rules, x, lowest + licon // 2, net)
@@ -619,7 +669,7 @@ def draw_channel(rules, plan, placement, lines, frame, straps):
         for net, x0, x1 in bars:
             shapes.append(Rect("poly", x0, lowest - rule["li.5"], x1,
                                lowest + licon + rule["li.5"], net))
-        shapes.extend(merge_npc(rules, npcs))
+    shapes.extend(merge_npc(rules, npcs))
 
     # jogs from heads over their gates
     for level, column in sorted(plan.over):
@@ -761,14 +811,20 @@ def draw_trunks(rules, plan, frame):
 
 def merge_npc(rules, npcs):
     """npc heads closer than npc.2 are drawn as one rectangle."""
-    merged = []
-    for rect in sorted(npcs, key=lambda rect: rect.x0):
-        if merged and rect.x0 - merged[-1].x1 < rules.rule["npc.2"]:
-            last = merged[-1]
-            merged[-1] = Rect("npc", last.x0, min(last.y0, rect.y0), max(last.x1, rect.x1),
-                              max(last.y1, rect.y1))
-        else:
-            merged.append(rect)
+    merged = sorted(npcs, key=lambda rect: (rect.x0, rect.y0))
+    index = 0
+    while index < len(merged):
+        near = next((other for other in merged[index + 1:]
+                     if rect_gap(merged[index], other) < rules.rule["npc.2"]), None)
+        if near is None:
+            index += 1
+            continue
+        first = merged[index]
+        merged[index] = Rect("npc", min(first.x0, near.x0), min(first.y0, near.y0),
+                             max(first.x1, near.x1), max(first.y1, near.y1))
+        merged.remove(near)
+        # a grown rectangle may now reach one that lies before it
+        index = 0
     return merged
 
 

@@ -47,7 +47,7 @@ SCHEMA = {
     "wells": {"nwell_bottom": LENGTH, "implant_split": LENGTH, "overhang": LENGTH},
     "devices": {"nfet": NAME, "pfet": NAME, "min_w": LENGTH, "min_l": LENGTH},
     "layers": {name: LAYER for name in LAYER_NAMES},
-    "channel": {"min_height": LENGTH},
+    "channel": {"min_height": LENGTH, "split_min_height": LENGTH},
     "rule": {name: LENGTH for name in RULE_NAMES},
     "area": {"li.6": AREA, "m1.6": AREA, "nsd.10a": AREA, "psd.10b": AREA},
 }

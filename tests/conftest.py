@@ -10,11 +10,16 @@ from pathlib import Path
 import pytest
 
 from poise import rules as rule_file
+from poise.cells import build, load_parameters
 
 ROOT = Path(__file__).resolve().parents[1]
 RULE_FILE = ROOT / "rules" / "sky130_tall.toml"
 RULE_TEXT = RULE_FILE.read_text()
 CELLS_DIR = ROOT / "cells"
+
+# Placed cells that make views wrote, read back where their inputs are unchanged
+PLACEMENTS = ROOT / "build" / "placements"
+FLOP = "pomx_dfbbp_1"
 
 
 # ============================================================================
@@ -67,6 +72,12 @@ def without_section(text, section):
 @pytest.fixture(scope="session")
 def rules():
     return rule_file.load(RULE_FILE)
+
+
+@pytest.fixture(scope="session")
+def flop_cell(rules):
+    """pomx_dfbbp_1 placed once a session, or read back from make views."""
+    return build(rules, load_parameters(CELLS_DIR / FLOP / f"{FLOP}.toml"), PLACEMENTS)
 
 
 @pytest.fixture

@@ -65,7 +65,7 @@ def sta_text(slacks, registers="No paths found."):
 # ============================================================================
 
 def test_recorded_run():
-    slacks, registers = parse_sta((CASES / "sta_counter16_core.log").read_text(), CORNERS)
+    slacks, registers = parse_sta((CASES / "sta_counter16_core.txt").read_text(), CORNERS)
     assert worst(slacks["ss", "setup"]) == ("Q[15]", 1.612)
     assert worst(slacks["tt", "hold"]) == ("Q[1]", 1.529)
     assert worst(slacks["tt", "setup"])[1] > worst(slacks["ss", "setup"])[1]
@@ -89,7 +89,7 @@ set_output_delay 0.8000 -clock [get_clocks {clk}] -add_delay [get_ports {Q[1]}]
 
 def test_recorded_required_times_match_the_sdc():
     required = {}
-    parse_sta((CASES / "sta_counter16_core.log").read_text(), CORNERS, required)
+    parse_sta((CASES / "sta_counter16_core.txt").read_text(), CORNERS, required)
     assert required["ss", "setup"]["Q[15]"] == 3.1
     assert required["tt", "hold"]["Q[1]"] == -0.7
     check_required(required, sdc_budget(SDC))

@@ -6,7 +6,7 @@ import itertools
 
 import pytest
 
-from conftest import CELLS_DIR
+from conftest import CELLS_DIR, PLACEMENTS
 from poise.cells import build, load_parameters
 from poise.devices import Rect, gate_contact
 from poise.placer import Column, Placement
@@ -56,7 +56,8 @@ def inside(inner, outer):
 
 @pytest.fixture(scope="module", params=LOGIC_CELLS)
 def cell(rules, request):
-    return build(rules, load_parameters(CELLS_DIR / request.param / f"{request.param}.toml"))
+    return build(rules, load_parameters(CELLS_DIR / request.param / f"{request.param}.toml"),
+                 PLACEMENTS)
 
 
 # ============================================================================

@@ -13,7 +13,7 @@ from poise.devices import Device
 from poise.netlist import Subcircuit, Transistor, parse_cdl, render_cdl
 from poise.placer import (Column, PlaceError, Unit, find_units, is_pass, is_stack, place_units,
                           side_span, step_need, strip_step, unit_sides)
-from poise.router import HeadError, RouteError, group_lines
+from poise.router import HeadError, RouteError, group_lines, plan_channel, split_pairs
 from poise.rules import RuleError
 from poise.views.verilog import render_verilog
 
@@ -418,10 +418,18 @@ def test_same_net_lengths_kept_apart(rules):
 
 
 @pytest.mark.parametrize("x", [1500, 950, 2950], ids=["inside", "over left end", "over right end"])
-def test_overlapping_nets_fail(rules, x):
-    gates = [device("nfet", (2000, "A", LONG, "MN0")), device("pfet", (x, "B", LENGTH, "MP0"))]
+def test_overlapping_nets_of_one_row_fail(rules, x):
+    gates = [device("nfet", (2000, "A", LONG, "MN0")), device("nfet", (x, "B", LENGTH, "MN1"))]
     with pytest.raises(RouteError, match="gates of [AB] and [AB] overlap"):
         logic.gate_lines(rules, gates)
+
+
+@pytest.mark.parametrize("x", [1500, 950, 2950], ids=["inside", "over left end", "over right end"])
+def test_overlapping_nets_of_two_rows_split(rules, x):
+    gates = [device("nfet", (2000, "A", LONG, "MN0")), device("pfet", (x, "B", LENGTH, "MP0"))]
+    lines = logic.gate_lines(rules, gates)
+    assert sorted((line.net, line.rows) for line in lines) == [("A", {"nfet"}), ("B", {"pfet"})]
+    assert [(low.net, high.net) for low, high in split_pairs(rules, lines)] == [("A", "B")]
 
 
 def test_apart_nets_pass(rules):
@@ -430,10 +438,12 @@ def test_apart_nets_pass(rules):
     assert [line.net for line in lines] == ["A", "B"]
 
 
-def test_split_gate_fails(rules):
-    gates = [device("nfet", (1000, "A", LENGTH, "MN0")), device("pfet", (1000, "B", LENGTH, "MP0"))]
-    with pytest.raises(RouteError, match="split gate"):
-        logic.gate_lines(rules, gates)
+@pytest.mark.parametrize("first, second", [("nfet", "pfet"), ("pfet", "nfet")])
+def test_split_gate_keeps_a_line_for_each_row(rules, first, second):
+    gates = [device(first, (1000, "A", LENGTH, "M0")), device(second, (1000, "B", LENGTH, "M1"))]
+    lines = logic.gate_lines(rules, gates)
+    assert sorted((line.net, line.rows) for line in lines) == [("A", {first}), ("B", {second})]
+    assert len(split_pairs(rules, lines)) == 1
 
 
 # ============================================================================
@@ -570,29 +580,26 @@ def test_stage_netlist_keeps_stage_search(rules, monkeypatch):
 class Flop:
     params: dict
     cell: object
-    arranged: list      # (arguments, result) of every arrange call
-    chosen: object      # result of search_units
+    units: list         # in the chosen order
+    inputs: list
+    choice: object      # the search's choice, read back or placed this session
 
 
 @pytest.fixture(scope="module")
-def flop(rules):
-    # The search takes seconds, so it runs once and its inner results are kept.
-    arranged = []
-    chosen = []
-
-    def kept(function, found):
-        def call(*arguments, **keywords):
-            result = function(*arguments, **keywords)
-            found.append((arguments, result))
-            return result
-        return call
-
+def flop(rules, flop_cell):
     params = load_parameters(FLOP_FILE)
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(logic, "arrange", kept(logic.arrange, arranged))
-        patch.setattr(logic, "search_units", kept(logic.search_units, chosen))
-        cell = build(rules, params)
-    return Flop(params, cell, arranged, chosen[0][1])
+    units = find_units(rules, parse_cdl(render_cdl(params, rules)))
+    choice = flop_cell.choice
+    return Flop(params, flop_cell, [units[index] for index in choice.placement.order],
+                FLOP_INPUTS, choice)
+
+
+def route_again(rules, flop, orientations=None, limit=logic.GAP_LIMIT):
+    """The chosen order and fingers routed again, in the chosen orientations or others."""
+    placement = flop.choice.placement
+    return logic.route_units(rules, flop.units, flop.inputs, placement.fingers,
+                             placement.flips if orientations is None else orientations,
+                             limit, flop.choice.top, placement.rows)
 
 
 def flop_params(**changes):
@@ -623,37 +630,38 @@ def test_flop_variants_have_units(rules, set_b, reset_b, output_stage):
 
 
 def test_flop_search_routes(rules, flop):
-    placement, plan = flop.chosen.placement, flop.chosen.plan
-    assert uncontacted(plan, logic.gate_lines(rules, logic.draw_runs(rules, placement))) == []
-    assert len(flop.chosen.frame.track_y) == plan.count
+    chosen = flop.choice.placement
+    placer = logic.place_rows if chosen.rows else place_units
+    placement = placer(rules, flop.units, chosen.flips, flop.inputs, chosen.fingers, chosen.gaps)
+    devices = logic.draw_runs(rules, placement)
+    logic.check_crossings(rules, devices)
+    lines = logic.gate_lines(rules, devices)
+    plan = plan_channel(rules, placement, lines, top=flop.choice.top, over=True)
+    assert placement.width == chosen.width
+    assert uncontacted(plan, lines) == []
+    assert plan.count == flop.cell.tracks
     assert placement.width * rules.row["site_width"] == flop.cell.width
-
-
-def test_flop_arrangements_route(flop):
-    assert flop.arranged
-    for _, (placement, lines, plan) in flop.arranged:
-        assert uncontacted(plan, lines) == []
-        assert list(placement.starts) == sorted(set(placement.starts))
+    assert list(placement.starts) == sorted(set(placement.starts))
 
 
 def test_arrange_no_wider_than_unflipped(rules, flop):
-    for (_, units, inputs, fingers, *rest), (arranged, _, _) in flop.arranged:
-        widths = []
-        for limit in range(1, logic.GAP_LIMIT + 1):
-            try:
-                placement, _, _ = logic.route_units(rules, units, inputs, fingers,
-                                                    [0] * len(units), limit, *rest)
-            except RouteError:
-                continue
-            widths.append(placement.width)
-        assert widths
-        assert arranged.width <= min(widths)
+    # The arrangement keeps an orientation change only where it narrows the
+    # cell, so the unflipped order is as wide or fails to route.
+    widths = []
+    for limit in range(1, logic.GAP_LIMIT + 1):
+        try:
+            placement, _, _ = route_again(rules, flop, [0] * len(flop.units), limit)
+        except RouteError:
+            continue
+        widths.append(placement.width)
+    assert all(flop.choice.placement.width <= width for width in widths)
 
 
 def test_unflipped_flop_without_gaps_fails(rules, flop):
-    (_, units, inputs, fingers, *_), _ = flop.arranged[0]
+    units = find_units(rules, parse_cdl(render_cdl(flop.params, rules)))
+    fingers = logic.unit_fingers(rules, units, 820, 820)
     with pytest.raises(HeadError):
-        logic.route_units(rules, units, inputs, fingers, [0] * len(units), 0, top=False)
+        logic.route_units(rules, units, flop.inputs, fingers, [0] * len(units), 0, top=False)
 
 
 def test_flop_width_in_sites(rules, flop):
