@@ -219,11 +219,13 @@ corrected the plan in three places, which are listed below.
 ================
 
 A second design review read the plan and the specification again. Its four
-findings come from reading alone, and nothing was simulated for any of them.
-Each holds for the plan as written. Each finding sets a rule that its part
-must follow. The truth bench now follows the rule of finding 15, and the parts
-of the other three are not built yet. The findings and their rules are
-listed below.
+findings (13 to 16) come from reading alone, and nothing was simulated for
+any of them. Each holds for the plan as written. Each finding sets a rule that
+its part must follow. The truth bench now follows the rule of finding 15, and
+the parts of the other three are not built yet. Findings 17 to 21 come from
+the review of the density limits and 22 to 25 from the review of split gates
+and rows placed on their own (Design review of the architecture, sections 6
+and 7). The findings and their rules are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -304,9 +306,57 @@ listed below.
        drawn without a break fail the generator's run check, and the
        placer scores the third step as a break. tests/test_heads.py covers
        the contacts over their own gate: two adjacent ones on one level
-       fail the head check. pomx_dfbbp_1 is 56 sites, down from 60. Its
-       goal stands in the pending list with the column account of
+       fail the head check. Means 1 to 3 brought pomx_dfbbp_1 from 60 to
+       56 sites, and means 6 and 7 (rows 22 to 25) to 53. Its goal stands
+       in the pending list with the column account of
        doc/reports/density.rst, section 3.
+   * - 22
+     - At the 1.15 um channel minimum the two heads of a split column stand
+       0.11 um apart against poly.2 and their npc 0.07 um apart against
+       npc.2.
+     - serious
+     - A split column needs a channel of 1.25 um, the rule file's
+       split_min_height, and the npc of both heads is one shape (section
+       4.1, means 6).
+     - tests/test_rows.py: the two heads of a split column pass check_heads
+       at the second minimum and fail it 5 nm under, where poly.2 is 5 nm
+       short; check_split refuses a split column in a channel 5 nm under
+       the second minimum; the npc of the two heads merges at 1.25 um and
+       stays apart at 3.25 um. signoff drc passes pomx_dfbbp_1, whose
+       keeper stack holds split columns.
+   * - 23
+     - At the flop's six tracks the P row holds 0.82 um, so the 1.0 um
+       pfets are two fingers, and a seventh track leaves 0.48 um, where no
+       finger count of the 0.64 um pfets fits.
+     - serious
+     - The flop's channel holds at most six tracks, and an order that adds
+       a trunk pays for it (section 4.1).
+     - tests/test_rows.py: the flop's channel holds six tracks at its
+       finger counts, a frame of seven leaves the P row under the widest
+       pfet finger, and an arrangement of rows of their own that needs
+       seven tracks is refused with that count. The density report,
+       section 3, names the narrowest arrangement that the search refused
+       for its tracks.
+   * - 24
+     - Nt1, Nmb0, Nt3, Nt4 and Nsf0 lie in the middle of runs with a signal
+       strip on each side, so none can be contacted above the N row, and a
+       split pass gate cannot put both halves in one column there.
+     - serious
+     - A gate between two signal strips inside its run has only a gate of
+       its own net or none across the channel (section 4.1, means 7).
+     - tests/test_rows.py: check_crossings refuses such a gate with a gate
+       of another net across it, and passes it with its own net across or
+       beside a run end. The check runs on every placement that the
+       search routes. signoff drc and lvs pass pomx_dfbbp_1.
+   * - 25
+     - The run Nd, Nt1, Nmf0 steps in width twice, which the keeper's slack
+       cannot absorb, so the N row cannot reach 31 columns.
+     - serious
+     - The N row counts 32 with the keeper in six columns (section 4.1).
+     - tests/test_density.py: the column account gives the columns of a
+       keeper gate. The density report, section 3, gives the keeper's
+       columns in each row of the built flop beside the count of section
+       4.1.
 
 Until its part is built and passes, each rule is carried by a row of the
 pending list in signoff/pending. The rows are given below.

@@ -469,6 +469,8 @@ def arrange_orders(rules, units, inputs, fingers, top=False, limit=None, rows=Fa
             continue
         placement = replace(placement, order=tuple(order))
         if capacity is None or plan.count > capacity:
+            if tally is not None:
+                tally.setdefault("refused", []).append([placement.width, plan.count])
             held = "no track" if capacity is None else f"{capacity}"
             results.append(RouteError(
                 f"the unit order {' '.join(str(index) for index in order)} "
@@ -485,12 +487,12 @@ def search_units(rules, name, units, inputs, tally=None):
     Each finger set is arranged in the shared order first, where both rows
     of a unit start together, and then, where a shared arrangement fits the
     channel, with each row placed on its own in the first ROW_ORDER_LIMIT
-    unit orders. Gate contacts below the P row as
-    well as above the N row save columns and cost channel height, so
-    contacts above the N row alone are tried only where no frame holds the
-    first. The frame search scores every arrangement by columns and then by
-    tracks, and the shared netlist order comes first, so neither a
-    reordered cell nor rows of their own are ever wider.
+    unit orders. Gate contacts below the P row as well as above the N row
+    save columns and cost channel height, so contacts above the N row alone
+    are tried only where no frame holds the first. The frame search scores
+    every arrangement by columns and then by tracks, and the shared netlist
+    order comes first, so neither a reordered cell nor rows of their own
+    are ever wider.
     """
     arranged = {}
 
@@ -521,7 +523,8 @@ def placement_key(rules, text, inputs, outputs):
     for module in PLACING:
         digest.update((Path(__file__).parent / f"{module}.py").read_bytes())
     digest.update(text.encode())
-    digest.update(repr((tuple(inputs), tuple(outputs), rules)).encode())
+    values = {name: value for name, value in vars(rules).items() if name != "path"}
+    digest.update(repr((tuple(inputs), tuple(outputs), values)).encode())
     return digest.hexdigest()
 
 
@@ -638,6 +641,7 @@ def place_netlist(rules, params, text, outputs, placements=None):
             choice, search = found
     if search is None:
         search = {"arrangements": tally.get("arrangements", 0), "routed": tally.get("routed", 0),
+                  "refused": sorted(tally.get("refused", [])),
                   "seconds": round(time.perf_counter() - start, 1)}
         if path is not None:
             write_choice(path, key, choice, search)

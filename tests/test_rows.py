@@ -434,3 +434,14 @@ def test_spoiled_placement_is_searched_again(rules, tmp_path, monkeypatch, spoil
     assert searched == ["pomx_rows"]
     assert again.shapes == first.shapes
     assert json.loads(path.read_text())["key"] == json.loads(text)["key"]
+
+
+def test_key_follows_the_rule_values_not_the_file(rules, write_rules):
+    text = (CASES / "pomx_rows.cdl").read_text()
+    key = logic.placement_key(rules, text, ["A", "B"], ["Y"])
+    moved = load(write_rules(RULE_TEXT))
+    assert moved.path != rules.path
+    assert logic.placement_key(moved, text, ["A", "B"], ["Y"]) == key
+    changed = load(write_rules(with_value(RULE_TEXT, "rule", "poly.2", "0.22")))
+    assert logic.placement_key(changed, text, ["A", "B"], ["Y"]) != key
+    assert logic.placement_key(rules, text.replace("L=2u", "L=1.5u"), ["A", "B"], ["Y"]) != key

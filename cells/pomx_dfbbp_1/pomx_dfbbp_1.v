@@ -38,21 +38,21 @@ module pomx_dfbbp_1 (CLK, D, Q, Q_N, RESET_B, SET_B, VGND, VPWR);
 
   // middle point of the tt Liberty: 0.15 ns input transition, 20 fF times the drive
   specify
-    (posedge CLK => (Q +: D)) = (0.747, 0.729);
-    (posedge CLK => (Q_N -: D)) = (0.677, 0.552);
-    (negedge SET_B => (Q -: SET_B)) = (0.455);
-    (negedge SET_B => (Q_N +: SET_B)) = (0.624);
-    (negedge RESET_B => (Q +: RESET_B)) = (0.480);
-    (negedge RESET_B => (Q_N -: RESET_B)) = (0.390);
+    (posedge CLK => (Q +: D)) = (0.730, 0.691);
+    (posedge CLK => (Q_N -: D)) = (0.648, 0.548);
+    (negedge SET_B => (Q -: SET_B)) = (0.456);
+    (negedge SET_B => (Q_N +: SET_B)) = (0.615);
+    (negedge RESET_B => (Q +: RESET_B)) = (0.461);
+    (negedge RESET_B => (Q_N -: RESET_B)) = (0.379);
 
     // timing checks at 0.15 ns data and clock transition
-    $setuphold(posedge CLK, posedge D, 0.234, -0.067);
-    $setuphold(posedge CLK, negedge D, 0.142, -0.045);
-    $recrem(posedge SET_B, posedge CLK, -0.105, 0.186);
-    $recrem(posedge RESET_B, posedge CLK, -0.310, 0.380);
-    $width(posedge CLK, 0.229);
-    $width(negedge CLK, 0.207);
-    $width(negedge SET_B, 0.516);
-    $width(negedge RESET_B, 0.653);
+    $setuphold(posedge CLK, posedge D, 0.233, -0.063);
+    $setuphold(posedge CLK, negedge D, 0.145, -0.037);
+    $recrem(posedge SET_B, posedge CLK, -0.092, 0.170);
+    $recrem(posedge RESET_B, posedge CLK, -0.322, 0.419);
+    $width(posedge CLK, 0.227);
+    $width(negedge CLK, 0.209);
+    $width(negedge SET_B, 0.511);
+    $width(negedge RESET_B, 0.628);
   endspecify
 endmodule

@@ -20,13 +20,25 @@ signoff/pomx_core.toml`. Every part not built yet stands as a row in
 | pomx_fill_1  | fill of one site                  | 0.46     | drc, abutment, lvs, pex, lef, liberty pass     |
 | pomx_inv_2   | Y = !A                            | 1.38     | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass |
 | pomx_buf_16  | X = A                             | 6.44     | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass |
-| pomx_dfbbp_1 | flip-flop with SET_B and RESET_B  | 25.76    | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass, setup, hold, recovery and removal included; truth_table and divide_by_two pass at five corners; write_margin and hold_margin pass at 20 points |
+| pomx_dfbbp_1 | flip-flop with SET_B and RESET_B  | 24.38    | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass, setup, hold, recovery and removal included; truth_table and divide_by_two pass at five corners; write_margin and hold_margin pass at 20 points |
 
 The logic cells and the flop are generated from their CDL. The placer groups
 the devices into inverting stages, NAND stacks and pass gates, places them
 on the 0.46 um columns with shared diffusion where the nets allow, and keeps
 a strap-free column for each input pin. For the flop it routes up to eight
-unit orders, the netlist order first, and keeps the narrowest. Neighbouring
+unit orders with both rows of a unit starting together, the netlist order
+first, and then the first two orders with each row placed on its own, and
+keeps the narrowest placement that the channel holds. In rows placed on their
+own a row shares a strip wherever its own nets allow. An inverter keeps its N
+and P gates on one line, a stack's rows take their own gate spans, so the
+short P gates of the keeper need not stand under its 2 um nfet, and a pass
+gate may be split: its nfet and pfet then share a column with the poly cut in
+the channel, each gate contacted from its own row and the npc of both heads
+drawn as one shape. A split column needs a channel of 1.25 um, the rule
+file's second minimum. A gate between two signal strips inside its run can
+only be contacted across the channel, so the other row may hold only a gate of
+the same net there, and an arrangement that needs more tracks than the channel
+holds at its finger counts is refused with its count. Neighbouring
 units of unequal finger width share a strip with a step in the diffusion:
 the wider band ends poly.7 past its gate, the two gates move 15 nm apart
 within the licon.11 room so that the band stops poly.4 short of the other
@@ -46,7 +58,10 @@ width follows from the room that the channel leaves. A NAND stack keeps its
 series nfets as one finger each, and its parallel pfets take as many fingers
 as the P row needs. pomx_inv_2 has outer straps and two fingers in
 each row in three sites, pomx_buf_16 has fingers of 1.3 and 2.0 um, and
-pomx_dfbbp_1 has a channel of 3.25 um with six tracks. The flop's device
+pomx_dfbbp_1 has its rows placed on their own in 53 sites, with a channel of
+3.25 um and six tracks. A cell of stacks and pass gates is written after its
+search into build/placements and read back, placed and routed again, by any
+later build whose CDL, rules and placing code are unchanged. The flop's device
 sizes and their reasons are in doc/sizing.rst. Its truth, divide-by-two and
 clock-to-Q benches, with their results beside sky130_fd_sc_hd__dfbbp_1, are in
 doc/benches.rst.
