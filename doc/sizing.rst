@@ -164,8 +164,10 @@ by an empty column, and the long keeper gates take nine sites.
 
 The density work since then has brought the flop to 56 sites with the same
 device sizes, by a search over unit orders, strips shared between unequal
-finger widths and gate contacts over their own gates. Its widths, columns
-and wire loads before and after are in doc/reports/density.rst.
+finger widths and gate contacts over their own gates, and then to 53 sites
+by split gates and rows placed on their own, with the keeper's short P
+gates no longer standing under its 2 um nfet. Its widths, columns and wire
+loads in each state are in doc/reports/density.rst.
 
 5. Limits of this study
 ========================

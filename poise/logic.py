@@ -470,7 +470,7 @@ def arrange_orders(rules, units, inputs, fingers, top=False, limit=None, rows=Fa
         placement = replace(placement, order=tuple(order))
         if capacity is None or plan.count > capacity:
             if tally is not None:
-                tally.setdefault("refused", []).append([placement.width, plan.count])
+                tally.setdefault("refused", []).append([placement.width, plan.count, capacity])
             held = "no track" if capacity is None else f"{capacity}"
             results.append(RouteError(
                 f"the unit order {' '.join(str(index) for index in order)} "

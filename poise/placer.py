@@ -551,6 +551,21 @@ def with_offsets(rules, runs, lows):
     return tuple(placed)
 
 
+def lay_side(rules, kind, side, column, strips):
+    """Enter a side's contacted strips from this column in strips, and give the
+    row's end: its last strip's column, net and finger width and its last gate's slot."""
+    slot = None
+    for position, item in enumerate(side.items):
+        if position % 2:
+            after = column + max(item.span, strip_step(rules, item.length))
+            slot = (column, after, item.length)
+            column = after
+            continue
+        if item.contacted:
+            strips.setdefault(column, {})[kind] = item.net
+    return column, side.items[-1].net, side.width, slot
+
+
 def place_units(rules, units, orientations, inputs, fingers, gaps=()):
     """Columns and diffusion runs of the units in netlist order.
 
@@ -611,17 +626,7 @@ def place_units(rules, units, orientations, inputs, fingers, gaps=()):
         if new:
             pins[start - 1] = new[0]
         for kind, side in sides.items():
-            column = start + side.offset
-            slot = None
-            for position, item in enumerate(side.items):
-                if position % 2:
-                    after = column + max(item.span, strip_step(rules, item.length))
-                    slot = (column, after, item.length)
-                    column = after
-                    continue
-                if item.contacted:
-                    strips.setdefault(column, {})[kind] = item.net
-            ends[kind] = (column, side.items[-1].net, side.width, slot)
+            ends[kind] = lay_side(rules, kind, side, start + side.offset, strips)
         end = start + max(side_span(rules, side) for side in sides.values())
     runs.extend(open_runs.values())
 
@@ -732,16 +737,7 @@ def place_rows(rules, units, orientations, inputs, fingers, gaps=()):
                 if kind in open_runs:
                     runs.append(open_runs[kind])
                 open_runs[kind] = [kind, column, side.width, list(side.items)]
-            slot = None
-            for position, item in enumerate(side.items):
-                if position % 2:
-                    after = column + max(item.span, strip_step(rules, item.length))
-                    slot = (column, after, item.length)
-                    column = after
-                    continue
-                if item.contacted:
-                    strips.setdefault(column, {})[kind] = item.net
-            ends[kind] = (column, side.items[-1].net, side.width, slot)
+            ends[kind] = lay_side(rules, kind, side, column, strips)
         start = min(start for start, _ in chosen.values())
         starts.append(start)
         if new:

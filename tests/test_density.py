@@ -159,8 +159,8 @@ def state(run, account=True, search=True, energy=True):
                                      "breaks": 8, "pin_breaks": 3, "sides": 3}
                               for kind in ("nfet", "pfet")}
     if search:
-        figures["search"] = {"arrangements": 20, "routed": 400, "refused": [[52, 7], [50, 8]],
-                             "seconds": 27.0}
+        figures["search"] = {"arrangements": 20, "routed": 400,
+                             "refused": [[52, 7, 6], [50, 8, 6]], "seconds": 27.0}
     spec = {"clock_to_q_rise.tt": 880.0, "clock_to_q_fall.tt": 790.0, "divide_fmax.tt": 0.97,
             "divide_fmax.ss": 0.65}
     if energy:
@@ -179,12 +179,12 @@ def test_report_shows_the_keeper_columns_and_the_count():
 
 def test_report_names_the_narrowest_refusal():
     # unequal refusals, in both orders
-    for refused in ([[52, 7], [50, 8]], [[50, 8], [52, 7]]):
+    for refused in ([[52, 7, 6], [50, 8, 6]], [[50, 8, 6], [52, 7, 6]]):
         last = state("run b")
         for figures in last["cells"].values():
             figures["search"] = {**figures["search"], "refused": refused}
         text = render([("first", state("run a")), ("last", last)])
-        assert "refused is 50 columns wide and needs 8 tracks" in text
+        assert "refused is 50 columns wide and needs 8 tracks, where the channel holds 6" in text
 
 
 @pytest.mark.parametrize("missing, message", [

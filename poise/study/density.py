@@ -236,7 +236,7 @@ def render(states):
     else:
         stop = (f"The narrowest arrangement that the search refused is {narrowest[0]} columns "
                 f"wide and needs {narrowest[1]} tracks, where the channel holds "
-                f"{last['cells']['pomx_dfbbp_1']['tracks']}.")
+                f"{narrowest[2]} at its finger counts.")
     flop_rows = []
     for key, label, form in (("clock_to_q_rise.tt", "CLK to Q rise at tt, ps", "{:g}"),
                              ("clock_to_q_fall.tt", "CLK to Q fall at tt, ps", "{:g}"),

@@ -33,9 +33,10 @@ REASONS = {
         "The 16-track row is twice as tall as the kit's, so the 14 sites hold 1.27 "
         "times the area of the kit's 22.",
     ("pomx_dfbbp_1", "area"):
-        "The flop is 56 sites against the kit's 26 on a row twice as tall, because its "
-        "units are placed in one tier and every junction where neighbouring units share "
-        "no net costs a break (doc/reports/density.rst, section 3).",
+        "The flop is 53 sites against the kit's 26 on a row twice as tall, because its "
+        "devices are placed in one tier, each gate needs a contact column that the signal "
+        "strips of both rows leave free, and the six tracks of its channel refuse the "
+        "denser orders (doc/reports/density.rst, section 3).",
     ("pomx_inv_2", "input capacitance of A"):
         "The devices have the kit cell's total widths (1.3 and 2.0 um), and the gate poly "
         "and the pin's li1 cross the 1.15 um channel to the contact, which adds to the pin.",
@@ -44,7 +45,7 @@ REASONS = {
         "stage, and its gate poly and the pin's li1 cross the channel.",
     ("pomx_dfbbp_1", "CLK to Q delay"):
         "After T3 opens, the new value passes sa, sb and sf and then qi and the output "
-        "inverter to Q, and the wires of a cell 56 sites wide load each of them.",
+        "inverter to Q, and the wires of a cell 53 sites wide load each of them.",
     ("pomx_dfbbp_1", "setup of D"):
         "D is written through the input inverter and T1 against the master keeper, which "
         "drives ma directly, so a write must overpower it.",
