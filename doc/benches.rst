@@ -17,7 +17,10 @@ figure is set beside the kit, and signoff supplies it as extracted by Magic.
 Except where a section names its own run, the figures below are from
 ``signoff run signoff/pomx_core.toml`` of 2026-12-20 at commit fa9a2d0 on 8
 cores, read from build/signoff/pomx_core/spec/values.csv and the run logs of
-that run.
+that run. Those runs simulated the flop as drawn then, in 60 and 56 sites.
+The figures of every bench on the flop as drawn now, in 53 sites, are in
+doc/reports/pomx_core_values.csv, which names its run, and the datasheet of
+pomx_dfbbp_1 sets them beside the kit flop.
 
 1. Benches
 ==========

@@ -184,7 +184,8 @@ def test_report_names_the_narrowest_refusal():
         for figures in last["cells"].values():
             figures["search"] = {**figures["search"], "refused": refused}
         text = render([("first", state("run a")), ("last", last)])
-        assert "refused is 50 columns wide and needs 8 tracks, where the channel holds 6" in text
+        assert "the narrowest is 50 columns wide and needs 8 tracks where the channel holds 6" \
+            in " ".join(text.split())
 
 
 @pytest.mark.parametrize("missing, message", [

@@ -7,6 +7,7 @@ import csv
 import json
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 from poise import cells
@@ -229,14 +230,23 @@ def render(states):
         search_rows.append((name, search["arrangements"], search["routed"],
                             f"{search['seconds']:.1f}"))
     refused = last["cells"]["pomx_dfbbp_1"]["search"].get("refused", [])
-    narrowest = min(refused, default=None)
-    if narrowest is None:
+    narrowest = {}
+    for width, tracks, capacity in refused:
+        narrowest[capacity] = min(narrowest.get(capacity, (width, tracks)), (width, tracks))
+    if not narrowest:
         stop = ("The search refused no arrangement for its tracks, so the width is set by "
                 "the columns that the table gives.")
     else:
-        stop = (f"The narrowest arrangement that the search refused is {narrowest[0]} columns "
-                f"wide and needs {narrowest[1]} tracks, where the channel holds "
-                f"{narrowest[2]} at its finger counts.")
+        parts = [f"{width} columns wide and needs {tracks} tracks where the channel holds "
+                 f"{capacity} at its finger counts"
+                 for capacity, (width, tracks) in sorted(narrowest.items())]
+        stop = ("Of the arrangements that the search refused for their tracks, the narrowest "
+                "is " + ", and ".join(parts) + ".")
+    stop = textwrap.fill("The built rows hold more runs and breaks, because each gate must "
+                         "still find a contact column that neither row's signal strips block, "
+                         "and each column where the N and P rows carry different signal nets "
+                         "adds a vertical constraint of two tracks to the channel. " + stop,
+                         width=78)
     flop_rows = []
     for key, label, form in (("clock_to_q_rise.tt", "CLK to Q rise at tt, ps", "{:g}"),
                              ("clock_to_q_fall.tt", "CLK to Q fall at tt, ps", "{:g}"),
@@ -291,18 +301,15 @@ the N keeper in six columns and two fingers of Pd, Pt1, Pqn1 and Pq1.
        account_rows(account, BEST_ACCOUNT))}
 
 Each row of the count holds 32 columns, and the four columns to the bound of
-36 were left for gate contacts that cannot sit over their gates. The built
-rows hold more runs and breaks, because each gate must still find a contact
-column that neither row's signal strips block, and each column where the N
-and P rows carry different signal nets adds a vertical constraint of two
-tracks to the channel. {stop}
+36 were left for gate contacts that cannot sit over their gates.
+{stop}
 
 4. The search
 =============
 
 The table gives, for each cell in its last state, the arrangements that the
-generator's search made, the placements that it routed and its time on the
-machine of that run.
+generator's search made, the placements that it routed and its time, as the
+build that searched last recorded them in build/placements.
 
 {table(("Cell", "Arrangements", "Placements routed", "Seconds"), search_rows)}
 

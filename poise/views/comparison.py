@@ -57,7 +57,7 @@ REASONS = {
         "across a cell more than twice the kit's width, so the flop charges more "
         "capacitance a cycle.",
     ("pomx_dfbbp_1", "clock energy"):
-        "The two clock inverters drive the gates of T1, T3 and T4 and the 10.2 fF that the "
+        "The two clock inverters drive the gates of T1, T3 and T4 and the 9.5 fF that the "
         "extracted netlist gives clkn and clkp (doc/reports/density.rst).",
     ("pomx_dfbbp_1", "input capacitance of CLK"):
         "The first clock inverter's gate poly crosses the 3.25 um channel between the rows.",
