@@ -91,13 +91,9 @@ def split_column(rules, channel, x=1150, n_top=1000):
         *gate_contact(rules, x, contact + licon // 2, "a"),
         *gate_contact(rules, x, top_contact + licon // 2, "b"),
         # each line ends at its own contact level
-        rect_of("poly", x - half, n_top, x + half, contact + licon + pad, "a"),
-        rect_of("poly", x - half, top_contact - pad, x + half, p_bottom, "b"),
+        Rect("poly", x - half, n_top, x + half, contact + licon + pad, "a"),
+        Rect("poly", x - half, top_contact - pad, x + half, p_bottom, "b"),
     ]
-
-
-def rect_of(layer, x0, y0, x1, y1, net):
-    return Rect(layer, x0, y0, x1, y1, net)
 
 
 def frame_of(rules, channel, n_top=1000):

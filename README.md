@@ -96,11 +96,12 @@ arc are in doc/characterisation.rst.
 
 The energy bench runs the extracted pomx_dfbbp_1 and sky130_fd_sc_hd__dfbbp_1
 side by side, each on its own supply, dividing by two at 500 MHz and with the
-clock alone. In the signoff run at 951cf2a the flop drew 239.2 fJ a cycle
-dividing and 57.0 fJ with the clock alone at tt, against the kit flop's 168.4
-and 43.3 fJ. A second reading, the switched
-capacitance of the extracted nets over their counted transitions, lies 5.7%
-from the first at tt (doc/benches.rst). Every central cell has a datasheet in
+clock alone. In the signoff run at 99c31a1 the flop drew 234.7 fJ a cycle
+dividing and 55.6 fJ with the clock alone at tt, against the kit flop's 168.4
+and 43.3 fJ. A second reading, the switched capacitance of the extracted nets
+over their counted transitions, lies 6.3% from the first at tt
+(doc/reports/pomx_core_values.csv, method in doc/benches.rst). Every central
+cell has a datasheet in
 doc/datasheets, rendered by `make datasheets` from the committed Liberty, the
 cell parameters and the committed reports beside the kit's Liberty, and
 doc/reports/kit_comparison.rst sets the central cells beside their kit cells
@@ -133,6 +134,8 @@ and pytest and install the package into it.
 | `make -C study/sizing -j3` | reruns the flop's sizing sweeps on its schematic into `build/sizing` |
 | `make -C study/steps` | reruns the time-step study of the characterisation into `build/steps` |
 | `make -C study/leakage` | prints the off current of pomx_inv_2's fingers in the kit's tt models into `build/leakage`, the second reading behind the leakage in doc/reports/kit_comparison.rst |
+| `.venv/bin/python -m poise.study.density collect --run NAME --out study/density/STATE.json` | the widths, column accounts, search figures and flop figures of the cells as built, with the spec figures of the last `signoff run` |
+| `.venv/bin/python -m poise.study.density report --state LABEL JSON ...` | writes doc/reports/density.rst from the states in study/density, oldest first |
 
 The test command of the project is `make check`. `.ci/run` calls it with an
 empty HOME after installing what it needs, and prints `signoff/pending` at
