@@ -487,12 +487,12 @@ def search_units(rules, name, units, inputs, tally=None):
     Each finger set is arranged in the shared order first, where both rows
     of a unit start together, and then, where a shared arrangement fits the
     channel, with each row placed on its own in the first ROW_ORDER_LIMIT
-    unit orders. Gate contacts below the P row as well as above the N row
-    save columns and cost channel height, so contacts above the N row alone
-    are tried only where no frame holds the first. The frame search scores
-    every arrangement by columns and then by tracks, and the shared netlist
-    order comes first, so neither a reordered cell nor rows of their own
-    are ever wider.
+    unit orders, which both rows keep. Gate contacts below the P row as
+    well as above the N row save columns and cost channel height, so
+    contacts above the N row alone are tried only where no frame holds the
+    first. The frame search scores every arrangement by columns and then by
+    tracks, and the shared netlist order comes first, so neither a
+    reordered cell nor rows of their own are ever wider.
     """
     arranged = {}
 

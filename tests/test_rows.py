@@ -254,27 +254,35 @@ def search_width(rules, units, inputs):
     return logic.search_units(rules, "pomx_test", units, inputs).placement.width
 
 
-@pytest.mark.parametrize("text, inputs", [(THROUGH, THROUGH_INPUTS), (SPLIT, SPLIT_INPUTS)],
-                         ids=["through", "split"])
-def test_row_search_never_wider_than_shared(rules, monkeypatch, text, inputs):
-    units = units_of(rules, text)
-    found = logic.search_units(rules, "pomx_test", units, inputs)
-    with monkeypatch.context() as patch:
+@pytest.fixture(scope="module")
+def searched(rules):
+    """The whole search and the shared orders alone, once for each case."""
+    found = {}
+    with pytest.MonkeyPatch.context() as patch:
+        for name, text, inputs in (("through", THROUGH, THROUGH_INPUTS),
+                                   ("split", SPLIT, SPLIT_INPUTS)):
+            units = units_of(rules, text)
+            choice = logic.search_units(rules, "pomx_test", units, inputs)
+            found[name] = [choice]
         rows_only(patch, False)
-        shared = search_width(rules, units, inputs)
-    assert found.placement.width <= shared
+        for name, text, inputs in (("through", THROUGH, THROUGH_INPUTS),
+                                   ("split", SPLIT, SPLIT_INPUTS)):
+            found[name].append(search_width(rules, units_of(rules, text), inputs))
+    return found
 
 
-def test_split_saves_a_break(rules, monkeypatch):
-    units = units_of(rules, SPLIT)
-    found = logic.search_units(rules, "pomx_test", units, SPLIT_INPUTS)
-    with monkeypatch.context() as patch:
-        rows_only(patch, False)
-        shared = search_width(rules, units, SPLIT_INPUTS)
-    lines = logic.gate_lines(rules, logic.draw_runs(rules, found.placement))
-    assert found.placement.rows and split_pairs(rules, lines)
-    assert ("nfet", 7, ("VGND", "A", "m", "ckn", "Y")) in run_nets(found.placement)
-    assert found.placement.width < shared
+@pytest.mark.parametrize("case", ["through", "split"])
+def test_row_search_never_wider_than_shared(searched, case):
+    choice, shared = searched[case]
+    assert choice.placement.width <= shared
+
+
+def test_split_saves_a_break(rules, searched):
+    choice, shared = searched["split"]
+    lines = logic.gate_lines(rules, logic.draw_runs(rules, choice.placement))
+    assert choice.placement.rows and split_pairs(rules, lines)
+    assert ("nfet", 7, ("VGND", "A", "m", "ckn", "Y")) in run_nets(choice.placement)
+    assert choice.placement.width < shared
 
 
 @pytest.mark.parametrize("first", [0, 1], ids=["narrower first", "narrower second"])

@@ -29,7 +29,8 @@ a strap-free column for each input pin. For the flop it routes up to eight
 unit orders with both rows of a unit starting together, the netlist order
 first, and then the first two orders with each row placed on its own, and
 keeps the narrowest placement that the channel holds. In rows placed on their
-own a row shares a strip wherever its own nets allow. An inverter keeps its N
+own both rows keep the unit order, and a row shares a strip wherever its own
+nets allow. An inverter keeps its N
 and P gates on one line, a stack's rows take their own gate spans, so the
 short P gates of the keeper need not stand under its 2 um nfet, and a pass
 gate may be split: its nfet and pfet then share a column with the poly cut in
@@ -210,9 +211,13 @@ searches of pomx_dfbbp_1 in 22 decks. doc/characterisation.rst gives the time
 of each deck and an estimate for the whole library, which at this cost would
 not fit the 2-core budget (pending row miss:budget:library_characterisation).
 
-pytest builds pomx_dfbbp_1 in several test modules, and since the unit-order
-search routes each order with steps and contacts over their gates, one build
-of the flop takes 20 to 40 s, which sets most of the pytest stage.
+The flop's search, over shared orders and rows placed on their own, routed
+1856 placements in 34.8 s on an idle 8-core machine (doc/reports/density.rst,
+section 4). `make views` writes the chosen placement into build/placements,
+and every later build whose inputs are unchanged, pytest's among them, reads
+it back, so pytest places the flop once at most. In a fresh clone of 08f3b44
+after `.ci/run`, `make test` took 83 s on 8 cores, and 79 s with an empty HOME;
+the `.ci/run` of that clone itself gave the pytest stage 127 s.
 
 The flow of counter16_core spends most of its time in the detailed router's
 pin access (about 40 s in each of the global and detailed routing steps,
