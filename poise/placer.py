@@ -629,19 +629,22 @@ def place_units(rules, units, orientations, inputs, fingers, gaps=()):
             ends[kind] = lay_side(rules, kind, side, start + side.offset, strips)
         end = start + max(side_span(rules, side) for side in sides.values())
     runs.extend(open_runs.values())
+    return Placement(unit_columns(strips, pins, inputs, end), with_offsets(rules, runs, lows),
+                     tuple(fingers), tuple(orientations), tuple(starts),
+                     gaps=tuple(sorted(gaps.items())))
 
-    # inputs that no unit pinned, after the last strip
+
+def unit_columns(strips, pins, inputs, end):
+    """The columns up to one past the last strip, with the inputs that no unit
+    pinned on the columns after it."""
     extra = [net for net in inputs if net not in pins.values()]
     for offset, name in enumerate(extra, 1):
         pins[end + offset] = name
-    total = end + max(len(extra) + 1, 2)
     columns = []
-    for index in range(total):
+    for index in range(end + max(len(extra) + 1, 2)):
         found = strips.get(index, {})
         columns.append(Column(found.get("nfet"), found.get("pfet"), pins.get(index)))
-    frozen = with_offsets(rules, runs, lows)
-    return Placement(tuple(columns), frozen, tuple(fingers), tuple(orientations), tuple(starts),
-                     gaps=tuple(sorted(gaps.items())))
+    return tuple(columns)
 
 
 # ============================================================================
@@ -744,16 +747,6 @@ def place_rows(rules, units, orientations, inputs, fingers, gaps=()):
             pins[start - 1] = new[0]
     runs.extend(open_runs.values())
     end = max(found[0] for found in ends.values())
-
-    # inputs that no unit pinned, after the last strip of either row
-    extra = [net for net in inputs if net not in pins.values()]
-    for offset, name in enumerate(extra, 1):
-        pins[end + offset] = name
-    total = end + max(len(extra) + 1, 2)
-    columns = []
-    for index in range(total):
-        found = strips.get(index, {})
-        columns.append(Column(found.get("nfet"), found.get("pfet"), pins.get(index)))
-    frozen = with_offsets(rules, runs, lows)
-    return Placement(tuple(columns), frozen, tuple(fingers), tuple(orientations), tuple(starts),
+    return Placement(unit_columns(strips, pins, inputs, end), with_offsets(rules, runs, lows),
+                     tuple(fingers), tuple(orientations), tuple(starts),
                      gaps=tuple(sorted(gaps.items())), rows=True)
