@@ -516,15 +516,18 @@ def search_units(rules, name, units, inputs, tally=None):
 # Placed cells read back
 # ============================================================================
 
-def placement_key(rules, text, inputs, outputs):
-    """A digest of everything that decides a placement: the CDL, the ports, the rules
-    and the generator's placing code."""
+def placement_key(rules, subcircuit, inputs, outputs):
+    """A digest of everything that decides a placement: the netlist, the ports, the
+    rules and the generator's placing code.
+
+    The netlist is taken as parsed, since the CDL's comments name the files
+    it came from by the paths they were read from.
+    """
     digest = hashlib.sha256()
     for module in PLACING:
         digest.update((Path(__file__).parent / f"{module}.py").read_bytes())
-    digest.update(text.encode())
     values = {name: value for name, value in vars(rules).items() if name != "path"}
-    digest.update(repr((tuple(inputs), tuple(outputs), values)).encode())
+    digest.update(repr((subcircuit, tuple(inputs), tuple(outputs), values)).encode())
     return digest.hexdigest()
 
 
@@ -631,7 +634,7 @@ def place_netlist(rules, params, text, outputs, placements=None):
                                params.get("outer_straps", False), tally)
         search = path = None
     else:
-        key = placement_key(rules, text, inputs, outputs)
+        key = placement_key(rules, subcircuit, inputs, outputs)
         path = Path(placements) / f"{params['name']}.json" if placements else None
         found = read_choice(rules, path, key, units, inputs) if path else None
         if found is None:

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CELLS_DIR, RULE_TEXT, with_value
+from conftest import CELLS_DIR, ROOT, RULE_TEXT, with_value
 from poise import logic
 from poise.cells import load_parameters
 from poise.devices import Device, Rect, gate_contact, rect_gap
@@ -440,12 +440,34 @@ def test_spoiled_placement_is_searched_again(rules, tmp_path, monkeypatch, spoil
     assert json.loads(path.read_text())["key"] == json.loads(text)["key"]
 
 
+def key_of(rules, text):
+    return logic.placement_key(rules, parse_cdl(text), ["A", "B"], ["Y"])
+
+
 def test_key_follows_the_rule_values_not_the_file(rules, write_rules):
     text = (CASES / "pomx_rows.cdl").read_text()
-    key = logic.placement_key(rules, text, ["A", "B"], ["Y"])
+    key = key_of(rules, text)
     moved = load(write_rules(RULE_TEXT))
     assert moved.path != rules.path
-    assert logic.placement_key(moved, text, ["A", "B"], ["Y"]) == key
+    assert key_of(moved, text) == key
     changed = load(write_rules(with_value(RULE_TEXT, "rule", "poly.2", "0.22")))
-    assert logic.placement_key(changed, text, ["A", "B"], ["Y"]) != key
-    assert logic.placement_key(rules, text.replace("L=2u", "L=1.5u"), ["A", "B"], ["Y"]) != key
+    assert key_of(changed, text) != key
+
+
+def test_key_follows_the_netlist_not_its_comments(rules):
+    text = (CASES / "pomx_rows.cdl").read_text()
+    key = key_of(rules, text)
+    assert key_of(rules, "* read from another path\n" + text) == key
+    assert key_of(rules, text.replace("L=2u", "L=1.5u")) != key
+
+
+def test_key_of_a_cell_loaded_by_two_paths(rules, monkeypatch):
+    # make views reads the parameter file by a relative path, the tests by an
+    # absolute one, and the CDL's first line names the path it was read from
+    monkeypatch.chdir(ROOT)
+    texts = [render_cdl(load_parameters(folder / FLOP / f"{FLOP}.toml"), rules)
+             for folder in (Path("cells"), CELLS_DIR)]
+    assert texts[0] != texts[1]
+    keys = {logic.placement_key(rules, parse_cdl(text), FLOP_INPUTS, ["Q", "Q_N"])
+            for text in texts}
+    assert len(keys) == 1
