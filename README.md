@@ -214,10 +214,9 @@ not fit the 2-core budget (pending row miss:budget:library_characterisation).
 The flop's search, over shared orders and rows placed on their own, routed
 1856 placements in 34.8 s on an idle 8-core machine (doc/reports/density.rst,
 section 4). `make views` writes the chosen placement into build/placements,
-and every later build whose inputs are unchanged, pytest's among them, reads
-it back, so pytest places the flop once at most. In a fresh clone of 08f3b44
-after `.ci/run`, `make test` took 83 s on 8 cores, and 79 s with an empty HOME;
-the `.ci/run` of that clone itself gave the pytest stage 127 s.
+and every later build whose netlist, rules and placing code are unchanged,
+pytest's among them, reads it back, so pytest places the flop once at most.
+After `make views` at 110fce8, pytest took 68 s on 8 cores.
 
 The flow of counter16_core spends most of its time in the detailed router's
 pin access (about 40 s in each of the global and detailed routing steps,
