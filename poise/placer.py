@@ -551,6 +551,14 @@ def with_offsets(rules, runs, lows):
     return tuple(placed)
 
 
+def gate_widths(sides):
+    """The sides with each gate carrying its side's finger width, for steps between widths."""
+    return {kind: replace(side, items=tuple(replace(item, width=side.width)
+                                            if isinstance(item, Gate) else item
+                                            for item in side.items))
+            for kind, side in sides.items()}
+
+
 def lay_side(rules, kind, side, column, strips):
     """Enter a side's contacted strips from this column in strips, and give the
     row's end: its last strip's column, net and finger width and its last gate's slot."""
@@ -589,11 +597,7 @@ def place_units(rules, units, orientations, inputs, fingers, gaps=()):
     gaps = dict(gaps)
 
     for index, (unit, orientation) in enumerate(zip(units, orientations)):
-        sides = unit_sides(rules, unit, orientation, fingers[index])
-        sides = {kind: replace(side, items=tuple(replace(item, width=side.width)
-                                                 if isinstance(item, Gate) else item
-                                                 for item in side.items))
-                 for kind, side in sides.items()}
+        sides = gate_widths(unit_sides(rules, unit, orientation, fingers[index]))
         new = [net for net in unit.gates if net in inputs and net not in pins.values()]
         joinable = (end is not None and not new and not gaps.get(index)
                     and set(sides) == set(ends)
@@ -673,11 +677,7 @@ def place_rows(rules, units, orientations, inputs, fingers, gaps=()):
     gaps = dict(gaps)
 
     for index, (unit, orientation) in enumerate(zip(units, orientations)):
-        sides = unit_sides(rules, unit, orientation, fingers[index], rows=True)
-        sides = {kind: replace(side, items=tuple(replace(item, width=side.width)
-                                                 if isinstance(item, Gate) else item
-                                                 for item in side.items))
-                 for kind, side in sides.items()}
+        sides = gate_widths(unit_sides(rules, unit, orientation, fingers[index], rows=True))
         new = [net for net in unit.gates if net in inputs and net not in pins.values()]
         gap = gaps.get(index, 0)
 
