@@ -20,7 +20,7 @@ FLOW_STAGES := synth floorplan place cts route finish
 timed = start=$$(date +%s); $(2); status=$$?; \
 	printf 'stage %-24s %5d s\n' $(1) $$(( $$(date +%s) - start )); exit $$status
 
-.PHONY: all views layout extract char liberty update platform block gatesim block-report \
+.PHONY: all views layout extract char char-report liberty update platform block gatesim block-report \
 	block-check margins-report pictures constraint-check constraint-sweep datasheets \
 	datasheets-update kit-comparison collect test signoff check clean
 
@@ -59,6 +59,13 @@ char: extract
 	$(PY) -m poise characterise $(CELLS) $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
 	echo "make char at $$(git describe --always --dirty) on $$(date +%F) with $(JOBS) processes" \
 		> build/char/$(CORE).run
+
+# Transients, side states and search tries of the last make char, beside
+# the figures of the run before this method (doc/reports/char_before.json)
+char-report: $(VENV)/.installed
+	$(PY) -m poise.characterise.report $(CELLS) $(addprefix --corner ,$(CORNERS)) \
+		--run "$$(cat build/char/$(CORE).run)" --before doc/reports/char_before.json \
+		--out doc/reports/characterisation_run.rst
 
 # Second readings from swept waveforms: one setup and one removal point within
 # 10 ps of their bisection, and every pulse width working at its width and

@@ -171,9 +171,27 @@ other asynchronous input and the stored bit in which it moves the output. The
 stored bit is loaded by holding RESET_B (for a 0) or SET_B (for a 1) low from
 time 0 and releasing it at 0.1 ns.
 
-At each grid point and output edge, the side state of the greatest delay is
-kept, and its slew and energy go into the tables with it. The result file
-records the kept state of every point.
+An arc that several side states make is run in every state at five points
+of its table only: the four corners (input transitions 0.01 and 1.5 ns, loads
+0.5 and 120 fF times the drive) and the middle point (0.15 ns, 20 fF times the
+drive). The state of the greatest sum of delays over the four corners is
+chosen, and the other 20 points are run in that state alone. A sum within
+0.1 ps of the greatest counts as a tie, and the lowest state index among the
+tied is chosen. The result file records each choice, its rule and every
+state's delays. The middle point, run in every state, is the second reading
+of the choice, and doc/reports/characterisation_run.rst gives for each arc
+the chosen state, its delay there, the slowest state's delay and the spread
+between the states. A state whose edge is missing or whose outputs do not
+reach their levels at one of these points stops the run with the arc's and
+the state's names. The two arcs of one asynchronous input (to Q and to Q_N)
+share their units, so a pin runs the whole table in the states chosen for
+either output, and the slower of them is kept wherever both ran.
+
+At each grid point and output edge, the side state of the greatest delay
+among those run there is kept, and its slew and energy go into the tables
+with it. The result file records the kept state of every point. signoff's
+arcs check judges the Liberty that results, so a state chosen wrongly shows
+there.
 
 The internal energy of an edge is the supply energy of its window, less the
 static power (the supply times the mean current of the last 50 ps of the
@@ -240,6 +258,13 @@ decks are planned for 8 processes whatever the number of cores, because a
 unit's figures can move with the units that share its deck: one energy of
 pomx_dfbbp_1 moved by 2% between a plan for 6 processes and one for 8, which
 the rebuilt check of the Liberty caught.
+
+The units that wait for a side-state choice (section 5) are left out of the
+plan. When the last first deck of a cell and corner is done, the states are
+chosen and the waiting units of the chosen states run in one deck for each
+toggled pin (each arc of a logic cell). The first decks of such cells are
+started before the others, so these decks can run beside the long
+constraint decks.
 
 Each result file holds the corner, the drive, the grid, the delay, slew,
 energy and side-state tables of every arc, the pin capacitances and input
@@ -414,12 +439,19 @@ shorter, reading Q and Q_N from the written waveforms. Every pulse works at
 its width and fails shorter.
 
 Each table is one deck, whose searches run in an order in which each point
-follows a solved neighbour (a snake through the table). The first search of
-a table brackets -1 to 2 ns (a pulse from its two ramps to 2 ns), and every
-later one starts 50 ps beyond the least and the greatest of its solved
-neighbours. A bracket end that gives the wrong result is moved out by
-doubling steps, at most six times, and a bracket that still does not hold
-stops the search. Each try prints its offset, its figures and its decision,
+follows a solved neighbour (a snake through the table). Offsets are whole
+picoseconds, so every search ends on the least passing offset of a 1 ps grid
+whatever its first bracket. The first search of a table brackets -0.25 to
+0.75 ns (a pulse from its two ramps to 1 ns). Four later points have a
+solved neighbour above or below, one beside and the point on their diagonal,
+and start 8 ps either side of the additive guess (above plus beside less the
+diagonal). The others start 32 ps beyond the least and the greatest of their
+solved neighbours. A bracket end that gives the wrong result is moved out by
+the width, which then doubles, at most eight times, and the try that was
+wrong becomes the other end. A bracket that still does not hold stops the
+search with the search's name, as does a bracket that would pass the
+shortest offset that the edges allow. Every search prints its count of
+tries, and the result file holds them. Each try prints its offset, its figures and its decision,
 and the reader replays the whole search from the figures with the same
 rules, so a decision or a bracket that the deck got wrong fails the run. A
 measurement that ngspice cannot make, such as a Q that never crosses half

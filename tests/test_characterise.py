@@ -12,10 +12,12 @@ from poise.cells import load_parameters
 from poise.characterise.arcs import ArcError, cell_model, flop_levels
 from poise.characterise.grid import GridError, TRANSITIONS_NS, corner, index_of
 from poise.characterise.measure import MeasureError, parse_output
-from poise.characterise.runner import makespan, netlist_ports, plan
+from poise.characterise.runner import chosen_jobs, makespan, netlist_ports, plan
 from poise.characterise.tables import (
-    TableError, check_levels, edge_charge, grid_tables, reduce_arcs, reduce_leakage, slowest)
-from poise.characterise.units import cell_units
+    TIE_NS, TableError, check_levels, choose_states, chosen_states, edge_charge, grid_tables,
+    reduce_arcs, reduce_leakage, slowest)
+from poise.characterise.units import (
+    SECOND_POINT, SUBSET_POINTS, cell_units, chosen_units, first_units)
 
 OUTPUT = Path(__file__).resolve().parent / "cases" / "char" / "inv_2_output.txt"
 RECORDED = ("A_Y.s0.t0.l0", "A_Y.s0.t0.l1")
@@ -167,6 +169,109 @@ def test_slower_side_state_is_kept_at_each_point(offset):
         for edge in ("rise", "fall"):
             assert arc["tables"][edge]["state"] == states
             assert arc["tables"][edge]["delay"] == [[pytest.approx(0.3)] * 5] * 5
+
+
+# ============================================================================
+# Side states chosen on the subset points
+# ============================================================================
+
+def probe_figures(units, slower, delays=(0.3, 0.2)):
+    """Figures of the probe units of the XOR, where side state slower is the
+    slower at every point."""
+    return {unit.name: edge_figures(unit, delays[0] if unit.tags["state"] == slower
+                                    else delays[1]) for unit in units}
+
+
+@pytest.mark.parametrize("slower", [0, 1], ids=["first_slower", "second_slower"])
+def test_choice_takes_the_slower_state_in_either_order(slower):
+    xor = logic("A^B")
+    first, rest = first_units(cell_units(xor))
+    assert len(first) == 2 * 2 * len(SUBSET_POINTS + (SECOND_POINT,))
+    assert len(rest) == 2 * 2 * (25 - len(SUBSET_POINTS) - 1)
+    choices = choose_states(xor, first, probe_figures(first, slower), VDD)
+    assert len(choices) == 4
+    for choice in choices:
+        assert choice["chosen"] == slower
+        assert choice["rule"] == "the greatest sum"
+        assert choice["second"]["spread_ns"] == pytest.approx(0.1)
+        assert choice["second"]["slowest"] == slower
+    chosen = chosen_states(choices)
+    assert chosen == {"A_Y": [slower], "B_Y": [slower]}
+    kept = chosen_units(rest, chosen)
+    assert {unit.tags["state"] for unit in kept} == {slower}
+    assert len(kept) == len(rest) // 2
+
+
+def test_tie_takes_the_lower_index_and_says_so():
+    xor = logic("A^B")
+    first, _ = first_units(cell_units(xor))
+    # state 1 is slower by less than the tie margin
+    figures = probe_figures(first, 1, delays=(0.3 + TIE_NS / 10, 0.3))
+    for choice in choose_states(xor, first, figures, VDD):
+        assert choice["chosen"] == 0 and choice["tied"] == [0, 1]
+        assert choice["rule"] == "the lowest state index of 2 tied"
+
+
+def test_state_without_an_edge_at_a_subset_point_fails_with_its_names():
+    xor = logic("A^B")
+    first, _ = first_units(cell_units(xor))
+    figures = probe_figures(first, 0)
+    unit = next(unit for unit in first if unit.name == "A_Y.s1.t4.l4")
+    # Y stays where it was: its level after the first edge is the level before
+    levels = unit.tags["levels"]["first"]["Y"]
+    figures[unit.name]["first.Y.after"] = levels[0] * VDD
+    with pytest.raises(TableError, match=re.escape(
+            "pomx_test_1 A to Y fall, side state B: no reading at table point (4, 4)")):
+        choose_states(xor, first, figures, VDD)
+
+
+def test_state_not_run_at_a_subset_point_fails_with_its_names():
+    xor = logic("A^B")
+    first, _ = first_units(cell_units(xor))
+    kept = [unit for unit in first if unit.name != "A_Y.s0.t0.l4"]
+    with pytest.raises(TableError, match=re.escape(
+            "pomx_test_1 A to Y rise, side state !B: not run at table point (0, 4)")):
+        choose_states(xor, kept, probe_figures(kept, 0), VDD)
+
+
+@pytest.mark.parametrize("slower", [0, 1], ids=["first_slower", "second_slower"])
+def test_table_of_the_chosen_state(slower):
+    xor = logic("A^B")
+    first, rest = first_units(cell_units(xor))
+    choices = choose_states(xor, first, probe_figures(first, slower), VDD)
+    units = first + chosen_units(rest, chosen_states(choices))
+    figures = probe_figures(units, slower)
+    arcs = reduce_arcs(xor, units, figures, VDD, choices)
+    for arc in arcs:
+        for edge in ("rise", "fall"):
+            assert arc["tables"][edge]["state"] == [[slower] * 5] * 5
+            assert arc["tables"][edge]["delay"] == [[pytest.approx(0.3)] * 5] * 5
+    # a chosen unit lost at a point that is no probe point fails
+    lost = [unit for unit in units if unit.name != f"A_Y.s{slower}.t1.l1"]
+    with pytest.raises(TableError, match=re.escape("A_Y rise: point (1, 1) was not simulated")):
+        reduce_arcs(xor, lost, figures, VDD, choices)
+    # and so does the other state lost at the second point
+    lost = [unit for unit in units if unit.name != f"A_Y.s{1 - slower}.t2.l2"]
+    with pytest.raises(TableError, match=re.escape(
+            f"A_Y rise: point (2, 2) has side states [{slower}], not [0, 1]")):
+        reduce_arcs(xor, lost, figures, VDD, choices)
+
+
+def test_flop_runs_its_side_states_on_the_subset():
+    flop = model(FLOP)
+    first, rest = first_units(cell_units(flop))
+    # CLK and the pin units, and 16 side states at five points
+    assert len(first) == 25 + 5 + 16 * 5
+    assert len(rest) == 16 * 20
+
+
+def test_chosen_decks_one_a_group():
+    xor = logic("A^B")
+    first, rest = first_units(cell_units(xor))
+    choices = choose_states(xor, first, probe_figures(first, 1), VDD)
+    jobs = chosen_jobs(corner("tt"), "pomx_test_1", xor, rest, choices, 4, 2)
+    assert [job.name for job in jobs] == ["pomx_test_1.part3", "pomx_test_1.part4"]
+    assert [{unit.tags["arc"] for unit in job.units} for job in jobs] == [{"A_Y"}, {"B_Y"}]
 
 
 def test_point_without_units_fails():
@@ -411,11 +516,11 @@ def parts(jobs, name):
 
 
 @pytest.mark.parametrize("workers", [1, 2, 8, 64])
-def test_plan_keeps_every_unit_once(cells, workers):
+def test_plan_keeps_every_first_unit_once(cells, workers):
     models, netlists = cells
     jobs = plan(models, netlists, [corner("tt")], workers)
     for name, cell in models.items():
-        units = [unit.name for unit in cell_units(cell)]
+        units = [unit.name for unit in first_units(cell_units(cell))[0]]
         found = parts(jobs, name)
         assert 1 <= len(found) <= len(units)
         assert [unit.name for job in found for unit in job.units] == units

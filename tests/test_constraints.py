@@ -7,8 +7,9 @@ from pathlib import Path
 import pytest
 
 from poise.characterise import constraints
-from poise.characterise.constraints import (EXPANSIONS, RESOLUTION_NS, SEED_NS, ConstraintError,
-                                            arc_tables, parse_searches, passes, pulse_searches,
+from poise.characterise.constraints import (EXPANSIONS, NEIGHBOUR_PS, PREDICTED_PS,
+                                            RESOLUTION_NS, ConstraintError, arc_tables,
+                                            floor_ps, parse_searches, passes, pulse_searches,
                                             render_deck, replay, seed, sweep_offsets)
 from poise.characterise.grid import corner
 from poise.characterise.sweepread import (SweepError, boundary, clock_to_q, crossing, find_search,
@@ -124,12 +125,22 @@ def test_sweep_grid_lies_on_whole_steps():
 # Searches
 # ============================================================================
 
-@pytest.mark.parametrize("first, second", [(0.20, 0.26), (0.26, 0.20)])
+@pytest.mark.parametrize("first, second", [(200, 260), (260, 200)])
 def test_seed_spans_unequal_neighbours_in_either_order(first, second):
+    search = arc_tables(["SET_B", "RESET_B"])["setup_rise"][1]
+    search.neighbours, search.predict = [0, 2], ()
+    results = {0: first, 2: second}
+    assert seed(search, results) == (200 - NEIGHBOUR_PS, 260 + NEIGHBOUR_PS, NEIGHBOUR_PS)
+
+
+@pytest.mark.parametrize("above, beside", [(186, 109), (109, 186)])
+def test_seed_of_an_additive_prediction(above, beside):
+    # c1.r1 is fifth in the snake: above it c0.r1, beside it c1.r2, diagonal c0.r2
     search = arc_tables(["SET_B", "RESET_B"])["setup_rise"][4]
-    assert len(search.neighbours) == 2
-    results = {search.neighbours[0]: first, search.neighbours[1]: second}
-    assert seed(search, results) == pytest.approx((0.20 - SEED_NS, 0.26 + SEED_NS))
+    assert search.predict == (1, 3, 2)
+    results = {1: above, 3: beside, 2: 61}
+    guess = above + beside - 61
+    assert seed(search, results) == (guess - PREDICTED_PS, guess + PREDICTED_PS, PREDICTED_PS)
 
 
 def test_snake_order_gives_each_search_a_solved_neighbour():
@@ -137,6 +148,9 @@ def test_snake_order_gives_each_search_a_solved_neighbour():
         assert not table[0].neighbours
         for index, search in enumerate(table[1:], 1):
             assert search.neighbours and max(search.neighbours) < index
+        # four of the nine have a neighbour above, one beside and their diagonal
+        assert [bool(search.predict) for search in table] == \
+            [False, False, False, False, True, True, False, True, True]
 
 
 def figures_for(search, passed):
@@ -147,59 +161,89 @@ def figures_for(search, passed):
             "low_end": 0.01}
 
 
-def tries_for(search, boundary_ns, start):
-    """The tries that a deck following the search rules would print."""
-    low, high = start
-    width = SEED_NS if search.neighbours else (high - low) / 2
-    phase, offset, tries = 0, low, []
+def tries_for(search, boundary_ps, start):
+    """The tries that a deck following the search rules would print: offsets
+    in whole ps, passing at and above the boundary."""
+    low, high, width = start
+    phase, offset, known, tries = 0, low, False, []
     for _ in range(constraints.TRIES):
-        passed = offset >= boundary_ns
+        passed = offset >= boundary_ps
         tries.append((phase, offset, figures_for(search, passed), passed))
         if phase == 0:
             if passed:
-                low, width, offset = low - width, width * 2, low - width
+                high, known, low, width = low, True, low - width, width * 2
+                offset = low
+            elif known:
+                phase = 2
             else:
                 phase, offset = 1, high
         elif phase == 1:
             if passed:
-                phase, offset = 2, (low + high) / 2
+                phase = 2
             else:
-                high, width, offset = high + width, width * 2, high + width
+                low, high, width = high, high + width, width * 2
+                offset = high
         else:
             if passed:
                 high = offset
             else:
                 low = offset
-            offset = (low + high) / 2
-            if high - low <= RESOLUTION_NS:
+        if phase == 2:
+            if high - low <= 1:
                 break
+            offset = (low + high) // 2
     return tries
 
 
 def test_replay_of_a_good_search():
-    low, high = replay(SETUP, tries_for(SETUP, 0.2386, (0.15, 0.30)), VDD, 0.63, (0.15, 0.30))
-    assert low < 0.2386 <= high and high - low <= RESOLUTION_NS
+    low, high = replay(SETUP, tries_for(SETUP, 239, (150, 300, 75)), VDD, 0.63, (150, 300, 75))
+    assert (low, high) == (238, 239)
 
 
-def test_bracket_that_does_not_hold_fails():
-    # every try passes, so the low end keeps widening past its limit
-    tries = tries_for(SETUP, -100.0, (0.15, 0.30))[:EXPANSIONS + 2]
-    with pytest.raises(ConstraintError, match="does not hold"):
-        replay(SETUP, tries, VDD, 0.63, (0.15, 0.30))
+@pytest.mark.parametrize("boundary, bracket_tries", [(149, 2), (301, 3)],
+                         ids=["below", "above"])
+def test_boundary_one_step_outside_the_seed_widens_and_is_found(boundary, bracket_tries):
+    # the seed is 150 to 300 ps with a width of 8 ps, and the boundary lies
+    # 1 ps past one end: one expansion, and the least passing ps is found
+    start = (150, 300, 8)
+    tries = tries_for(SETUP, boundary, start)
+    assert sum(1 for phase, *_ in tries if phase < 2) == bracket_tries
+    assert replay(SETUP, tries, VDD, 0.63, start) == (boundary - 1, boundary)
+
+
+@pytest.mark.parametrize("boundary", [-10000, 10000], ids=["below", "above"])
+def test_bracket_that_does_not_hold_fails_with_the_arc(boundary):
+    start = (150, 300, 1)
+    tries = tries_for(SETUP, boundary, start)[:EXPANSIONS + 2]
+    with pytest.raises(ConstraintError, match=r"setup_rise\.c1\.r1: the bracket does not hold"):
+        replay(SETUP, tries, VDD, 0.63, start)
+
+
+def test_search_ends_on_the_grid_whatever_its_seed():
+    found = {replay(SETUP, tries_for(SETUP, 239, start), VDD, 0.63, start)
+             for start in ((150, 300, 75), (231, 247, 8), (100, 164, 32), (239, 240, 8))}
+    assert found == {(238, 239)}
 
 
 def test_decision_against_figures_fails():
-    tries = tries_for(SETUP, 0.2386, (0.15, 0.30))
+    tries = tries_for(SETUP, 239, (150, 300, 75))
     phase, offset, figures, decision = tries[3]
     tries[3] = (phase, offset, figures, not decision)
     with pytest.raises(ConstraintError, match="decision"):
-        replay(SETUP, tries, VDD, 0.63, (0.15, 0.30))
+        replay(SETUP, tries, VDD, 0.63, (150, 300, 75))
 
 
 def test_search_that_stops_early_fails():
-    tries = tries_for(SETUP, 0.2386, (0.15, 0.30))[:-2]
+    tries = tries_for(SETUP, 239, (150, 300, 75))[:-2]
     with pytest.raises(ConstraintError, match="wider than"):
-        replay(SETUP, tries, VDD, 0.63, (0.15, 0.30))
+        replay(SETUP, tries, VDD, 0.63, (150, 300, 75))
+
+
+def test_search_past_the_floor_fails():
+    start = (floor_ps(SETUP) + 4, floor_ps(SETUP) + 20, 8)
+    tries = tries_for(SETUP, -10000, start)[:1]
+    with pytest.raises(ConstraintError, match="shortest that its edges allow"):
+        replay(SETUP, tries, VDD, 0.63, start)
 
 
 def deck_output(searches, boundaries):
@@ -214,20 +258,24 @@ def deck_output(searches, boundaries):
             for name in constraints.MEASURE_ORDER[search.criterion]:
                 value = figures[name]
                 values.append(f"{value * 1e-9:.6g}" if name == "tcq" else f"{value:.6g}")
-            lines.append(f"poise try {search.name} {phase} {offset:.6g} {' '.join(values)} "
+            lines.append(f"poise try {search.name} {phase} {offset} {' '.join(values)} "
                          f"{int(passed)}")
-        low, high = replay(search, [(p, float(f"{o:.6g}"), f, d) for p, o, f, d in tries],
-                           VDD, 0.63, start)
+        low, high = replay(search, tries, VDD, 0.63, start)
         solved[index] = high
-        lines.append(f"poise result {search.name} {low:.6g} {high:.6g}")
+        lines.append(f"poise result {search.name} {low} {high} {len(tries)}")
     lines.append(f"poise end {len(searches)}")
     return "\n".join(lines) + "\n"
 
 
 def test_parse_of_a_seeded_table():
-    searches = arc_tables(["SET_B", "RESET_B"])["setup_rise"][:3]
-    values = parse_searches(deck_output(searches, [0.247, 0.190, 0.054]), searches, VDD)
-    assert values["setup_rise.c0.r1"] == pytest.approx(0.190, abs=RESOLUTION_NS)
+    searches = arc_tables(["SET_B", "RESET_B"])["setup_rise"][:5]
+    values, counts = parse_searches(deck_output(searches, [247, 190, 54, 109, 240]),
+                                    searches, VDD)
+    assert values["setup_rise.c0.r1"] == pytest.approx(0.190, abs=1e-9)
+    assert values["setup_rise.c1.r1"] == pytest.approx(0.240, abs=1e-9)
+    # the first from its 1000 ps bracket, the predicted one from 16 ps
+    assert counts["setup_rise.c0.r0"] == 2 + 10
+    assert counts["setup_rise.c1.r1"] == 2 + 4
 
 
 @pytest.mark.parametrize("change, message", [
@@ -238,6 +286,8 @@ def test_parse_of_a_seeded_table():
                                "poise reference setup_rise.c0.r1 -1"), "never switched"),
     (lambda text: text.replace("poise try setup_rise.c0.r0 0", "poise try setup_rise.c0.r0 x"),
      "not a number"),
+    (lambda text: text.replace("poise try setup_rise.c0.r0 0 -250",
+                               "poise try setup_rise.c0.r0 0 -250.5"), "off the ps grid"),
     (lambda text: "Error: no such vector lo\n" + text, "no such vector"),
     (lambda text: text.replace("poise end 3", "poise floor setup_rise.c0.r2\npoise end 3"),
      "shortest that its edges allow"),
@@ -245,25 +295,36 @@ def test_parse_of_a_seeded_table():
 def test_garbled_deck_output_fails(change, message):
     searches = arc_tables(["SET_B", "RESET_B"])["setup_rise"][:3]
     with pytest.raises(ConstraintError, match=message):
-        parse_searches(change(deck_output(searches, [0.247, 0.190, 0.054])), searches, VDD)
+        parse_searches(change(deck_output(searches, [247, 190, 54])), searches, VDD)
 
 
 def test_result_that_differs_from_the_replay_fails():
     searches = arc_tables(["SET_B", "RESET_B"])["setup_rise"][:1]
-    text = deck_output(searches, [0.247])
+    text = deck_output(searches, [247])
     words = next(line for line in text.splitlines() if line.startswith("poise result")).split()
-    text = text.replace(" ".join(words), " ".join(words[:4] + [f"{float(words[4]) + 0.01:.6g}"]))
+    text = text.replace(" ".join(words), " ".join(words[:4] + [str(int(words[4]) + 10),
+                                                                words[5]]))
     with pytest.raises(ConstraintError, match="differs from the replay"):
         parse_searches(text, searches, VDD)
 
 
-def test_deck_seeds_from_both_neighbours():
+def test_count_of_tries_that_differs_from_the_printed_fails():
+    searches = arc_tables(["SET_B", "RESET_B"])["setup_rise"][:1]
+    text = deck_output(searches, [247])
+    words = next(line for line in text.splitlines() if line.startswith("poise result")).split()
+    text = text.replace(" ".join(words), " ".join(words[:5] + [str(int(words[5]) + 1)]))
+    with pytest.raises(ConstraintError, match="counts 13 tries, and printed 12"):
+        parse_searches(text, searches, VDD)
+
+
+def test_deck_seeds_from_neighbours_and_predictions():
     searches = arc_tables(["SET_B", "RESET_B"])["hold_fall"]
     text = render_deck(searches, corner("tt"), "flop.spice", ["clk"], "models.spice", "hold_fall")
-    # c1.r1 is fifth in the snake, after c0.r1 above it and c1.r2 beside it
-    assert searches[4].neighbours == [1, 3]
-    assert "let lo = results[1] - 0.05" in text
-    assert "if results[3] - 0.05 lt lo" in text
+    # c1.r2 is fourth in the snake, with c0.r2 above it alone
+    assert searches[3].neighbours == [2] and not searches[3].predict
+    assert f"let lo = results[2] - {NEIGHBOUR_PS}" in text
+    # c1.r1 is fifth: c0.r1 above, c1.r2 beside and c0.r2 on their diagonal
+    assert "let guess = results[1] + results[3] - results[2]" in text
     assert text.count("while tries lt 40") == 9
 
 

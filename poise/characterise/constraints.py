@@ -15,12 +15,20 @@ from poise.characterise.grid import CONSTRAINT_NS, SIDE_TRANSITION_NS, ramp_ns
 PUSHOUT = 0.10
 RAIL_SHARE = 0.10
 
-# Each search after the first of a table starts from a bracket SEED_NS wide
-# on each side of its solved neighbours, and widens a side that does not hold
-# by doubling, at most EXPANSIONS times. Bisection stops at RESOLUTION_NS.
-SEED_NS = 0.05
-EXPANSIONS = 6
-RESOLUTION_NS = 0.001
+# Offsets are whole ps, so a search ends on the least passing offset of the
+# 1 ps grid whatever bracket it starts from. A search whose solved
+# neighbours give an additive prediction (the neighbour above, the one
+# beside, less the one on their diagonal) starts PREDICTED_PS either side of
+# it, one with neighbours alone NEIGHBOUR_PS beyond their range, and the
+# first of a table from its family's first bracket. A side that does not
+# hold is moved out by the width, which doubles, at most EXPANSIONS times,
+# and the failed or passed try becomes the other side of the bracket.
+# Bisection stops at RESOLUTION_PS; TRIES bounds the tries of one search.
+RESOLUTION_PS = 1
+RESOLUTION_NS = RESOLUTION_PS / 1000
+PREDICTED_PS = 8
+NEIGHBOUR_PS = 32
+EXPANSIONS = 8
 TRIES = 40
 
 # transient step cap; clock-to-Q moved by 1.3 ps from a 20 ps to a 10 ps cap
@@ -37,10 +45,10 @@ KEEP_NS = 1.0
 REMOVAL_HIGH_NS = 3.0
 PULSE_START_NS = 0.5
 
-# the searched value is the constraint, as Liberty defines it
+# the searched value is the constraint, as Liberty defines it, in ps
 FIRST_BRACKET = {
-    "setup": (-1.0, 2.0), "hold": (-1.0, 2.0), "recovery": (-1.0, 2.0),
-    "removal": (-1.0, 2.0), "pulse": (None, 2.0),
+    "setup": (-250, 750), "hold": (-250, 750), "recovery": (-250, 750),
+    "removal": (-250, 750), "pulse": (None, 1000),
 }
 REFERENCE_NS = 2.0
 
@@ -79,6 +87,7 @@ class Search:
     measures: dict         # name -> ngspice meas arguments with Time placeholders
     expect: dict           # Q and Q_N after a pass
     neighbours: list = field(default_factory=list)
+    predict: tuple = ()    # (above, beside, diagonal) indices of an additive prediction
     reference: bool = False
 
 
@@ -221,7 +230,9 @@ SNAKE = [(0, 0), (0, 1), (0, 2), (1, 2), (1, 1), (1, 0), (2, 0), (2, 1), (2, 2)]
 
 
 def table_searches(arc, make):
-    """The nine searches of one table in an order where each follows a neighbour."""
+    """The nine searches of one table in an order where each follows a neighbour,
+    with an additive prediction wherever a neighbour above or below, one
+    beside and the point on their diagonal are solved."""
     searches = []
     solved = {}
     for number, (row, column) in enumerate(SNAKE):
@@ -229,6 +240,11 @@ def table_searches(arc, make):
         search.neighbours = [solved[key] for key in
                              ((row - 1, column), (row + 1, column), (row, column - 1),
                               (row, column + 1)) if key in solved]
+        for other_row in (row - 1, row + 1):
+            for other_column in (column - 1, column + 1):
+                keys = ((other_row, column), (row, other_column), (other_row, other_column))
+                if not search.predict and all(key in solved for key in keys):
+                    search.predict = tuple(solved[key] for key in keys)
         solved[row, column] = number
         searches.append(search)
     return searches
@@ -300,72 +316,91 @@ def at_rails(vdd, value, level):
     return value > (1 - RAIL_SHARE) * vdd if level else value < RAIL_SHARE * vdd
 
 
-def floor(search):
-    """The least offset whose edges stay in order: a pulse is at least its whole ramp."""
+def floor_ps(search):
+    """The least offset whose edges stay in order, in whole ps: a pulse is at
+    least its whole ramp."""
     if search.family == "pulse":
-        return 2 * half(search.constrained_ns) + 0.005
-    return -LEAD_ROOM_NS + 0.5
+        return math.ceil((2 * half(search.constrained_ns) + 0.005) * 1000 - 1e-6)
+    return math.ceil((-LEAD_ROOM_NS + 0.5) * 1000 - 1e-6)
+
+
+def floor(search):
+    return floor_ps(search) / 1000
 
 
 def seed(search, results):
-    """The first bracket of a search, from its solved neighbours or the arc's default."""
-    if not search.neighbours:
-        low, high = FIRST_BRACKET[search.family]
-        return (floor(search) if low is None else low), high
-    values = [results[index] for index in search.neighbours]
-    return min(values) - SEED_NS, max(values) + SEED_NS
+    """The first bracket and width of a search in whole ps, from its solved
+    neighbours (results in ps by search index) or its family's first bracket."""
+    if search.predict:
+        above, beside, diagonal = (results[index] for index in search.predict)
+        guess = above + beside - diagonal
+        return guess - PREDICTED_PS, guess + PREDICTED_PS, PREDICTED_PS
+    if search.neighbours:
+        values = [results[index] for index in search.neighbours]
+        return min(values) - NEIGHBOUR_PS, max(values) + NEIGHBOUR_PS, NEIGHBOUR_PS
+    low, high = FIRST_BRACKET[search.family]
+    low = floor_ps(search) if low is None else low
+    return low, high, (high - low) // 2
 
 
 def replay(search, tries, vdd, reference, start):
-    """The search's result from its printed tries, checked step by step.
+    """The search's bracket in ps from its printed tries, checked step by step.
 
-    tries lists (phase, offset, figures, decision) in order. The replay makes
-    every decision again from the figures and follows the same bracket, so a
-    deck that moved its bracket wrongly or mis-read a level fails here.
+    tries lists (phase, offset in ps, figures, decision) in order, and start
+    is the seed's (low, high, width). The replay makes every decision again
+    from the figures and follows the same bracket, so a deck that moved its
+    bracket wrongly or mis-read a level fails here.
     """
-    low, high = start
-    width = SEED_NS if search.neighbours else (high - low) / 2
-    phase, expansions, offset = 0, 0, low
+    low, high, width = start
+    phase, expansions, offset, known = 0, 0, low, False
     for number, (printed_phase, printed_offset, figures, decision) in enumerate(tries):
-        if printed_phase != phase or not math.isclose(printed_offset, offset, rel_tol=1e-5,
-                                                     abs_tol=1e-7):
-            raise ConstraintError(f"{search.name}: try {number} at {printed_offset:g} ns in "
-                                  f"phase {printed_phase}, not {offset:g} ns in phase {phase}")
+        if printed_phase != phase or printed_offset != offset:
+            raise ConstraintError(f"{search.name}: try {number} at {printed_offset:g} ps in "
+                                  f"phase {printed_phase}, not {offset:g} ps in phase {phase}")
         passed = passes(search, vdd, figures, reference)
         if passed != decision:
-            raise ConstraintError(f"{search.name}: the deck's decision at {offset:g} ns "
+            raise ConstraintError(f"{search.name}: the deck's decision at {offset:g} ps "
                                   f"differs from its figures")
         if phase == 0:
             if passed:
+                if low - width < floor_ps(search):
+                    raise ConstraintError(f"{search.name}: passes at {low:g} ps, and the "
+                                          f"next step would pass the shortest that its edges "
+                                          f"allow")
                 expansions += 1
+                high, known = low, True
                 low -= width
                 width *= 2
                 offset = low
+            elif known:
+                phase = 2
             else:
                 phase, offset = 1, high
         elif phase == 1:
-            if not passed:
+            if passed:
+                phase = 2
+            else:
                 expansions += 1
+                low = high
                 high += width
                 width *= 2
                 offset = high
-            else:
-                phase, offset = 2, (low + high) / 2
         else:
             if passed:
                 high = offset
             else:
                 low = offset
-            offset = (low + high) / 2
         if expansions > EXPANSIONS:
             raise ConstraintError(f"{search.name}: the bracket does not hold after "
                                   f"{EXPANSIONS} expansions")
-        if phase == 2 and high - low <= RESOLUTION_NS + 1e-9:
-            if number != len(tries) - 1:
-                raise ConstraintError(f"{search.name}: tries run on past the resolution")
-            return low, high
-    raise ConstraintError(f"{search.name}: the search stopped at {low:g} to {high:g} ns, "
-                          f"wider than {RESOLUTION_NS * 1000:g} ps")
+        if phase == 2:
+            if high - low <= RESOLUTION_PS:
+                if number != len(tries) - 1:
+                    raise ConstraintError(f"{search.name}: tries run on past the resolution")
+                return low, high
+            offset = (low + high) // 2
+    raise ConstraintError(f"{search.name}: the search stopped at {low:g} to {high:g} ps, "
+                          f"wider than {RESOLUTION_PS:g} ps")
 
 
 # ============================================================================
@@ -436,20 +471,27 @@ def decision_line(search, vdd):
 
 
 def search_lines(index, search, vdd):
-    """The control lines of one search: its reference, bracket and bisection."""
+    """The control lines of one search: its reference, bracket and bisection,
+    with offsets in whole ps in the vector off_ps and in ns in off."""
     lines = [f"* {search.name}"]
-    low, high = seed(search, {}) if not search.neighbours else (None, None)
-    if search.neighbours:
+    if search.predict:
+        above, beside, diagonal = search.predict
+        lines += [f"let guess = results[{above}] + results[{beside}] - results[{diagonal}]",
+                  f"let lo = guess - {PREDICTED_PS}", f"let hi = guess + {PREDICTED_PS}",
+                  f"let width = {PREDICTED_PS}"]
+    elif search.neighbours:
         first, *others = search.neighbours
-        lines += [f"let lo = results[{first}] - {SEED_NS:g}", f"let hi = results[{first}] + {SEED_NS:g}"]
+        lines += [f"let lo = results[{first}] - {NEIGHBOUR_PS}",
+                  f"let hi = results[{first}] + {NEIGHBOUR_PS}"]
         for other in others:
-            lines += [f"if results[{other}] - {SEED_NS:g} lt lo",
-                      f"  let lo = results[{other}] - {SEED_NS:g}", "end",
-                      f"if results[{other}] + {SEED_NS:g} gt hi",
-                      f"  let hi = results[{other}] + {SEED_NS:g}", "end"]
-        lines.append(f"let width = {SEED_NS:g}")
+            lines += [f"if results[{other}] - {NEIGHBOUR_PS} lt lo",
+                      f"  let lo = results[{other}] - {NEIGHBOUR_PS}", "end",
+                      f"if results[{other}] + {NEIGHBOUR_PS} gt hi",
+                      f"  let hi = results[{other}] + {NEIGHBOUR_PS}", "end"]
+        lines.append(f"let width = {NEIGHBOUR_PS}")
     else:
-        lines += [f"let lo = {low:g}", f"let hi = {high:g}", f"let width = {(high - low) / 2:g}"]
+        low, high, width = seed(search, {})
+        lines += [f"let lo = {low}", f"let hi = {high}", f"let width = {width}"]
     measured = " ".join(f"$&{name}" for name in MEASURE_ORDER[search.criterion])
     step = f"{STEP_NS * 1e3:g}p"
 
@@ -462,59 +504,66 @@ def search_lines(index, search, vdd):
         lines += ["let reference = tcq", f'echo "poise reference {search.name} $&reference"',
                   "destroy all"]
 
-    lines += ["let phase = 0", "let expansions = 0", "let tries = 0", "let off = lo",
-              f"while tries lt {TRIES}", "let tries = tries + 1"]
+    lines += ["let phase = 0", "let expansions = 0", "let tries = 0", "let known = 0",
+              "let off_ps = lo", f"while tries lt {TRIES}", "let tries = tries + 1",
+              "let off = off_ps / 1000"]
     lines += source_lines(search, vdd)
     lines += [f"let t_stop = {seconds(search.stop)}", f"tran {step} $&t_stop"]
     lines += measure_lines(search, vdd)
     lines += [decision_line(search, vdd),
-              f'echo "poise try {search.name} $&phase $&off {measured} $&decision"',
+              f'echo "poise try {search.name} $&phase $&off_ps {measured} $&decision"',
               "destroy all",
               "if phase eq 0",
               "  if decision",
-              f"    if lo - width lt {floor(search):.6g}",
+              f"    if lo - width lt {floor_ps(search)}",
               f'      echo "poise floor {search.name}"',
               "      break",
               "    end",
               "    let expansions = expansions + 1",
+              "    let hi = lo",
+              "    let known = 1",
               "    let lo = lo - width",
               "    let width = width * 2",
-              "    let off = lo",
+              "    let off_ps = lo",
               "  else",
-              "    let phase = 1",
-              "    let off = hi",
+              "    if known",
+              "      let phase = 2",
+              "    else",
+              "      let phase = 1",
+              "      let off_ps = hi",
+              "    end",
               "  end",
               "else",
               "  if phase eq 1",
               "    if decision",
               "      let phase = 2",
-              "      let off = (lo + hi) / 2",
               "    else",
               "      let expansions = expansions + 1",
+              "      let lo = hi",
               "      let hi = hi + width",
               "      let width = width * 2",
-              "      let off = hi",
+              "      let off_ps = hi",
               "    end",
               "  else",
               "    if decision",
-              "      let hi = off",
+              "      let hi = off_ps",
               "    else",
-              "      let lo = off",
+              "      let lo = off_ps",
               "    end",
-              "    let off = (lo + hi) / 2",
               "  end",
               "end",
               f"if expansions gt {EXPANSIONS}",
               "  break",
               "end",
               "if phase eq 2",
-              f"  if hi - lo le {RESOLUTION_NS + 1e-9:g}",
+              f"  if hi - lo le {RESOLUTION_PS}",
               "    break",
               "  end",
+              "  let off_ps = floor((lo + hi) / 2)",
               "end",
               "end",
               f"let results[{index}] = hi",
-              f'echo "poise result {search.name} $&lo $&hi"']
+              f'echo "poise result {search.name} $&lo $&hi $&tries"']
     return lines
 
 
@@ -531,8 +580,9 @@ def render_deck(searches, corner, netlist, ports, models, title):
     lines += ["Cload_q q 0 1f", "Cload_q_n q_n 0 1f", "", ".control", "set num_threads=1"]
     # Vectors made here, in the const plot, outlive each run's destroy.
     lines.append(f"let results = vector({len(searches)})")
-    for name in ("lo", "hi", "width", "off", "phase", "expansions", "tries", "decision",
-                 "reference", "t_trig", "t_at", "t_from", "t_to", "t_stop"):
+    for name in ("lo", "hi", "width", "guess", "off", "off_ps", "phase", "expansions", "tries",
+                 "known", "decision", "reference", "t_trig", "t_at", "t_from", "t_to",
+                 "t_stop"):
         lines.append(f"let {name} = 0")
     for name in ("tcq", "q_end", "qn_end", "high_min", "low_max", "high_end", "low_end"):
         lines.append(f"let {name} = -1")
@@ -554,7 +604,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def parse_searches(text, searches, vdd, source="ngspice"):
-    """Each search's result in ns, replayed from its printed tries."""
+    """Each search's result in ns and its count of tries, replayed from its
+    printed tries."""
     by_name = {search.name: search for search in searches}
     references, tries, results, floors, ended = {}, {}, {}, set(), None
     for number, line in enumerate(text.splitlines(), 1):
@@ -585,11 +636,13 @@ def parse_searches(text, searches, vdd, source="ngspice"):
             references[search.name] = numbers[0] * 1e9 if numbers[0] > 0 else None
         elif kind == "try" and len(numbers) == 3 + len(MEASURE_ORDER[search.criterion]):
             phase, offset, *figures, decision = numbers
+            if not offset.is_integer():
+                raise ConstraintError(f"{where}: {line!r} tries an offset off the ps grid")
             named = dict(zip(MEASURE_ORDER[search.criterion], figures))
             if "tcq" in named:
                 named["tcq"] = named["tcq"] * 1e9 if named["tcq"] > 0 else None
             tries.setdefault(search.name, []).append((int(phase), offset, named, bool(decision)))
-        elif kind == "result" and len(numbers) == 2:
+        elif kind == "result" and len(numbers) == 3:
             if search.name in results:
                 raise ConstraintError(f"{where}: a second result of {search.name}")
             results[search.name] = tuple(numbers)
@@ -599,7 +652,7 @@ def parse_searches(text, searches, vdd, source="ngspice"):
         raise ConstraintError(f"{source}: the deck did not reach its end")
 
     solved = {}
-    values = {}
+    values, counts = {}, {}
     for index, search in enumerate(searches):
         if search.name in floors:
             raise ConstraintError(f"{search.name}: passes at {floor(search):g} ns, the shortest "
@@ -608,18 +661,21 @@ def parse_searches(text, searches, vdd, source="ngspice"):
         if search.reference and reference is None:
             raise ConstraintError(f"{search.name}: Q never switched in the reference run")
         start = seed(search, solved)
-        low, high = replay(search, tries.get(search.name, []), vdd, reference, start)
+        found = tries.get(search.name, [])
+        low, high = replay(search, found, vdd, reference, start)
         if search.name not in results:
             raise ConstraintError(f"{source}: no result of {search.name}")
         printed = results[search.name]
-        # six printed digits of a value near 1 ns leave 5e-6 ns of rounding
-        if not (math.isclose(printed[0], low, rel_tol=1e-5, abs_tol=1e-5) and
-                math.isclose(printed[1], high, rel_tol=1e-5, abs_tol=1e-5)):
-            raise ConstraintError(f"{search.name}: the deck's result {printed[1]:g} ns differs "
-                                  f"from the replay's {high:g} ns")
+        if printed[:2] != (low, high):
+            raise ConstraintError(f"{search.name}: the deck's result {printed[1]:g} ps differs "
+                                  f"from the replay's {high:g} ps")
+        if printed[2] != len(found):
+            raise ConstraintError(f"{search.name}: the deck counts {printed[2]:g} tries, and "
+                                  f"printed {len(found)}")
         solved[index] = high
-        values[search.name] = high
-    return values
+        values[search.name] = high / 1000
+        counts[search.name] = len(found)
+    return values, counts
 
 
 # ============================================================================

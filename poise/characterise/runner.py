@@ -7,7 +7,7 @@ import os
 import shutil
 import subprocess
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -16,8 +16,9 @@ from poise.characterise import deck as decks
 from poise.characterise.arcs import ArcError, cell_model
 from poise.characterise.grid import CONSTRAINT_NS, TRANSITIONS_NS, loads_ff
 from poise.characterise.measure import parse_output
-from poise.characterise.tables import reduce_arcs, reduce_leakage, reduce_pins
-from poise.characterise.units import cell_units
+from poise.characterise.tables import (
+    chosen_states, choose_states, reduce_arcs, reduce_leakage, reduce_pins)
+from poise.characterise.units import cell_units, chosen_units, first_units
 
 # Planning costs in seconds on one core: loading the models once, and one
 # ns of transient on a flop of 40 devices, as measured on this project's
@@ -27,7 +28,7 @@ SECONDS_PER_NS = 0.035
 FLOP_DEVICES = 40
 
 # tries of a constraint search, seeded or not, as seen on pomx_dfbbp_1
-TRIES_PER_SEARCH = 12
+TRIES_PER_SEARCH = 9
 
 # Decks are planned for this many workers whatever the pool's size. A unit's
 # figures can move by a few percent with the units beside it in a deck (an
@@ -50,6 +51,7 @@ class Job:
     expected: dict = field(default_factory=dict)
     seconds: float = 0.0
     figures: dict = field(default_factory=dict)
+    tries: dict = field(default_factory=dict)       # tries of each constraint search
 
     @property
     def cost(self):
@@ -104,11 +106,15 @@ def split(job):
 
 def plan(models, netlists, corners, workers):
     """As few decks as keep the pool busy: a cell's deck is split while that
-    shortens the estimated run."""
+    shortens the estimated run.
+
+    The decks hold the first units of each cell (units.first_units); the
+    rest wait for the side states that choose_states picks from them.
+    """
     jobs, order = [], {}
     for corner in corners:
         for name, model in models.items():
-            units = cell_units(model)
+            units, _ = first_units(cell_units(model))
             order[name] = {unit.name: index for index, unit in enumerate(units)}
             if units:
                 jobs.append(Job(corner, name, "transient", [name], units,
@@ -158,6 +164,21 @@ def plan(models, netlists, corners, workers):
     return jobs
 
 
+def chosen_jobs(corner, name, model, rest, choices, devices, first_parts):
+    """Decks of the rest of a cell's units in the chosen side states, one a
+    group, numbered after the cell's first parts."""
+    chosen = chosen_states(choices)
+    units = chosen_units(rest, chosen)
+    jobs = []
+    for group in sorted(chosen):
+        grouped = [unit for unit in units if unit.tags["arc"] == group]
+        if grouped:
+            number = first_parts + len(jobs) + 1
+            jobs.append(Job(corner, f"{name}.part{number}", "transient", [name], grouped,
+                            devices=devices))
+    return jobs
+
+
 def render(job, models, netlists, folder):
     corner = job.corner
     deck_name = "deck.sp"
@@ -203,8 +224,8 @@ def run_deck(job, folder):
     if result.returncode != 0:
         raise ArcError(f"{folder / 'deck.log'}: ngspice exited with {result.returncode}")
     if job.kind == "constraint":
-        job.figures = constraints.parse_searches(text, job.searches, job.corner.vdd,
-                                                 source=str(folder / "deck.log"))
+        job.figures, job.tries = constraints.parse_searches(text, job.searches, job.corner.vdd,
+                                                            source=str(folder / "deck.log"))
     else:
         job.figures = parse_output(text, job.expected, source=str(folder / "deck.log"))
     return job
@@ -269,24 +290,64 @@ def characterise(names, params, netlist_dir, corners, workers, out):
     models = {name: model for name, model in models.items() if name in netlists}
 
     jobs = plan(models, netlists, corners, PLAN_WORKERS)
+    rest = {name: first_units(cell_units(model))[1] for name, model in models.items()}
     runs = Path(out) / "char" / "runs"
     folders = {}
-    for job in jobs:
+
+    def prepare(job):
         folders[id(job)] = runs / job.corner.name / job.name
         render(job, models, netlists, folders[id(job)])
 
-    print(f"characterise: {len(jobs)} decks on {workers} workers")
+    for job in jobs:
+        prepare(job)
+
+    # A cell whose rest waits on its side states: the first parts still to run
+    waiting = {}
+    for job in jobs:
+        if job.kind == "transient" and rest[job.cells[0]]:
+            waiting.setdefault((job.corner.name, job.cells[0]), []).append(job)
+    first = {key: list(parts) for key, parts in waiting.items()}
+    choices = {}
+
+    print(f"characterise: {len(jobs)} decks on {workers} workers, and the chosen side "
+          f"states of {len(waiting)} cells and corners after their first decks")
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        # the longest decks first, so that the last ones to start are short
-        ordered = sorted(jobs, key=lambda job: -job.cost)
-        futures = {pool.submit(run_deck, job, folders[id(job)]): job for job in ordered}
-        for done, future in enumerate(as_completed(futures), 1):
-            job = future.result()
-            runs = len(job.units) or len(job.states) or len(job.searches)
-            print(f"characterise: {done} of {len(jobs)} decks done "
-                  f"({job.corner.name} {job.name}, {runs} "
-                  f"{'searches' if job.searches else 'runs'}, {job.seconds:.0f} s)", flush=True)
+        # The first decks of cells with side states go first, so their rest
+        # can start while the long constraint decks run; then the longest.
+        def priority(job):
+            return (job.kind != "transient" or job.cells[0] not in rest
+                    or not rest[job.cells[0]], -job.cost)
+        running = {pool.submit(run_deck, job, folders[id(job)]): job
+                   for job in sorted(jobs, key=priority)}
+        done = 0
+        while running:
+            finished, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in sorted(finished, key=lambda future: running[future].name):
+                job = future.result()
+                del running[future]
+                done += 1
+                count = len(job.units) or len(job.states) or len(job.searches)
+                print(f"characterise: {done} of {len(jobs)} decks done "
+                      f"({job.corner.name} {job.name}, {count} "
+                      f"{'searches' if job.searches else 'runs'}, {job.seconds:.0f} s)",
+                      flush=True)
+                key = (job.corner.name, job.cells[0]) if job.cells else None
+                if key in waiting and job in waiting[key]:
+                    waiting[key].remove(job)
+                    if not waiting[key]:
+                        name = job.cells[0]
+                        parts = first[key]
+                        units = [unit for part in parts for unit in part.units]
+                        figures = {k: v for part in parts for k, v in part.figures.items()}
+                        choices[key] = choose_states(models[name], units, figures,
+                                                     job.corner.vdd)
+                        added = chosen_jobs(job.corner, name, models[name], rest[name],
+                                            choices[key], netlists[name][2], len(parts))
+                        for extra in added:
+                            prepare(extra)
+                            jobs.append(extra)
+                            running[pool.submit(run_deck, extra, folders[id(extra)])] = extra
     elapsed = time.monotonic() - start
 
     written = []
@@ -306,13 +367,16 @@ def characterise(names, params, netlist_dir, corners, workers, out):
                 "drive": model.drive,
                 "index": {"transition_ns": list(TRANSITIONS_NS),
                           "load_pf": [load * 1e-3 for load in loads_ff(model.drive)]},
-                "arcs": reduce_arcs(model, units, figures, corner.vdd),
+                "arcs": reduce_arcs(model, units, figures, corner.vdd,
+                                    choices.get((corner.name, name))),
                 "pins": reduce_pins(model, units, figures, corner.vdd),
                 "leakage": reduce_leakage(model, model.leakage, leakage.figures, corner.vdd),
                 "runs": len(units),
                 "decks": len(parts),
                 "seconds": round(sum(job.seconds for job in parts), 1),
             }
+            if (corner.name, name) in choices:
+                result["sides"] = choices[corner.name, name]
             searched = [job for job in jobs if job.corner is corner and job.kind == "constraint"
                         and job.cells == [name]]
             if searched:
@@ -321,6 +385,10 @@ def characterise(names, params, netlist_dir, corners, workers, out):
                 result["pulses"] = pulse_widths(found, model)
                 result["searches"] = len(found)
                 result["search_seconds"] = round(sum(job.seconds for job in searched), 1)
+                result["tries"] = {key: value for job in searched
+                                   for key, value in job.tries.items()}
+                result["references"] = sum(1 for job in searched for search in job.searches
+                                            if search.reference)
             path = Path(out) / "char" / f"{name}.{corner.name}.json"
             path.write_text(json.dumps(result, indent=1) + "\n")
             written.append(path)

@@ -4,7 +4,7 @@
 
 from poise.characterise.grid import (
     TRANSITIONS_NS, LOADS_FF, loads_ff, middle)
-from poise.characterise.units import SETTLED
+from poise.characterise.units import SECOND_POINT, SETTLED, SUBSET_POINTS, side_groups
 from poise.rules import RuleError
 
 # Pin capacitance is taken at the middle transition and load of the grid.
@@ -121,8 +121,14 @@ def grid_tables(entries, drive):
     return tables
 
 
-def reduce_arcs(model, units, figures, vdd):
-    """Per arc and output edge, the slowest side state at each grid point."""
+def reduce_arcs(model, units, figures, vdd, choices=None):
+    """Per arc and output edge, the slowest side state at each grid point.
+
+    Without choices every side state must run at every point. With the
+    choices of choose_states, every state of a chosen arc must run at the
+    subset and second points, and elsewhere the states chosen for its group.
+    """
+    expected = expected_states(model, units, choices) if choices is not None else {}
     candidates = {}
     for unit in units:
         tags = unit.tags
@@ -150,14 +156,143 @@ def reduce_arcs(model, units, figures, vdd):
                         raise TableError(f"{model.name} {arc.key} {edge}: point ({slew}, {load}) "
                                          f"was not simulated")
                     found = sorted(candidate["state"] for candidate in candidates[key])
-                    if found != sorted(states):
+                    wanted = sorted(expected.get((arc.related, arc.output, edge, slew, load),
+                                                 states))
+                    if found != wanted:
                         raise TableError(f"{model.name} {arc.key} {edge}: point ({slew}, {load}) "
-                                         f"has side states {found}, not {sorted(states)}")
+                                         f"has side states {found}, not {wanted}")
                     entries.append((slew, load, slowest(candidates[key])))
             tables[edge] = grid_tables(entries, model.drive)
         arcs.append({"related": arc.related, "output": arc.output,
                      "timing_type": arc.timing_type, "sense": arc.sense, "tables": tables})
     return arcs
+
+
+# ============================================================================
+# Side states
+# ============================================================================
+
+# Sums of delay over the subset points that lie within this of the greatest
+# are equal, and the lowest state index among them is chosen.
+TIE_NS = 1e-4
+
+
+def side_text(side):
+    """A side state as a Liberty-like condition, with the stored bit named."""
+    words = []
+    for pin, level in side.items():
+        if pin == "stored":
+            if level is not None:
+                words.append(f"bit={level}")
+        else:
+            words.append(pin if level else f"!{pin}")
+    return "&".join(words) if words else "(none)"
+
+
+def arc_units(model, units, arc, edge):
+    """Units of a group with several side states that make this arc's edge,
+    by the levels that the cell's function gives them."""
+    groups = side_groups(units)
+    found = []
+    for unit in units:
+        if unit.tags["arc"] not in groups:
+            continue
+        for tag, moves, related in unit_edges(model, unit):
+            if related != arc.related:
+                continue
+            for output, before, after in moves:
+                if output == arc.output and before != after and \
+                        ("rise" if after else "fall") == edge:
+                    found.append((unit, tag, moves))
+    return found
+
+
+def choose_states(model, units, figures, vdd):
+    """The slowest side state of every arc that runs in several.
+
+    The slowest is the state of the greatest sum of delays over the subset
+    points; a sum within TIE_NS of the greatest ties, and the lowest state
+    index among the tied is chosen. Every state is also read at the second
+    point. A state whose edge is missing or wrong at a point fails with the
+    arc's and the state's names.
+    """
+    choices = []
+    for arc in model.arcs:
+        for edge in arc.edges:
+            found = arc_units(model, units, arc, edge)
+            if not found:
+                continue
+            name = f"{model.name} {arc.related} to {arc.output} {edge}"
+            delays, sides, groups = {}, {}, set()
+            for unit, tag, moves in found:
+                state = unit.tags["state"]
+                point = (unit.tags["slew"], unit.tags["load"])
+                sides[state] = side_text(unit.tags.get("side", {}))
+                groups.add(unit.tags["arc"])
+                if unit.name not in figures:
+                    continue
+                try:
+                    result = edge_results(unit, figures[unit.name], tag, moves, vdd)
+                except (TableError, KeyError) as error:
+                    raise TableError(f"{name}, side state {sides[state]}: no reading at table "
+                                     f"point {point}: {error}") from None
+                if arc.output not in result:
+                    raise TableError(f"{name}, side state {sides[state]}: no {edge} of "
+                                     f"{arc.output} at table point {point}")
+                delays[state, point] = result[arc.output]["delay"]
+            states = sorted(sides)
+            for state in states:
+                for point in SUBSET_POINTS + (SECOND_POINT,):
+                    if (state, point) not in delays:
+                        raise TableError(f"{name}, side state {sides[state]}: not run at table "
+                                         f"point {point}")
+            sums = {state: sum(delays[state, point] for point in SUBSET_POINTS)
+                    for state in states}
+            greatest = max(sums.values())
+            tied = [state for state in states if greatest - sums[state] <= TIE_NS]
+            chosen = tied[0]
+            second = {state: delays[state, SECOND_POINT] for state in states}
+            slowest_second = max(states, key=lambda state: (second[state], -state))
+            choices.append({
+                "related": arc.related, "output": arc.output, "edge": edge,
+                "group": groups.pop(), "chosen": chosen, "side": sides[chosen],
+                "tied": tied,
+                "rule": (f"the lowest state index of {len(tied)} tied" if len(tied) > 1
+                         else "the greatest sum"),
+                "states": [{"state": state, "side": sides[state],
+                            "subset_ns": [round(delays[state, point], 6)
+                                          for point in SUBSET_POINTS],
+                            "sum_ns": round(sums[state], 6),
+                            "second_ns": round(second[state], 6)} for state in states],
+                "second": {"point": list(SECOND_POINT), "chosen_ns": round(second[chosen], 6),
+                           "slowest": slowest_second,
+                           "slowest_ns": round(second[slowest_second], 6),
+                           "spread_ns": round(max(second.values()) - min(second.values()), 6)},
+            })
+    return choices
+
+
+def chosen_states(choices):
+    """The states chosen for each group, over all its arcs."""
+    chosen = {}
+    for choice in choices:
+        chosen.setdefault(choice["group"], set()).add(choice["chosen"])
+    return {group: sorted(states) for group, states in chosen.items()}
+
+
+def expected_states(model, units, choices):
+    """The side states that each table point of a chosen arc must hold."""
+    chosen = chosen_states(choices)
+    expected = {}
+    for choice in choices:
+        states = [entry["state"] for entry in choice["states"]]
+        kept = [state for state in chosen[choice["group"]] if state in states]
+        for slew in range(len(TRANSITIONS_NS)):
+            for load in range(len(LOADS_FF)):
+                probe = (slew, load) in SUBSET_POINTS + (SECOND_POINT,)
+                expected[choice["related"], choice["output"], choice["edge"], slew, load] = \
+                    states if probe else kept
+    return expected
 
 
 def unit_edges(model, unit):

@@ -31,6 +31,13 @@ RELEASE_NS = 1.0
 # Run past the last window, so a level read at its end lies inside the run
 TAIL_NS = 0.05
 
+# Side states of an arc that allows several: every state runs at the four
+# corners of the table, the slowest of them there runs the whole table, and
+# every state runs again at the middle point as the second reading, which is
+# also the point of the pin capacitance (as (slew index, load index)).
+SUBSET_POINTS = ((0, 0), (0, 4), (4, 0), (4, 4))
+SECOND_POINT = (2, 2)
+
 
 @dataclass
 class Measure:
@@ -125,7 +132,7 @@ def logic_units(model):
                     name = f"{arc.key}.s{state_index}.t{slew_index}.l{load_index}"
                     sequence = Sequence({**side, arc.related: 0})
                     unit = Unit(name, model.name, 0.0, {}, load, tags={
-                        "arc": arc.key, "state": state_index,
+                        "arc": arc.key, "state": state_index, "side": dict(side),
                         "slew": slew_index, "load": load_index}, step=STEP_NS[load_index])
                     window = window_ns("logic", transition, load_index)
                     for edge, level in (("first", 1), ("second", 0)):
@@ -285,6 +292,48 @@ def flop_pin_units(model, pins):
         unit.stop = sequence.time + TAIL_NS
         units.append(unit)
     return units
+
+
+# ============================================================================
+# Side states
+# ============================================================================
+
+def side_groups(units):
+    """States of each group of units that runs in several side states.
+
+    A group is a unit's arc tag: the toggled pin of a flop, whose units serve
+    both outputs, or the arc key of a logic cell.
+    """
+    groups = {}
+    for unit in units:
+        if "state" in unit.tags:
+            groups.setdefault(unit.tags["arc"], set()).add(unit.tags["state"])
+    return {group: sorted(states) for group, states in groups.items() if len(states) > 1}
+
+
+def probe_point(unit):
+    return (unit.tags["slew"], unit.tags["load"]) in SUBSET_POINTS + (SECOND_POINT,)
+
+
+def first_units(units):
+    """The units that run before the side states are chosen, and the rest.
+
+    The first are every unit of a group with one state, and every state of a
+    group with several at the subset points and the second point.
+    """
+    groups = side_groups(units)
+    first, rest = [], []
+    for unit in units:
+        if unit.tags["arc"] in groups and not probe_point(unit):
+            rest.append(unit)
+        else:
+            first.append(unit)
+    return first, rest
+
+
+def chosen_units(rest, chosen):
+    """The units of the rest whose state was chosen for their group."""
+    return [unit for unit in rest if unit.tags["state"] in chosen.get(unit.tags["arc"], ())]
 
 
 def cell_units(model):
