@@ -35,11 +35,15 @@ TRIES = 40
 STEP_NS = 0.01
 
 # Time before the searched edges: the start state is forced from 0 and
-# released at LEAD_NS, then left for SETTLE_NS. The clock edge stands LEAD_ROOM_NS
-# after that, which the widest first bracket and the slowest ramps fit into.
+# released at LEAD_NS, then left for SETTLE_NS. The first ramp of the searched
+# edges starts GAP_NS after that at every offset, so each try simulates no
+# more quiet time than the state needs; a CLK pulse starts PULSE_LEAD_NS after
+# it. OFFSET_FLOOR_NS bounds a search that runs away.
 LEAD_NS = 0.1
 SETTLE_NS = 1.0
-LEAD_ROOM_NS = 3.5
+GAP_NS = 0.5
+PULSE_LEAD_NS = 1.0
+OFFSET_FLOOR_NS = -3.0
 WINDOW_NS = 2.5
 KEEP_NS = 1.0
 REMOVAL_HIGH_NS = 3.0
@@ -63,15 +67,22 @@ class ConstraintError(ArcError):
 
 @dataclass(frozen=True)
 class Time:
-    """A time of the form base + coef * offset, in ns."""
+    """A time of the form base + coef * offset + lead * the search's lead, in ns."""
     base: float
     coef: float = 0.0
+    lead: float = 0.0
 
-    def at(self, offset):
-        return self.base + self.coef * offset
+    def at(self, offset, lead=0.0):
+        return self.base + self.coef * offset + self.lead * lead
 
     def shift(self, span):
-        return Time(self.base + span, self.coef)
+        return Time(self.base + span, self.coef, self.lead)
+
+
+def lead_at(forms, offset):
+    """The greatest of the (constant, coefficient) forms at an offset, in ns."""
+    return max(constant + coefficient * offset for constant, coefficient in forms) \
+        if forms else 0.0
 
 
 @dataclass
@@ -89,6 +100,13 @@ class Search:
     neighbours: list = field(default_factory=list)
     predict: tuple = ()    # (above, beside, diagonal) indices of an additive prediction
     reference: bool = False
+    lead: tuple = ()       # (constant, coefficient) forms whose greatest is the lead
+
+    def lead_at(self, offset):
+        return lead_at(self.lead, offset)
+
+    def time_at(self, time, offset):
+        return time.at(offset, self.lead_at(offset))
 
 
 def ramp(pin_points, pin, start, level, transition):
@@ -135,19 +153,21 @@ def pushout_search(name, arc, family, data_ns, clock_ns, stored, d_level, moving
     if pin in ("SET_B", "RESET_B"):
         # the asynchronous input holds the forced state until its release
         points[pin] = [(Time(0), 0)]
-    tc = READY_NS + LEAD_ROOM_NS + half(clock_ns)
-    ramp(points, "CLK", Time(tc - half(clock_ns)), 1, clock_ns)
-    ramp(points, pin, Time(tc - half(data_ns), sign), level, data_ns)
+    # CLK crosses half the supply at tc, the earlier ramp starting GAP_NS after READY_NS
+    tc = Time(READY_NS + GAP_NS, 0, 1)
+    ramp(points, "CLK", tc.shift(-half(clock_ns)), 1, clock_ns)
+    ramp(points, pin, Time(tc.base - half(data_ns), sign, 1), level, data_ns)
     captured = level if family == "setup" else d_level
-    end = Time(tc + WINDOW_NS + half(clock_ns))
+    end = tc.shift(WINDOW_NS + half(clock_ns))
     measures = {
-        "tcq": {"kind": "delay", "trig_at": Time(tc - half(clock_ns)),
+        "tcq": {"kind": "delay", "trig_at": tc.shift(-half(clock_ns)),
                 "edge": "rise" if captured else "fall"},
         "q_end": {"kind": "level", "pin": "q", "at": end},
         "qn_end": {"kind": "level", "pin": "q_n", "at": end},
     }
     return Search(name, arc, family, "pushout", data_ns, clock_ns, points, end.shift(0.05),
-                  measures, {"Q": captured, "Q_N": 1 - captured}, reference=True)
+                  measures, {"Q": captured, "Q_N": 1 - captured}, reference=True,
+                  lead=((half(clock_ns), 0.0), (half(data_ns), -sign)))
 
 
 def removal_search(name, arc, pin_ns, clock_ns, pin):
@@ -156,15 +176,17 @@ def removal_search(name, arc, pin_ns, clock_ns, pin):
     points = start_state(forced)
     points[pin] = [(Time(0), 0)]
     points["D"] = [(Time(0), 1 - forced)]
-    tc = READY_NS + LEAD_ROOM_NS + half(clock_ns)
-    ramp(points, "CLK", Time(tc - half(clock_ns)), 1, clock_ns)
-    release = Time(tc, 1)
+    tc = Time(READY_NS + GAP_NS, 0, 1)
+    ramp(points, "CLK", tc.shift(-half(clock_ns)), 1, clock_ns)
+    release = Time(tc.base, 1, 1)
     ramp(points, pin, release.shift(-half(pin_ns)), 1, pin_ns)
     # CLK stays high for a fixed time, so a release before CLK rises still
     # meets a whole clock pulse; the searched releases lie well inside it
-    fall = Time(tc + REMOVAL_HIGH_NS)
+    fall = tc.shift(REMOVAL_HIGH_NS)
     ramp(points, "CLK", fall.shift(-half(clock_ns)), 0, clock_ns)
-    return kept(name, arc, "removal", pin_ns, clock_ns, points, release, fall, forced)
+    search = kept(name, arc, "removal", pin_ns, clock_ns, points, release, fall, forced)
+    search.lead = ((half(clock_ns), 0.0), (half(pin_ns), -1.0))
+    return search
 
 
 def pulse_search(name, arc, pin, level, transition):
@@ -175,7 +197,7 @@ def pulse_search(name, arc, pin, level, transition):
         points["D"] = [(Time(0), 0)]
         if level == 1:
             ramp(points, "D", Time(READY_NS), 1, SIDE_TRANSITION_NS)
-            start = READY_NS + LEAD_ROOM_NS
+            start = READY_NS + PULSE_LEAD_NS
             ramp(points, "CLK", Time(start - half(transition)), 1, transition)
             ramp(points, "CLK", Time(start - half(transition), 1), 0, transition)
             end = Time(start + WINDOW_NS, 1)
@@ -183,7 +205,7 @@ def pulse_search(name, arc, pin, level, transition):
             start = READY_NS + 0.5
             ramp(points, "CLK", Time(start - half(transition)), 1, transition)
             ramp(points, "D", Time(start + 0.5), 1, SIDE_TRANSITION_NS)
-            low = start + LEAD_ROOM_NS
+            low = start + PULSE_LEAD_NS
             ramp(points, "CLK", Time(low - half(transition)), 0, transition)
             ramp(points, "CLK", Time(low - half(transition), 1), 1, transition)
             end = Time(low + WINDOW_NS, 1)
@@ -321,7 +343,7 @@ def floor_ps(search):
     least its whole ramp."""
     if search.family == "pulse":
         return math.ceil((2 * half(search.constrained_ns) + 0.005) * 1000 - 1e-6)
-    return math.ceil((-LEAD_ROOM_NS + 0.5) * 1000 - 1e-6)
+    return math.ceil(OFFSET_FLOOR_NS * 1000 - 1e-6)
 
 
 def floor(search):
@@ -414,15 +436,32 @@ MEASURE_ORDER = {"pushout": ["tcq", "q_end", "qn_end"],
 
 
 def seconds(time, variable="off"):
-    """An ngspice expression in seconds for a Time of the offset."""
-    if time.coef == 0:
+    """An ngspice expression in seconds for a Time of the offset and the lead."""
+    if time.coef == 0 and time.lead == 0:
         return f"{time.base:.9g}e-9"
-    return f"({time.base:.9g} + {time.coef:g} * {variable}) * 1e-9"
+    terms = [f"{time.base:.9g}"]
+    if time.coef:
+        terms.append(f"{time.coef:g} * {variable}")
+    if time.lead:
+        terms.append(f"{time.lead:g} * lead")
+    return f"({' + '.join(terms)}) * 1e-9"
+
+
+def lead_lines(search):
+    """lets that set the vector lead to the greatest of the search's forms."""
+    if not search.lead:
+        return ["let lead = 0"]
+    (constant, coefficient), *others = search.lead
+    lines = [f"let lead = {constant:.9g} + {coefficient:g} * off"]
+    for constant, coefficient in others:
+        lines += [f"if {constant:.9g} + {coefficient:g} * off gt lead",
+                  f"  let lead = {constant:.9g} + {coefficient:g} * off", "end"]
+    return lines
 
 
 def source_lines(search, vdd):
     """lets that place every corner of every source, then the alter of each source."""
-    lines = []
+    lines = lead_lines(search)
     for pin in PINS:
         points = search.sources.get(pin)
         if points is None:
@@ -580,8 +619,8 @@ def render_deck(searches, corner, netlist, ports, models, title):
     lines += ["Cload_q q 0 1f", "Cload_q_n q_n 0 1f", "", ".control", "set num_threads=1"]
     # Vectors made here, in the const plot, outlive each run's destroy.
     lines.append(f"let results = vector({len(searches)})")
-    for name in ("lo", "hi", "width", "guess", "off", "off_ps", "phase", "expansions", "tries",
-                 "known", "decision", "reference", "t_trig", "t_at", "t_from", "t_to",
+    for name in ("lo", "hi", "width", "guess", "off", "off_ps", "lead", "phase", "expansions",
+                 "tries", "known", "decision", "reference", "t_trig", "t_at", "t_from", "t_to",
                  "t_stop"):
         lines.append(f"let {name} = 0")
     for name in ("tcq", "q_end", "qn_end", "high_min", "low_max", "high_end", "low_end"):
@@ -709,7 +748,8 @@ def sweep_deck(search, offsets, corner, netlist, ports, models):
              f"Xdut {' '.join(ports)} pomx_dfbbp_1"]
     lines += [f"V{pin.lower()} {pin.lower()} 0 PWL(0 0 1n 0)" for pin in PINS]
     lines += ["Cload_q q 0 1f", "Cload_q_n q_n 0 1f", "", ".control", "set num_threads=1",
-              "set wr_singlescale", "set wr_vecnames", "let off = 0", "let t_stop = 0"]
+              "set wr_singlescale", "set wr_vecnames", "let off = 0", "let lead = 0",
+              "let t_stop = 0"]
     corners = sorted({f"t_{pin.lower()}_{index}" for pin in PINS
                       for index in range(len(search.sources[pin]))})
     lines += [f"let {name} = 0" for name in corners]
@@ -732,5 +772,5 @@ def window_times(search, offset):
     for name, spec in search.measures.items():
         for key in ("at", "from", "to", "trig_at"):
             if key in spec:
-                times[f"{name}.{key}"] = spec[key].at(offset)
+                times[f"{name}.{key}"] = search.time_at(spec[key], offset)
     return times
