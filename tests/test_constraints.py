@@ -35,13 +35,13 @@ def reference():
 # ============================================================================
 
 def test_setup_either_side_of_the_pushout_bound():
-    assert sweep_passes(SETUP, wave("setup_240ps"), VDD, 0.240, reference())
-    assert not sweep_passes(SETUP, wave("setup_235ps"), VDD, 0.235, reference())
+    assert sweep_passes(SETUP, wave("setup_235ps"), VDD, 0.235, reference())
+    assert not sweep_passes(SETUP, wave("setup_230ps"), VDD, 0.230, reference())
 
 
 def test_pushout_just_under_and_just_over_its_bound():
-    trigger = constraints.window_times(SETUP, 0.240)["tcq.trig_at"]
-    tcq = clock_to_q(wave("setup_240ps"), VDD, trigger, True)
+    trigger = constraints.window_times(SETUP, 0.235)["tcq.trig_at"]
+    tcq = clock_to_q(wave("setup_235ps"), VDD, trigger, True)
     assert pushout_holds(tcq, tcq / 1.0999)
     assert not pushout_holds(tcq, tcq / 1.1001)
 
@@ -56,16 +56,16 @@ def test_q_that_never_switches_fails_rather_than_reading_zero():
 
 
 def test_forced_state_lost_one_ps_before_clk_falls_fails():
-    times = constraints.window_times(REMOVAL, 0.205)
+    times = constraints.window_times(REMOVAL, 0.165)
     start = times["high_min.from"]
-    lost = crossing(wave("removal_205ps"), "v(q)", VDD / 2, False, start)
+    lost = crossing(wave("removal_165ps"), "v(q)", VDD / 2, False, start)
     assert lost is not None
-    assert not state_kept(wave("removal_205ps"), VDD, 1, start, lost + 0.001)
-    assert not sweep_passes(REMOVAL, wave("removal_205ps"), VDD, 0.205, None)
+    assert not state_kept(wave("removal_165ps"), VDD, 1, start, lost + 0.001)
+    assert not sweep_passes(REMOVAL, wave("removal_165ps"), VDD, 0.165, None)
 
 
 def test_forced_state_kept_until_clk_falls_passes():
-    assert sweep_passes(REMOVAL, wave("removal_215ps"), VDD, 0.215, None)
+    assert sweep_passes(REMOVAL, wave("removal_175ps"), VDD, 0.175, None)
 
 
 def test_kept_state_on_figures():

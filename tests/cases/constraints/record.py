@@ -24,12 +24,12 @@ NETLIST = Path("build/extracted/pomx_dfbbp_1.spice")
 # search, offsets in ns and the fixture names; the setup offsets lie either
 # side of the pushout bound, and -0.2 ns brings D after CLK, so Q never moves
 RECORDS = [
-    ("setup_rise.c1.r1", [0.235, 0.240, -0.2], ["setup_235ps", "setup_240ps", "setup_late_d"]),
-    ("removal_SET_B.c1.r1", [0.205, 0.215], ["removal_205ps", "removal_215ps"]),
+    ("setup_rise.c1.r1", [0.230, 0.235, -0.2], ["setup_230ps", "setup_235ps", "setup_late_d"]),
+    ("removal_SET_B.c1.r1", [0.165, 0.175], ["removal_165ps", "removal_175ps"]),
 ]
 
-# the start state takes the first 4 ns, which no criterion reads
-KEEP_FROM_NS = 4.0
+# the start state takes the first 1.5 ns, which no criterion reads
+KEEP_FROM_NS = 1.5
 
 
 def trim(source, target):
