@@ -46,13 +46,13 @@ module pomx_dfbbp_1 (CLK, D, Q, Q_N, RESET_B, SET_B, VGND, VPWR);
     (negedge RESET_B => (Q_N -: RESET_B)) = (0.379);
 
     // timing checks at 0.15 ns data and clock transition
-    $setuphold(posedge CLK, posedge D, 0.233, -0.063);
+    $setuphold(posedge CLK, posedge D, 0.232, -0.062);
     $setuphold(posedge CLK, negedge D, 0.145, -0.037);
     $recrem(posedge SET_B, posedge CLK, -0.092, 0.170);
-    $recrem(posedge RESET_B, posedge CLK, -0.322, 0.419);
-    $width(posedge CLK, 0.227);
-    $width(negedge CLK, 0.209);
-    $width(negedge SET_B, 0.511);
+    $recrem(posedge RESET_B, posedge CLK, -0.321, 0.418);
+    $width(posedge CLK, 0.228);
+    $width(negedge CLK, 0.208);
+    $width(negedge SET_B, 0.512);
     $width(negedge RESET_B, 0.628);
   endspecify
 endmodule
