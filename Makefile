@@ -6,6 +6,7 @@ PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 CELLS  := pomx_tap pomx_fill_1 pomx_inv_2 pomx_buf_16 pomx_dfbbp_1
+TIMED  := pomx_inv_2 pomx_buf_16 pomx_dfbbp_1
 SITE   := pomx_tall
 CORE   := pomx_core
 CORNERS := tt ss
@@ -63,7 +64,7 @@ char: extract
 # Transients, side states and search tries of the last make char, beside
 # the figures of the run before this method (doc/reports/char_before.json)
 char-report: $(VENV)/.installed
-	$(PY) -m poise.characterise.report $(CELLS) $(addprefix --corner ,$(CORNERS)) \
+	$(PY) -m poise.characterise.report $(TIMED) $(addprefix --corner ,$(CORNERS)) \
 		--run "$$(cat build/char/$(CORE).run)" --before doc/reports/char_before.json \
 		--out doc/reports/characterisation_run.rst
 

@@ -122,6 +122,7 @@ and pytest and install the package into it.
 | `make layout`| writes GDS and LEF alone, for faults that break LVS                  |
 | `make char`  | extracts the cells with `signoff extract` and characterises them at tt and ss into `build/char` (`JOBS=N` ngspice processes, default the core count) |
 | `make liberty` | renders `build/lib` from the results in `build/char`, with no simulation |
+| `make char-report` | writes doc/reports/characterisation_run.rst from `build/char`: transients, decks, search tries and the chosen side states, beside the run before them |
 | `make constraint-check` | sweeps one setup and one removal point in 5 ps steps and runs every pulse width at its width and 30% shorter, reading Q from the waveforms |
 | `make platform` | assembles the flow's platform in `build/platform` from `$FLOW_HOME/platforms/sky130hd`, the overlay in `flow/` and the library's LEF, Liberty and GDS |
 | `make block` | runs OpenROAD-flow-scripts on counter16_core in `build/block/counter16_core`, printing the time of each flow stage |
