@@ -68,12 +68,16 @@ def run_characterise(arguments):
 
 
 def run_liberty(arguments):
+    # Every corner is rendered before any is written, so a missing result
+    # leaves no file of the library behind.
     params = load_cells(arguments)
+    texts = {}
     for name in arguments.corner:
         corner = find_corner(name)
-        text = render_liberty(arguments.library, name, list(params.values()),
-                              arguments.char, arguments.cells_dir)
         path = Path(arguments.out) / f"{arguments.library}__{corner.liberty_name}.lib"
+        texts[path] = render_liberty(arguments.library, name, list(params.values()),
+                                     arguments.char, arguments.cells_dir)
+    for path, text in texts.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
         print(f"poise: wrote {path}")

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# comparison.py  The central cells beside their kit cells
+# comparison.py  The library's cells beside their kit cells
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -9,12 +9,13 @@ from pathlib import Path
 
 from poise.characterise.arcs import cell_model
 from poise.rules import RuleError
-from poise.views.datasheet import (ENERGY_ROWS, ENERGY_UNIT, KIT_CELLS, constraint_rows,
-                                   delay_rows, load_sources, worse)
+from poise.views.datasheet import (ENERGY_ROWS, ENERGY_UNIT, KIT_NAMES, constraint_rows,
+                                   delay_rows, kit_at, load_sources, middle_point, worse)
 from poise.views.rst import table
 from poise.views.values import figure as value_figure
 
 CELLS = ("pomx_inv_2", "pomx_buf_16", "pomx_dfbbp_1")
+EXTRA_CELLS = ("pomx_fill_4", "pomx_conb_1", "pomx_inv_8", "pomx_nand2_2")
 
 # Why a figure is behind the kit's; a figure behind at either corner must have one.
 TT_LEAKAGE = ("The kit's own tt models give 3.8 pA for the two 0.65 um nfet fingers and 564 pA "
@@ -72,9 +73,58 @@ REASONS = {
     ("pomx_buf_16", "leakage, cell figure"): TT_LEAKAGE_LIKE,
 }
 
+EXTRA_REASONS = {
+}
+
 
 class ComparisonError(RuleError):
     pass
+
+
+# ============================================================================
+# Reports
+# ============================================================================
+
+@dataclass(frozen=True)
+class Subject:
+    library: str
+    cells: tuple
+    title: str
+    opening: str
+    out: str
+    detail: bool            # transition and energy rows of every logic arc
+    written: dict = None    # reasons, or None for REASONS as it stands when read
+
+    @property
+    def reasons(self):
+        return REASONS if self.written is None else self.written
+
+
+CORE = Subject(
+    "pomx_core", CELLS, "The central cells beside the kit",
+    """\
+Each central cell is set beside the sky130_fd_sc_hd cell of the same function
+at tt (1.80 V, 25 C) and ss (1.60 V, 100 C). Delays and constraints are read at
+the middle point of the cell's own Liberty tables, with the kit's tables
+interpolated at the same point, and the figure of the worse edge is given for
+each. The kit's figures come from its Liberty files, and its flop's energy
+from the same bench runs as the library's.""",
+    "doc/reports/kit_comparison.rst", False)
+
+EXTRA = Subject(
+    "pomx_extra", EXTRA_CELLS, "The pomx_extra cells beside the kit",
+    """\
+Each cell of pomx_extra is set beside the sky130_fd_sc_hd cell of the same
+function at tt (1.80 V, 25 C) and ss (1.60 V, 100 C). Delays, transitions and
+internal energies are read at the middle point of the cell's own Liberty
+tables, with the kit's tables interpolated at the same point, and the figure
+of the worse edge is given for each. The kit's figures come from its Liberty
+files, and the area of its fill from its LEF, because its Liberty holds no
+fill. The fill and the tie cell have no timing arc, so only their area and
+leakage are compared.""",
+    "doc/reports/kit_comparison_extra.rst", True, EXTRA_REASONS)
+
+SUBJECTS = {subject.library: subject for subject in (CORE, EXTRA)}
 
 
 @dataclass
@@ -117,9 +167,41 @@ def leakage_without_fights(cell, model):
     return sum(quiet) / len(quiet)
 
 
-def cell_figures(name, sources):
+def kit_area(name, sources, corner):
+    """The kit cell's area from its Liberty, or from its LEF for a fill or tap."""
+    kit_name = KIT_NAMES[name]
+    cell = sources.kit[corner].cells.get(kit_name)
+    if cell is not None:
+        return cell.area
+    if kit_name in sources.kit_sizes:
+        width, height = sources.kit_sizes[kit_name]
+        return width * height
+    raise ComparisonError(f"{kit_name}: no area in the kit's Liberty or LEF")
+
+
+def energy_figures(name, model, sources, corner):
+    """Internal energy of each logic arc at our middle point in fJ, worse edge, beside the kit's."""
+    ours_cell = sources.ours[corner].cell(name)
+    kit_cell = sources.kit[corner].cell(KIT_NAMES[name])
+    found = {}
+    for arc in model.arcs:
+        ours, kit = {}, {}
+        for edge in arc.edges:
+            table = ours_cell.table(arc.related, arc.output, f"{edge}_power", "",
+                                    "internal_power")
+            point = middle_point(table)
+            ours[edge] = table.at(**point) * 1000
+            kit[edge] = kit_at(kit_cell, f"{name} {arc.related} to {arc.output}",
+                               f"{edge}_power", arc.related, arc.output, "", point,
+                               "internal_power") * 1000
+        found[f"{arc.related} to {arc.output} energy"] = (worse(ours)[1], worse(kit)[1])
+    return found
+
+
+def cell_figures(name, sources, detail=False):
+    """The figures of one cell; detail adds the transition and energy of every logic arc."""
     model = cell_model(sources.params[name])
-    kit_name = KIT_CELLS[name]
+    kit_name = KIT_NAMES[name]
     corners = [corner.name for corner in sources.corners]
     found = {}
 
@@ -129,15 +211,28 @@ def cell_figures(name, sources):
     def liberty(corner):
         return sources.ours[corner].cell(name), sources.kit[corner].cell(kit_name)
 
-    add("area", "um2", {corner: (liberty(corner)[0].area, liberty(corner)[1].area)
-                        for corner in corners})
+    add("area", "um2", {corner: (sources.ours[corner].cell(name).area,
+                                 kit_area(name, sources, corner)) for corner in corners})
+    if model.kind == "supply":
+        return list(found.values())
+
+    # Every arc of a logic cell, and the first of a flop
     delays = {corner: delay_rows(name, model, sources.ours, sources.kit, corner)[0]
-              for corner in corners}
-    first = model.arcs[0]
-    label = f"{first.related} to {first.output} delay"
-    add(label, "ps", {corner: (worse(row_of(delays[corner], label, name)["ours"])[1] * 1000,
-                               worse(row_of(delays[corner], label, name)["kit"])[1] * 1000)
-                      for corner in corners})
+              for corner in corners} if model.arcs else {}
+    arcs = model.arcs if model.kind == "logic" else model.arcs[:1]
+    kinds = ("delay", "transition") if detail else ("delay",)
+    for arc in arcs:
+        for kind in kinds:
+            label = f"{arc.related} to {arc.output} {kind}"
+            add(label, "ps", {corner: (
+                worse(row_of(delays[corner], label, name)["ours"])[1] * 1000,
+                worse(row_of(delays[corner], label, name)["kit"])[1] * 1000)
+                for corner in corners})
+    if detail and model.kind == "logic" and arcs:
+        energies = {corner: energy_figures(name, model, sources, corner) for corner in corners}
+        for arc in arcs:
+            label = f"{arc.related} to {arc.output} energy"
+            add(label, "fJ", {corner: energies[corner][label] for corner in corners})
 
     if model.kind == "flop":
         constraints = {corner: constraint_rows(name, model, sources.ours, sources.kit,
@@ -198,8 +293,13 @@ def number(value, unit):
     return f"{value:.2f}" if unit in ("um2", "fF") else f"{value:.1f}"
 
 
-def render(figures, corners, runs):
-    """The report text; runs maps each run key to the sentence that names it."""
+def render(figures, corners, runs, subject=None):
+    """The report text; runs maps each run key to the sentence that names it.
+
+    Without a subject the report is the central cells', with the reasons of
+    REASONS.
+    """
+    subject = subject or CORE
     header = ["Cell", "Figure", "Unit"]
     for corner in corners:
         header += [corner, f"Kit {corner}"]
@@ -213,21 +313,16 @@ def render(figures, corners, runs):
         cells.append(item.run)
         body.append(cells)
     run_rows = [(key, text) for key, text in runs.items()]
-    behind = reasons_for(figures)
+    behind = reasons_for(figures, subject.reasons)
     sentences = "\n".join(f"- {item.cell}, {item.label}: {reason}" for item, reason in behind)
     return f"""\
 .. Generated by poise (poise/views/comparison.py) from the runs named in section 1.
 .. Do not edit.
 
-The central cells beside the kit
-================================
+{subject.title}
+{"=" * len(subject.title)}
 
-Each central cell is set beside the sky130_fd_sc_hd cell of the same function
-at tt (1.80 V, 25 C) and ss (1.60 V, 100 C). Delays and constraints are read at
-the middle point of the cell's own Liberty tables, with the kit's tables
-interpolated at the same point, and the figure of the worse edge is given for
-each. The kit's figures come from its Liberty files, and its flop's energy
-from the same bench runs as the library's.
+{subject.opening}
 
 1. Runs
 =======
@@ -256,24 +351,36 @@ cause.
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m poise.views.comparison")
+    parser.add_argument("--library", choices=sorted(SUBJECTS), default=CORE.library)
+    parser.add_argument("--lib-dir", default="lib")
+    parser.add_argument("--cells-dir", default="cells")
     parser.add_argument("--values", default="doc/reports/pomx_core_values.csv")
     parser.add_argument("--margins", default="doc/reports/margins.rst")
-    parser.add_argument("--out", default="doc/reports/kit_comparison.rst")
+    parser.add_argument("--kit-liberty", help="kit Liberty with {corner} for the corner name")
+    parser.add_argument("--kit-lef", help="kit LEF; the kit's under PDK_ROOT by default")
+    parser.add_argument("--out", help="the report; the library's own report by default")
     arguments = parser.parse_args(argv)
+    subject = SUBJECTS[arguments.library]
+    out = arguments.out or subject.out
     try:
-        sources = load_sources(list(CELLS), "pomx_core", ["tt", "ss"],
-                               margins=arguments.margins, values=arguments.values)
-        figures = [item for name in CELLS for item in cell_figures(name, sources)]
-        runs = {"liberty": f"{sources.names['liberty_run']}, in "
-                           f"lib/pomx_core__tt_025C_1v80.lib and lib/pomx_core__ss_100C_1v60.lib",
-                "signoff": f"the energy bench of {sources.values[1]}, copied into "
-                           f"{sources.values[0]}"}
-        text = render(figures, [corner.name for corner in sources.corners], runs)
+        sources = load_sources(list(subject.cells), subject.library, ["tt", "ss"],
+                               lib_dir=arguments.lib_dir, cells_dir=arguments.cells_dir,
+                               margins=arguments.margins, values=arguments.values,
+                               kit_liberty=arguments.kit_liberty, kit_lef=arguments.kit_lef)
+        figures = [item for name in subject.cells
+                   for item in cell_figures(name, sources, subject.detail)]
+        files = " and ".join(f"lib/{subject.library}__{corner.liberty_name}.lib"
+                             for corner in sources.corners)
+        runs = {"liberty": f"{sources.names['liberty_run']}, in {files}"}
+        if sources.values is not None:
+            runs["signoff"] = (f"the energy bench of {sources.values[1]}, copied into "
+                               f"{sources.values[0]}")
+        text = render(figures, [corner.name for corner in sources.corners], runs, subject)
     except (RuleError, OSError) as error:
         print(f"comparison: {error}", file=sys.stderr)
         return 1
-    Path(arguments.out).write_text(text)
-    print(f"comparison: wrote {arguments.out}")
+    Path(out).write_text(text)
+    print(f"comparison: wrote {out}")
     return 0
 
 

@@ -25,7 +25,7 @@ class DatasheetError(RuleError):
     pass
 
 
-# kit cell of the same function
+# kit cell of the same function, for the central cells and the others
 KIT_CELLS = {
     "pomx_tap": "sky130_fd_sc_hd__tapvpwrvgnd_1",
     "pomx_fill_1": "sky130_fd_sc_hd__fill_1",
@@ -33,6 +33,13 @@ KIT_CELLS = {
     "pomx_buf_16": "sky130_fd_sc_hd__buf_16",
     "pomx_dfbbp_1": "sky130_fd_sc_hd__dfbbp_1",
 }
+EXTRA_KIT_CELLS = {
+    "pomx_fill_4": "sky130_fd_sc_hd__fill_4",
+    "pomx_conb_1": "sky130_fd_sc_hd__conb_1",
+    "pomx_inv_8": "sky130_fd_sc_hd__inv_8",
+    "pomx_nand2_2": "sky130_fd_sc_hd__nand2_2",
+}
+KIT_NAMES = {**KIT_CELLS, **EXTRA_KIT_CELLS}
 
 # kit views under PDK_ROOT
 KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
@@ -226,7 +233,7 @@ def load_sources(cells, library, corners, lib_dir="lib", cells_dir="cells",
                  values="doc/reports/pomx_core_values.csv", kit_liberty=None, kit_lef=None):
     """Everything the datasheets read, the kit's files from PDK_ROOT unless named."""
     for name in cells:
-        if name not in KIT_CELLS:
+        if name not in KIT_NAMES:
             raise DatasheetError(f"{name} has no kit cell to stand beside")
     corner_list = [find_corner(name) for name in corners]
     params = {name: cell_files.load_parameters(Path(cells_dir) / name / f"{name}.toml")
@@ -238,7 +245,7 @@ def load_sources(cells, library, corners, lib_dir="lib", cells_dir="cells",
     value_figures = (shown(values), *read_values(values)) if flops else None
 
     ours, kit, names = {}, {}, {"liberty": [], "kit_liberty": []}
-    kit_names = [KIT_CELLS[name] for name in cells]
+    kit_names = [KIT_NAMES[name] for name in cells]
     for corner in corner_list:
         path = Path(lib_dir) / f"{library}__{corner.liberty_name}.lib"
         ours[corner.name] = read_library(path, cells)
@@ -249,8 +256,8 @@ def load_sources(cells, library, corners, lib_dir="lib", cells_dir="cells",
         names["kit_liberty"].append(kit_path.name)
 
     # The kit's Liberty holds no tap or fill, so their sizes come from its LEF.
-    outside = [KIT_CELLS[name] for name in cells if params[name]["generator"] in ("tap", "fill")
-               and KIT_CELLS[name] not in kit[corner_list[0].name].cells]
+    outside = [KIT_NAMES[name] for name in cells if params[name]["generator"] in ("tap", "fill")
+               and KIT_NAMES[name] not in kit[corner_list[0].name].cells]
     kit_sizes = {}
     if outside:
         lef = Path(kit_lef) if kit_lef else pdk_path(KIT_LEF)
@@ -300,7 +307,7 @@ def kit_at(kit_cell, label, table_name, related, pin, timing_type, point, kind="
 def delay_rows(name, model, ours, kit, corner):
     """Delay and transition of every arc at our middle point, beside the kit's."""
     rows, points = [], set()
-    ours_cell, kit_cell = ours[corner].cell(name), kit[corner].cell(KIT_CELLS[name])
+    ours_cell, kit_cell = ours[corner].cell(name), kit[corner].cell(KIT_NAMES[name])
     for arc in model.arcs:
         for kind, pattern in (("delay", "cell_{edge}"), ("transition", "{edge}_transition")):
             figures, kit_figures = {}, {}
@@ -323,7 +330,7 @@ def delay_rows(name, model, ours, kit, corner):
 
 def constraint_rows(name, model, ours, kit, corner):
     rows, points = [], set()
-    ours_cell, kit_cell = ours[corner].cell(name), kit[corner].cell(KIT_CELLS[name])
+    ours_cell, kit_cell = ours[corner].cell(name), kit[corner].cell(KIT_NAMES[name])
     for arc in constraint_arcs(model):
         figures, kit_figures = {}, {}
         for edge in arc.edges:
@@ -376,7 +383,7 @@ def pulse_table(name, model, sources):
             cells = [f"{width.pin} {level}"]
             for corner in sources.corners:
                 ours_cell = sources.ours[corner.name].cell(name)
-                kit_cell = sources.kit[corner.name].cell(KIT_CELLS[name])
+                kit_cell = sources.kit[corner.name].cell(KIT_NAMES[name])
                 if level not in ours_cell.pin(width.pin).pulse_widths:
                     raise DatasheetError(f"{ours_cell.library}: {name} {width.pin} has no "
                                          f"min_pulse_width_{level}")
@@ -426,7 +433,7 @@ def leakage_table(name, model, sources):
         rows.append(["mean of the states without the fight"])
     for corner in sources.corners:
         ours_cell = sources.ours[corner.name].cell(name)
-        kit_cell = sources.kit[corner.name].cell(KIT_CELLS[name])
+        kit_cell = sources.kit[corner.name].cell(KIT_NAMES[name])
         for cell in (ours_cell, kit_cell):
             if cell.leakage is None:
                 raise DatasheetError(f"{cell.library}: {cell.name} has no cell_leakage_power")
@@ -450,7 +457,7 @@ def energy_table(name, model, sources):
             cells = [f"{arc.related} to {arc.output} {edge}"]
             for corner in sources.corners:
                 ours_cell = sources.ours[corner.name].cell(name)
-                kit_cell = sources.kit[corner.name].cell(KIT_CELLS[name])
+                kit_cell = sources.kit[corner.name].cell(KIT_NAMES[name])
                 table_name = f"{edge}_power"
                 ours_table = ours_cell.table(arc.related, arc.output, table_name, "",
                                              "internal_power")
@@ -541,7 +548,9 @@ def pin_table(name, params, sources):
                    for pin in supplies]
     if not signals:
         return table(["Pin", "Supply"], supply_rows)
-    kit_cell = sources.kit[first].cell(KIT_CELLS[name])
+    kit_cell = sources.kit[first].cell(KIT_NAMES[name])
+    if all(ours[first].pin(pin).direction == "output" for pin in signals):
+        return tie_pin_table(signals, ours, kit_cell, supply_rows, sources)
     body = []
     for pin in signals:
         direction = ours[first].pin(pin).direction
@@ -560,6 +569,26 @@ def pin_table(name, params, sources):
     return table(header, body)
 
 
+def tie_pin_table(signals, ours, kit_cell, supply_rows, sources):
+    """Outputs of a cell without inputs, with their functions and load limits."""
+    first = sources.corners[0].name
+    body = []
+    for pin in signals:
+        cells = [pin, "output", ours[first].pin(pin).function or "-"]
+        for cell in [ours[corner.name] for corner in sources.corners] + [kit_cell]:
+            limit = cell.pin(pin).max_capacitance
+            if limit is None:
+                raise DatasheetError(f"{cell.library}: {cell.name} output {pin} has no "
+                                     f"max_capacitance")
+            cells.append(ff(limit))
+        body.append(cells)
+    body += [row + ["-"] * (len(sources.corners) + 2) for row in supply_rows]
+    header = ["Pin", "Direction", "Function",
+              *[f"Max load {corner.name} fF" for corner in sources.corners],
+              f"Kit max load {first} fF"]
+    return table(header, body)
+
+
 def area_figures(name, sources):
     row = sources.rules.row
     height, site = row["height"] / 1000, row["site_width"] / 1000
@@ -571,7 +600,7 @@ def area_figures(name, sources):
     sites = area / height / site
     if abs(sites - round(sites)) > 1e-6:
         raise DatasheetError(f"{name}: an area of {area} um2 is not a whole number of sites")
-    kit_name = KIT_CELLS[name]
+    kit_name = KIT_NAMES[name]
     kit_cell = sources.kit[first].cells.get(kit_name)
     if kit_cell is not None:
         kit_area, kit_source = kit_cell.area, "Liberty"
@@ -602,7 +631,7 @@ def draw_delays(name, model, sources, path):
     drawing, axes = pyplot.subplots(1, len(sources.corners), figsize=(10, 4), sharey=True)
     for axis, corner in zip(axes, sources.corners):
         ours_cell = sources.ours[corner.name].cell(name)
-        kit_cell = sources.kit[corner.name].cell(KIT_CELLS[name])
+        kit_cell = sources.kit[corner.name].cell(KIT_NAMES[name])
         for edge, style in zip(arc.edges, ("-", "--")):
             table_name = f"cell_{edge}"
             ours_table = ours_cell.table(arc.related, arc.output, table_name, arc.timing_type)
@@ -616,7 +645,7 @@ def draw_delays(name, model, sources, path):
                       for load in loads]
             axis.plot([load * 1000 for load in loads], ours_ps, "o" + style, label=f"{name} {edge}")
             axis.plot([load * 1000 for load in loads], kit_ps, "s" + style,
-                      label=f"{KIT_CELLS[name]} {edge}")
+                      label=f"{KIT_NAMES[name]} {edge}")
         axis.set_title(f"{arc.related} to {arc.output} at {corner.name}, "
                        f"input transition {transition * 1000:g} ps")
         axis.set_xlabel("load fF")
@@ -646,10 +675,14 @@ def fill_paragraphs(text):
     return "\n\n".join(blocks) + "\n"
 
 
-def not_measured(kind):
+def not_measured(kind, tie=False):
     if kind == "supply":
         items = ["electrical figures, because the Liberty entry holds the area and the "
                  "supply pins only"]
+    elif tie:
+        items = ["the resistance of HI and LO to their rails, which no Liberty table holds",
+                 "leakage at ff, sf and fs, where no Liberty is written",
+                 "mismatch, because every figure is of the nominal devices"]
     else:
         items = ["timing and energy at ff, sf and fs, where no Liberty is written",
                  "mismatch, because every figure is of the nominal devices",
@@ -678,6 +711,15 @@ def describe(params, model):
     return f"{article} {kind} of drive {model.drive}"
 
 
+# sites of a fill cell, as the opening sentence names them
+SITE_WORDS = {1: "one site", 2: "two sites", 4: "four sites", 8: "eight sites"}
+
+
+def tie_cell(model):
+    """A logic cell without inputs, whose outputs are constants."""
+    return model.kind == "logic" and not model.inputs
+
+
 def heading(text, mark="="):
     return f"{text}\n{mark * len(text)}"
 
@@ -702,21 +744,24 @@ def render_datasheet(name, sources, picture=None):
     first = sources.corners[0].name
     context = {
         "name": name, "about": params["about"], "kind": model.kind, "drive": model.drive,
-        "generator": params["generator"], "kit_name": KIT_CELLS[name],
+        "generator": params["generator"], "kit_name": KIT_NAMES[name],
         "corners": sources.corners, "names": sources.names, "heading": heading,
         "point_text": point_text, "pins": pin_table(name, params, sources),
         "area": area_figures(name, sources), "picture": picture and Path(picture).name,
-        "not_measured": not_measured(model.kind), "listing": listing,
-        "description": describe(params, model),
+        "not_measured": not_measured(model.kind, tie_cell(model)), "listing": listing,
+        "description": describe(params, model), "tie": tie_cell(model),
+        "sites": SITE_WORDS.get(params.get("sites"), str(params.get("sites"))),
+        "timing": [],
     }
     if model.kind == "logic":
         context["truth"] = logic_truth(name, model, sources.ours[first])
     if model.kind == "flop":
         context["truth"] = flop_truth(name, sources.ours[first])
     if model.kind in ("logic", "flop"):
-        context["timing"] = timing_tables(name, model, sources)
         context["leakage"] = leakage_table(name, model, sources)
-    if model.kind == "logic":
+    if model.arcs:
+        context["timing"] = timing_tables(name, model, sources)
+    if model.kind == "logic" and model.arcs:
         context["energy"] = energy_table(name, model, sources)
     if model.kind == "flop":
         if sources.margins is None or sources.values is None:

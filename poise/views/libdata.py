@@ -117,6 +117,7 @@ class Pin:
     rise_capacitance: float = None
     fall_capacitance: float = None
     function: str = None
+    max_capacitance: float = None   # pF, an output's load limit
     pulse_widths: dict = field(default_factory=dict)    # level to ns, as attributes
     arcs: list = field(default_factory=list)
     energies: list = field(default_factory=list)        # Arc, with power tables
@@ -313,7 +314,7 @@ def read_cell(group, templates, library):
         pin_name = text(pin_group.args[0])
         label = f"{where} pin {pin_name}"
         pin = Pin(pin_name, text(single(pin_group, "direction", label)))
-        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
             value = single(pin_group, key, label)
             if value is not None:
                 setattr(pin, key, number(value, f"{label} {key}"))

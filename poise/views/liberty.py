@@ -195,6 +195,40 @@ def check_constraints(result, model):
             raise LibertyError(f"the pulse widths of {pin} are missing; run make char")
 
 
+def check_cell(result, model):
+    """The result's arcs, input pins and leakage states are exactly the model's."""
+    expected = {(arc.related, arc.output): arc for arc in model.arcs}
+    found = set()
+    for arc in result["arcs"]:
+        key = (arc["related"], arc["output"])
+        name = f"{key[0]} to {key[1]}"
+        if key not in expected:
+            raise LibertyError(f"{name} is no arc of {model.name}")
+        if key in found:
+            raise LibertyError(f"{name} is given twice")
+        found.add(key)
+        wanted = expected[key]
+        if (arc["timing_type"], arc["sense"]) != (wanted.timing_type, wanted.sense):
+            raise LibertyError(f"{name} is {arc['timing_type']} {arc['sense']}, not "
+                               f"{wanted.timing_type} {wanted.sense}")
+        if sorted(arc["tables"]) != sorted(wanted.edges):
+            raise LibertyError(f"{name} has the edges {', '.join(sorted(arc['tables']))}, "
+                               f"not {', '.join(sorted(wanted.edges))}")
+    for related, output in expected:
+        if (related, output) not in found:
+            raise LibertyError(f"the arc {related} to {output} is missing; run make char")
+
+    pins = result["pins"]
+    if not isinstance(pins, dict) or sorted(pins) != sorted(model.inputs):
+        raise LibertyError(f"the pins {', '.join(sorted(pins))} are not the inputs "
+                           f"{', '.join(sorted(model.inputs)) or '(none)'} of {model.name}")
+
+    whens = [state["when"] for state in result["leakage"]]
+    if whens != [state.when for state in model.leakage]:
+        raise LibertyError(f"the leakage states {whens} are not the {len(model.leakage)} "
+                           f"states of {model.name}")
+
+
 def check_result(result, model, corner):
     if result["cell"] != model.name or result["corner"]["name"] != corner.name:
         raise LibertyError(f"holds {result['cell']} at {result['corner']['name']}, "
@@ -224,6 +258,7 @@ def check_result(result, model, corner):
             raise LibertyError(f"pin {pin} holds a value that is not a number")
     if not result["leakage"] or not all(is_number(state["power"]) for state in result["leakage"]):
         raise LibertyError("the leakage states are missing or not numbers")
+    check_cell(result, model)
     check_constraints(result, model)
 
 

@@ -4,7 +4,7 @@
 
 import re
 
-from poise.characterise.arcs import cell_model
+from poise.characterise.arcs import Function, cell_model
 from poise.characterise.grid import CONSTRAINT_NS, LOADS_FF, TRANSITIONS_NS, middle
 from poise.layout import SUPPLIES
 from poise.netlist import TEMPLATES
@@ -25,10 +25,14 @@ FLOP_OUTPUTS = ("Q", "Q_N")
 # Liberty function operators and their Verilog spelling
 OPERATORS = {"!": "~", "*": "&", "&": "&", "+": "|", "|": "|", "^": "^"}
 
+# Liberty constants of a tie cell's outputs
+CONSTANTS = {"0": "1'b0", "1": "1'b1"}
+
 
 def to_verilog(expression, inputs):
     """A Liberty function of the named inputs in Verilog syntax."""
-    tokens = re.findall(r"\s*([A-Za-z_][A-Za-z0-9_]*|[!*&+|^()])", expression)
+    Function(expression, inputs)({pin: 0 for pin in inputs})
+    tokens = re.findall(r"\s*([A-Za-z_][A-Za-z0-9_]*|[!*&+|^()01])", expression)
     if "".join(tokens) != re.sub(r"\s+", "", expression):
         raise RuleError(f"cannot read the function {expression!r}")
     words = []
@@ -37,6 +41,8 @@ def to_verilog(expression, inputs):
             words.append(OPERATORS[token])
         elif token in "()":
             words.append(token)
+        elif token in CONSTANTS:
+            words.append(CONSTANTS[token])
         elif token in inputs:
             words.append(token)
         else:
