@@ -48,6 +48,8 @@ def load_parameters(path):
     except tomllib.TOMLDecodeError as error:
         raise RuleError(f"{path}: not a valid parameter file ({error})") from None
     generator = data.get("generator")
+    if generator is None:
+        raise RuleError(f"{path}: missing key generator")
     if isinstance(generator, str) and generator not in GENERATORS:
         raise RuleError(f"{path}: unknown generator {generator!r}")
     schema = {**PARAMETERS, **GENERATOR_KEYS.get(generator, {})}

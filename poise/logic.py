@@ -11,7 +11,7 @@ from pathlib import Path
 from poise.devices import Rect, check_run, diffusion_run, side_clearance
 from poise.layout import SUPPLIES, Label, add_wells, new_cell
 from poise.netlist import parse_cdl, render_cdl
-from poise.placer import (RAILS, PlaceError, find_stages, find_units, finger_count,
+from poise.placer import (RAILS, PlaceError, RoomError, find_stages, find_units, finger_count,
                           input_order, orientation_count, orientations, place, place_rows,
                           place_units)
 from poise.router import (GateLine, HeadError, RouteError, check_heads, check_split, column_x,
@@ -183,6 +183,10 @@ def search(rules, name, candidates, levels=(False,), every_track=False):
     cells the one with the least diffusion on its signal strips is taken,
     as it loads its outputs least, and then the one whose N and P rows keep
     the most even room to the rails.
+
+    A failed search names the last failure of a frame whose rows held the
+    fingers, and only where there is none the last row too narrow for them,
+    because the frames are tried from the tallest N row down.
     """
     low_n, high_p = n_bottom(rules), p_top(rules)
     min_w = rules.devices["min_w"]
@@ -190,6 +194,7 @@ def search(rules, name, candidates, levels=(False,), every_track=False):
                   rules.wells["nwell_bottom"] - rules.rule["difftap.9"])
     best = None
     errors = []
+    narrow = []
 
     for top in levels:
         if best is not None:
@@ -202,6 +207,9 @@ def search(rules, name, candidates, levels=(False,), every_track=False):
                     break
                 try:
                     found = candidates(max_n, max_p, top)
+                except RoomError as error:
+                    narrow.append(str(error))
+                    break
                 except PlaceError as error:
                     errors.append(str(error))
                     break
@@ -232,7 +240,7 @@ def search(rules, name, candidates, levels=(False,), every_track=False):
                     break
 
     if best is None:
-        reason = errors[-1] if errors else "no finger width fits both rows"
+        reason = (errors or narrow or ["no finger width fits both rows"])[-1]
         raise RouteError(f"{name}: the channel cannot hold this netlist ({reason})")
     return best
 
@@ -280,13 +288,13 @@ def device_fingers(rules, device, room):
         width = device.width / fingers
         if width % GRID_NM == 0 and width >= rules.devices["min_w"]:
             return fingers
-    raise PlaceError(f"{device.name}: no finger count from {least} fits "
-                     f"{room / 1000:g} um on the {GRID_NM} nm grid")
+    raise RoomError(f"{device.name}: no finger count from {least} fits "
+                    f"{room / 1000:g} um on the {GRID_NM} nm grid")
 
 
 def unit_fingers(rules, units, max_n, max_p):
     """N and P finger counts of each unit: stages and pass gates split each row as it
-    allows, stacks stay whole."""
+    allows, the series nfets of a stack and the devices of a tie stay whole."""
     counts = []
     for unit in units:
         rooms = [max_n if device.model == rules.devices["nfet"] else max_p
@@ -297,12 +305,19 @@ def unit_fingers(rules, units, max_n, max_p):
             near, far, first, second = unit.devices
             for device in (near, far):
                 if device.width > max_n:
-                    raise PlaceError(f"{device.name}: W {device.width / 1000:g} um exceeds the "
-                                     f"row's {max_n / 1000:g} um, and a series nfet is one finger")
+                    raise RoomError(f"{device.name}: W {device.width / 1000:g} um exceeds the "
+                                    f"row's {max_n / 1000:g} um, and a series nfet is one finger")
             if first.width != second.width:
                 raise PlaceError(f"{first.name}, {second.name}: the parallel pfets of a stack "
                                  "must have one width")
             counts.append((1, device_fingers(rules, first, max_p)))
+            continue
+        if unit.kind == "tie":
+            for device, room in zip(unit.devices, rooms):
+                if device.width > room:
+                    raise RoomError(f"{device.name}: W {device.width / 1000:g} um exceeds the "
+                                    f"row's {room / 1000:g} um, and a tie device is one finger")
+            counts.append((1, 1))
             continue
         found = {device.model: device_fingers(rules, device, room)
                  for device, room in zip(unit.devices, rooms)}
@@ -311,17 +326,18 @@ def unit_fingers(rules, units, max_n, max_p):
 
 
 def route_units(rules, units, inputs, fingers, orientation, limit=GAP_LIMIT, top=False,
-                rows=False):
+                rows=False, outer=False):
     """Placement, gate lines and channel plan, with a break column added where a head lacks room.
 
     A gate group with no column for its contact gets an extra empty column
     after its unit, then before it, up to limit at each junction; a group
-    that still has none fails. With rows set, each row is placed on its own.
+    that still has none fails. With rows set, each row is placed on its own,
+    and otherwise outer asks for outer straps.
     """
     gaps = {}
-    placer = place_rows if rows else place_units
     while True:
-        placement = placer(rules, units, orientation, inputs, fingers, tuple(gaps.items()))
+        placement = place_placement(rules, units, orientation, inputs, fingers,
+                                    tuple(gaps.items()), rows, outer)
         devices = draw_runs(rules, placement)
         check_crossings(rules, devices)
         lines = gate_lines(rules, devices)
@@ -338,7 +354,14 @@ def route_units(rules, units, inputs, fingers, orientation, limit=GAP_LIMIT, top
                 raise
 
 
-def arrange(rules, units, inputs, fingers, top=False, rows=False, capacity=None, tally=None):
+def place_placement(rules, units, orientation, inputs, fingers, gaps, rows, outer):
+    if rows:
+        return place_rows(rules, units, orientation, inputs, fingers, gaps)
+    return place_units(rules, units, orientation, inputs, fingers, gaps, outer)
+
+
+def arrange(rules, units, inputs, fingers, top=False, rows=False, capacity=None, tally=None,
+            outer=False):
     """Orientations by passes of single changes, keeping each that narrows the cell or its channel.
 
     An arrangement within capacity tracks beats any that needs more. tally
@@ -352,7 +375,7 @@ def arrange(rules, units, inputs, fingers, top=False, rows=False, capacity=None,
                 tally["routed"] = tally.get("routed", 0) + 1
             try:
                 placement, lines, plan = route_units(rules, units, inputs, fingers, orientation,
-                                                     limit, top, rows)
+                                                     limit, top, rows, outer)
             except RouteError as error:
                 failure = error
                 continue
@@ -450,7 +473,7 @@ def channel_capacity(rules, units, fingers, top):
 
 
 def arrange_orders(rules, units, inputs, fingers, top=False, limit=None, rows=False,
-                   tally=None):
+                   tally=None, outer=False):
     """One arrangement of each unit order; a failed order gives its error instead.
 
     An order whose best arrangement needs more tracks than the channel
@@ -463,7 +486,7 @@ def arrange_orders(rules, units, inputs, fingers, top=False, limit=None, rows=Fa
         try:
             placement, lines, plan = arrange(rules, ordered, inputs,
                                              tuple(fingers[index] for index in order), top,
-                                             rows, capacity, tally)
+                                             rows, capacity, tally, outer)
         except RouteError as error:
             results.append(error)
             continue
@@ -481,7 +504,7 @@ def arrange_orders(rules, units, inputs, fingers, top=False, limit=None, rows=Fa
     return results
 
 
-def search_units(rules, name, units, inputs, tally=None):
+def search_units(rules, name, units, inputs, tally=None, outer=False):
     """Stacks and pass gates as well: one arrangement for each finger set and unit order.
 
     Each finger set is arranged in the shared order first, where both rows
@@ -492,14 +515,16 @@ def search_units(rules, name, units, inputs, tally=None):
     contacts above the N row alone are tried only where no frame holds the
     first. The frame search scores every arrangement by columns and then by
     tracks, and the shared netlist order comes first, so neither a
-    reordered cell nor rows of their own are ever wider.
+    reordered cell nor rows of their own are ever wider. With outer set the
+    shared orders are placed with outer straps, and rows of their own
+    without.
     """
     arranged = {}
 
     def candidates(max_n, max_p, top):
         key = (unit_fingers(rules, units, max_n, max_p), top)
         if key not in arranged:
-            shared = arrange_orders(rules, units, inputs, key[0], top, tally=tally)
+            shared = arrange_orders(rules, units, inputs, key[0], top, tally=tally, outer=outer)
             # Rows of their own add vertical constraints, so where no shared
             # arrangement fits the channel, none of theirs is tried.
             rows = []
@@ -516,7 +541,7 @@ def search_units(rules, name, units, inputs, tally=None):
 # Placed cells read back
 # ============================================================================
 
-def placement_key(rules, subcircuit, inputs, outputs):
+def placement_key(rules, subcircuit, inputs, outputs, outer=False):
     """A digest of everything that decides a placement: the netlist, the ports, the
     rules and the generator's placing code.
 
@@ -527,7 +552,7 @@ def placement_key(rules, subcircuit, inputs, outputs):
     for module in PLACING:
         digest.update((Path(__file__).parent / f"{module}.py").read_bytes())
     values = {name: value for name, value in vars(rules).items() if name != "path"}
-    digest.update(repr((subcircuit, tuple(inputs), tuple(outputs), values)).encode())
+    digest.update(repr((subcircuit, tuple(inputs), tuple(outputs), values, outer)).encode())
     return digest.hexdigest()
 
 
@@ -537,6 +562,7 @@ def write_choice(path, key, choice, search):
         "generator": "poise (poise/logic.py), read back where the key is unchanged",
         "key": key,
         "rows": placement.rows,
+        "outer": placement.outer,
         "order": list(placement.order),
         "orientations": list(placement.flips),
         "fingers": [list(pair) for pair in placement.fingers],
@@ -566,17 +592,18 @@ def read_choice(rules, path, key, units, inputs):
         return None
     try:
         ordered = [units[index] for index in data["order"]]
-        placer = place_rows if data["rows"] else place_units
-        placement = placer(rules, ordered, tuple(data["orientations"]), inputs,
-                           tuple(tuple(pair) for pair in data["fingers"]),
-                           tuple(tuple(pair) for pair in data["gaps"]))
+        placement = place_placement(rules, ordered, tuple(data["orientations"]), inputs,
+                                    tuple(tuple(pair) for pair in data["fingers"]),
+                                    tuple(tuple(pair) for pair in data["gaps"]), data["rows"],
+                                    data["outer"])
         devices = draw_runs(rules, placement)
         check_crossings(rules, devices)
         lines = gate_lines(rules, devices)
         plan = plan_channel(rules, placement, lines, top=data["top"], over=True)
         frame = frame_for(rules, data["n_top"], plan.count, bool(plan.top_heads))
         check_split(rules, lines, frame)
-        if placement.width != data["width"] or plan.count != data["tracks"]:
+        if (placement.width != data["width"] or plan.count != data["tracks"]
+                or placement.outer != data["outer"]):
             return None
         choice = Choice(replace(placement, order=tuple(data["order"])), plan, frame,
                         tuple(data["score"]), data["top"])
@@ -634,11 +661,12 @@ def place_netlist(rules, params, text, outputs, placements=None):
                                params.get("outer_straps", False), tally)
         search = path = None
     else:
-        key = placement_key(rules, subcircuit, inputs, outputs)
+        outer = params.get("outer_straps", False)
+        key = placement_key(rules, subcircuit, inputs, outputs, outer)
         path = Path(placements) / f"{params['name']}.json" if placements else None
         found = read_choice(rules, path, key, units, inputs) if path else None
         if found is None:
-            choice = search_units(rules, params["name"], units, inputs, tally)
+            choice = search_units(rules, params["name"], units, inputs, tally, outer)
             search = None
         else:
             choice, search = found

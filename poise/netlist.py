@@ -49,10 +49,41 @@ def um(value):
     return f"{value:g}"
 
 
+class SizeTable(dict):
+    """A cell's size table whose missing keys are named when the template reads them."""
+
+    def __init__(self, values, source):
+        super().__init__(values)
+        self.source = source
+
+    def __getitem__(self, key):
+        # A RuleError passes through jinja2's lookup, which would turn a
+        # KeyError into an undefined value that fails without the key's name.
+        if key not in self:
+            raise RuleError(f"{self.source}: missing key size.{key}")
+        return super().__getitem__(key)
+
+
+def template_sizes(name):
+    """The size keys that a template names anywhere, in every branch of its options."""
+    source = TEMPLATES.loader.get_source(TEMPLATES, name)[0]
+    tree = TEMPLATES.parse(source)
+    return {node.attr for node in tree.find_all(jinja2.nodes.Getattr)
+            if isinstance(node.node, jinja2.nodes.Name) and node.node.name == "size"}
+
+
 def render_cdl(params, rules=None):
+    """The cell's CDL; every size key must be one that the template names."""
     template = TEMPLATES.get_template(params["template"])
     devices = rules.devices if rules is not None else {}
-    return template.render(**params, devices=devices, um=um)
+    if "size" not in params:
+        return template.render(**params, devices=devices, um=um)
+    size = SizeTable(params["size"], params.get("source", params["name"]))
+    unknown = sorted(set(size) - template_sizes(params["template"]))
+    if unknown:
+        raise RuleError(f"{size.source}: unknown key size.{unknown[0]} for the template "
+                        f"{params['template']}")
+    return template.render(**{**params, "size": size}, devices=devices, um=um)
 
 
 # ============================================================================

@@ -20,6 +20,10 @@ class PlaceError(RuleError):
     pass
 
 
+class RoomError(PlaceError):
+    """A device that no finger count fits into the row that a frame leaves."""
+
+
 @dataclass(frozen=True)
 class Stage:
     """An nfet and a pfet that share gate, drain and length, drawn in one column span."""
@@ -254,8 +258,8 @@ def input_order(stages, inputs):
 
 @dataclass(frozen=True)
 class Unit:
-    """Devices drawn together: an inverting stage, a NAND stack or a pass gate."""
-    kind: str         # stage, stack or pass
+    """Devices drawn together: an inverting stage, a NAND stack, a pass gate or a tie."""
+    kind: str         # stage, stack, pass or tie
     devices: tuple    # in netlist order
 
     @property
@@ -294,6 +298,16 @@ def is_pass(rules, devices):
             and len(ends) == 2 and not ends & set(RAILS))
 
 
+def is_tie(rules, devices):
+    """An nfet from VGND and a pfet from VPWR, each gate on the other device's drain."""
+    if sorted(kinds(rules, devices)) != ["n", "p"]:
+        return False
+    nfet, pfet = sorted(devices, key=lambda device: kinds(rules, [device]))
+    return ((nfet.source, pfet.source) == (GROUND, POWER)
+            and (nfet.gate, pfet.gate) == (pfet.drain, nfet.drain)
+            and nfet.drain != pfet.drain and not {nfet.drain, pfet.drain} & set(RAILS))
+
+
 def is_stack(rules, devices, subcircuit):
     """Two series nfets from the output to VGND, then two pfets from the output to VPWR."""
     if kinds(rules, devices) != "nnpp":
@@ -328,9 +342,12 @@ def find_units(rules, subcircuit):
         elif index + 2 <= len(devices) and is_pass(rules, devices[index:index + 2]):
             units.append(Unit("pass", tuple(devices[index:index + 2])))
             index += 2
+        elif index + 2 <= len(devices) and is_tie(rules, devices[index:index + 2]):
+            units.append(Unit("tie", tuple(devices[index:index + 2])))
+            index += 2
         else:
             raise PlaceError(f"{subcircuit.name}: {devices[index].name} starts no inverting "
-                             f"stage, NAND stack or pass gate")
+                             f"stage, NAND stack, pass gate or tie")
     if not units:
         raise PlaceError(f"{subcircuit.name}: no transistor to place")
     return units
@@ -338,6 +355,8 @@ def find_units(rules, subcircuit):
 
 def orientation_count(unit, rows=False):
     """Orientations of a unit: in rows of their own each row may be mirrored apart."""
+    if unit.kind == "tie":
+        return 2
     if rows:
         return 8 if unit.kind == "pass" else 4
     return 4 if unit.kind == "pass" else 2
@@ -399,6 +418,9 @@ def unit_sides(rules, unit, orientation, fingers=(1, 1), rows=False):
         return {"nfet": Side(0, tuple(nitems), near.width),
                 "pfet": Side(0, tuple(pitems), first.width // fingers[1])}
 
+    if unit.kind == "tie":
+        return tie_sides(rules, unit, orientation, fingers)
+
     # pass gate: the first device ends on the meeting strip, where the second begins
     ends = sorted({nfet.drain, nfet.source})
     meet, other = (ends[1], ends[0]) if orientation & 1 else (ends[0], ends[1])
@@ -411,6 +433,27 @@ def unit_sides(rules, unit, orientation, fingers=(1, 1), rows=False):
         kind = kinds(rules, [device]) + "fet"
         items = fingered(begin, end, counts[kind], device)
         sides[kind] = Side(offset, tuple(items), device.width // counts[kind])
+    return sides
+
+
+def tie_sides(rules, unit, orientation, fingers):
+    """A tie's devices in neighbouring columns, each from its rail to its drain.
+
+    The column where one ends and the other begins holds both drains, so
+    no gate column is split. Orientation 1 puts the P device first.
+    """
+    if tuple(fingers) != (1, 1):
+        raise PlaceError(f"{unit.devices[0].name}: the devices of a tie are drawn as one "
+                         "finger each")
+    nfet, pfet = sorted(unit.devices, key=lambda device: kinds(rules, [device]))
+    order = ((pfet, POWER), (nfet, GROUND)) if orientation else ((nfet, GROUND), (pfet, POWER))
+    sides = {}
+    offset = 0
+    for position, (device, rail) in enumerate(order):
+        ends = [rail, device.drain] if position == 0 else [device.drain, rail]
+        items = (Strip(ends[0]), Gate(device.gate, device.length, device.name), Strip(ends[1]))
+        sides[kinds(rules, [device]) + "fet"] = Side(offset, items, device.width)
+        offset += strip_step(rules, device.length)
     return sides
 
 
@@ -439,6 +482,8 @@ def row_sides(rules, unit, orientation, fingers):
         if orientation >= 4:
             return unit_sides(rules, unit, orientation - 4, fingers)
         return split_sides(rules, unit, (orientation & 1, orientation & 2), fingers)
+    if unit.kind == "tie":
+        return tie_sides(rules, unit, orientation, fingers)
     sides = unit_sides(rules, unit, 0, fingers)
     found = {}
     for kind, bit in (("nfet", 1), ("pfet", 2)):
@@ -574,7 +619,7 @@ def lay_side(rules, kind, side, column, strips):
     return column, side.items[-1].net, side.width, slot
 
 
-def place_units(rules, units, orientations, inputs, fingers, gaps=()):
+def place_units(rules, units, orientations, inputs, fingers, gaps=(), outer=False):
     """Columns and diffusion runs of the units in netlist order.
 
     A unit shares its first strips with the unit before when both rows end
@@ -584,6 +629,11 @@ def place_units(rules, units, orientations, inputs, fingers, gaps=()):
     gaps maps a unit to the extra empty columns before it. An input takes
     the break column before the first unit whose gate it is, and the first
     unit's input takes column 0.
+
+    With outer set, rail strips that begin or end the cell on a side column
+    become outer straps, as in place. The first unit then starts on column
+    0, which its input nearest the side shares, and a cell whose inputs
+    are all pinned ends on its last strip.
     """
     strips = {}
     runs = []
@@ -594,6 +644,7 @@ def place_units(rules, units, orientations, inputs, fingers, gaps=()):
     lows = {}
     floors = {}
     end = None
+    left = False
     gaps = dict(gaps)
 
     for index, (unit, orientation) in enumerate(zip(units, orientations)):
@@ -623,29 +674,69 @@ def place_units(rules, units, orientations, inputs, fingers, gaps=()):
         else:
             runs.extend(open_runs.values())
             start = 1 if end is None else end + 2 + gaps.get(index, 0)
+            if outer and end is None and outer_side(rules, sides, "first"):
+                left = True
+                start = 0
+                sides = {kind: as_outer(side) if side.offset == 0 else side
+                         for kind, side in sides.items()}
             open_runs = {kind: [kind, start + side.offset, side.width, list(side.items)]
                          for kind, side in sides.items()}
             ends = {}
         starts.append(start)
-        if new:
+        if new and left and index == 0:
+            nearest = [side.items[1].net for side in sides.values() if side.offset == 0]
+            pins[0] = next((net for net in nearest if net in new), new[0])
+        elif new:
             pins[start - 1] = new[0]
         for kind, side in sides.items():
             ends[kind] = lay_side(rules, kind, side, start + side.offset, strips)
         end = start + max(side_span(rules, side) for side in sides.values())
+
+    # right outer straps, where no input is left for a column after the last strip
+    right = False
+    if outer and all(net in pins.values() for net in inputs):
+        last = {kind: Side(0, tuple(run[3][-2:]), run[2]) for kind, run in open_runs.items()
+                if ends[kind][0] == end}
+        right = outer_side(rules, last, "last")
+        if right:
+            for kind in last:
+                open_runs[kind][3][-1] = replace(open_runs[kind][3][-1], outer=True)
     runs.extend(open_runs.values())
-    return Placement(unit_columns(strips, pins, inputs, end), with_offsets(rules, runs, lows),
-                     tuple(fingers), tuple(orientations), tuple(starts),
+    return Placement(unit_columns(strips, pins, inputs, end, right),
+                     with_offsets(rules, runs, lows), tuple(fingers), tuple(orientations),
+                     tuple(starts), outer=left or right,
                      gaps=tuple(sorted(gaps.items())))
 
 
-def unit_columns(strips, pins, inputs, end):
+def outer_side(rules, sides, end):
+    """Whether every side that reaches the cell side there ends on its rail, with room
+    for an outer strap beside its gate."""
+    rails = {"nfet": GROUND, "pfet": POWER}
+    reaching = {kind: side for kind, side in sides.items() if end == "last" or side.offset == 0}
+    if not reaching:
+        return False
+    for kind, side in reaching.items():
+        strip, gate = (side.items[0], side.items[1]) if end == "first" else \
+            (side.items[-1], side.items[-2])
+        if strip.net != rails[kind] or not outer_fits(rules, gate.length):
+            return False
+    return True
+
+
+def as_outer(side):
+    """The side with its first strip as an outer strap."""
+    return replace(side, items=(replace(side.items[0], outer=True),) + side.items[1:])
+
+
+def unit_columns(strips, pins, inputs, end, right=False):
     """The columns up to one past the last strip, with the inputs that no unit
-    pinned on the columns after it."""
+    pinned on the columns after it, or up to the last strip where it is an
+    outer strap."""
     extra = [net for net in inputs if net not in pins.values()]
     for offset, name in enumerate(extra, 1):
         pins[end + offset] = name
     columns = []
-    for index in range(end + max(len(extra) + 1, 2)):
+    for index in range(end + 1 if right else end + max(len(extra) + 1, 2)):
         found = strips.get(index, {})
         columns.append(Column(found.get("nfet"), found.get("pfet"), pins.get(index)))
     return tuple(columns)

@@ -353,7 +353,7 @@ def test_order_needing_a_seventh_track_refused(rules, flop_units, monkeypatch):
     orientations = [0] * len(flop_units)
     orientations[6] = 4
 
-    def unflipped(rules, units, inputs, fingers, top, rows, capacity, tally):
+    def unflipped(rules, units, inputs, fingers, top, rows, capacity, tally, outer):
         return logic.route_units(rules, units, inputs, fingers, orientations, 1, top, rows)
     monkeypatch.setattr(logic, "arrange", unflipped)
     results = logic.arrange_orders(rules, flop_units, FLOP_INPUTS, fingers, top=True, limit=1,
