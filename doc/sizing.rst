@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. sizing.rst  Device sizes of pomx_dfbbp_1 and their figures
+.. sizing.rst  Device sizes of the flop and the support cells
 .. ----------------------------------------------------------------------------
 
 =======================
@@ -180,3 +180,62 @@ and 581.2 mV of hold margin at the worst points, both above their bounds, so
 no device was re-sized for it. No Monte Carlo run was made. The falling CLK edge of 1.5 ns with D opposite
 to Q, the clock-to-Q delays and pomx_dfrtp_4 and pomx_dfstp_4 were not
 simulated. The slave and output devices keep the sizes of the first netlist.
+
+6. Support cells
+================
+
+The support cells take the total widths of their kit cells where the kit
+has transistors, and the layout generator splits the totals into fingers
+that fit the rows. None of these sizes was simulated for this document.
+The devices of each cell are listed below by their CDL names, with total
+widths and lengths in um.
+
+=============  ==========  =====  =====  ===================================================
+Cell           Device      W      L      Reason
+=============  ==========  =====  =====  ===================================================
+pomx_inv_8     MN0         5.2    0.15   Total of sky130_fd_sc_hd__inv_8 (8 x 0.65 um),
+                                         drawn as four fingers of 1.3 um.
+pomx_inv_8     MP0         8.0    0.15   Total of the kit cell (8 x 1.0 um), drawn as four
+                                         fingers of 2.0 um.
+pomx_nand2_2   MN0, MN1    1.3    0.15   Total of each series nfet of
+                                         sky130_fd_sc_hd__nand2_2 (2 x 0.65 um). Each is
+                                         one finger, which the N row holds when the channel
+                                         is at its minimum of 1.15 um.
+pomx_nand2_2   MP0, MP1    2.0    0.15   Total of each kit pfet (2 x 1.0 um), one finger
+                                         each.
+pomx_conb_1    MN0         0.42   0.15   Least width of the library. It only holds LO at
+                                         VGND.
+pomx_conb_1    MP0         0.64   0.15   At 0.55 um the strap of HI reaches only the met1
+                                         track next to the channel trunk, so the pin has
+                                         no access point. 0.64 um is the next pfet model
+                                         bin.
+=============  ==========  =====  =====  ===================================================
+
+pomx_fill_4 holds no devices. sky130_fd_sc_hd__conb_1 ties HI and LO to the
+rails through poly resistors. pomx_conb_1 uses two transistors instead, and
+each gate is driven by the other device's drain, so no gate is tied to a
+rail. With HI high and LO low both devices are on and hold the outputs.
+With HI low and LO high both would be off, and the off current of MP0 and
+the leakage of the two drain junctions then pull HI up and LO down, so HI =
+1 and LO = 0 is the only state that holds. How long the cell takes to leave
+the other state at power-up was not simulated.
+
+The cells were drawn in the widths below. The areas are set beside the kit
+cells, whose row of 2.72 um is half as tall.
+
+=============  =====  ========  ========  ========================  ========  ===========
+Cell           Sites  Width um  Area um2  Kit cell                  Kit um2   Area to kit
+=============  =====  ========  ========  ========================  ========  ===========
+pomx_fill_4    4      1.84      10.010    sky130_fd_sc_hd__fill_4   5.005     2.00
+pomx_inv_8     5      2.30      12.512    sky130_fd_sc_hd__inv_8    11.261    1.11
+pomx_nand2_2   4      1.84      10.010    sky130_fd_sc_hd__nand2_2  6.256     1.60
+pomx_conb_1    3      1.38      7.507     sky130_fd_sc_hd__conb_1   3.754     2.00
+=============  =====  ========  ========  ========================  ========  ===========
+
+pomx_inv_8 and pomx_nand2_2 reach their widths with outer straps
+(``outer_straps = true``). pomx_inv_8 places its four fingers between rail
+straps on both side columns. pomx_nand2_2 is placed mirrored, with the rail
+straps of its stack and pin B on the left side column and pin A on the
+column after Y. pomx_conb_1 holds its nfet and pfet in neighbouring columns
+that meet on the column of the two drains, with the VGND strap on the left
+side column and the VPWR strap on the right.

@@ -9,7 +9,7 @@ from poise.cells import build_fill, build_tap, load_parameters
 from poise.layout import add_wells, new_cell
 from poise.rules import GRID_NM, RuleError, load
 
-BUILDERS = {"pomx_tap": build_tap, "pomx_fill_1": build_fill}
+BUILDERS = {"pomx_tap": build_tap, "pomx_fill_1": build_fill, "pomx_fill_4": build_fill}
 
 
 def parameter_file(name):

@@ -10,7 +10,7 @@ from poise.logic import n_bottom, p_top
 from poise.router import RouteError
 from poise.rules import load
 
-LOGIC_CELLS = ("pomx_inv_2", "pomx_buf_16")
+LOGIC_CELLS = ("pomx_inv_2", "pomx_buf_16", "pomx_inv_8", "pomx_nand2_2", "pomx_conb_1")
 
 
 def parameters(name):
