@@ -295,63 +295,45 @@ SET_B asserted, 0.15 ns, 20 fF       3.40 ns      0.13 s     0.18 s
 Loading the models, per process                   6 to 8 s   8 to 9 s
 ===================================  ===========  =========  =========
 
-``python -m poise characterise`` of the five cells at tt and ss with
-``--jobs 2`` on 2026-12-20 (bd9a2bd with local changes, 8 cores, other ngspice
-runs sharing the machine) took 191 s and planned one deck per cell and
-corner. The ngspice time of each deck, the models included, is given below.
-The same run with ``--jobs 8`` split each flop deck into five and gave result
-files equal in every figure.
+The characterisation stage of two ``.ci/run`` runs on fresh clones, each
+limited to two cores by ``taskset -c 0,1`` with no other run on the machine,
+is compared below per corner. The run at f0fc5a4 ran every side state at every
+table point and started each search 50 ps beyond its neighbours. The run at
+88f8905 chose the side states on the subset points (section 5), started the
+searches from the additive guesses on the 1 ps grid and placed the searched
+edges a fixed gap after the start state (section 10). The ngspice seconds
+include loading the models once per deck. doc/reports/characterisation_run.rst
+holds the same figures for every cell and the side states that were chosen.
 
-============  ===========  ======  ======
-Cell          Transients   tt      ss
-============  ===========  ======  ======
-pomx_inv_2    25           10 s    8 s
-pomx_buf_16   25           11 s    13 s
-pomx_dfbbp_1  430          148 s   146 s
-leakage       24 states    12 s    12 s
-============  ===========  ======  ======
+=================================  ==============  ==============
+pomx_dfbbp_1, tt and ss            f0fc5a4         88f8905
+=================================  ==============  ==============
+delay transients a corner          430             190
+transient seconds, tt and ss       162 s, 162 s    128 s, 124 s
+search tries a corner              884, 936        653, 698
+reference runs a corner            54              54
+search seconds, tt and ss          399 s, 423 s    280 s, 314 s
+characterisation stage, 2 cores    613 s           470 s
+=================================  ==============  ==============
 
-Of the flop's 430 transients, 400 are asserting edges of SET_B and RESET_B in
-their 16 side states.
+Each search took 11.6 and 12.3 tries on average before and 8.6 and 9.2 after.
+A try now simulates 27% to 37% less time, but its ngspice time, the model
+loads of the nine decks aside, fell only from 0.35 s to 0.29 s at tt, because
+the quiet lead that was cut takes few iterations a step. The transients of the asynchronous
+edges fell from 400 to 160 a corner, but their decks also hold the 25 clock
+units and the five pin units, which take the longest windows, and the models
+are loaded once per deck. The timing figures of the Liberty files moved by at
+most 2.5 ps (the hold of D rising at 1.5 ns and 1.5 ns at ss), inside the
+arcs check's 5% or 2 ps, and ``signoff run signoff/pomx_core.toml`` passed
+the arcs check on them (142 of 142). The internal power of the asynchronous
+arcs moved more at 31 table points, because it now comes from one chosen
+side state where it came from the slowest state at each point (pending row
+miss:liberty:side_state_energy).
 
-The constraint searches of pomx_dfbbp_1 (section 10) add eleven decks a
-corner: ten tables of nine searches and one deck of four pulses, 76 searches
-of about twelve tries each. ``make char`` of the five cells at tt and ss with
-``--jobs 8`` on 2026-12-21 at commit f3ef6cb (8 cores, no other run) took
-174 s. Its ngspice time, the models included, is given below.
-
-==========================  ======  ======
-Decks of pomx_dfbbp_1       tt      ss
-==========================  ======  ======
-delay arcs, five decks      180 s   180 s
-constraint searches, 11     465 s   456 s
-==========================  ======  ======
-
-The whole library of the architecture's cell list (steps 3 to 6) is estimated
-from these decks below, per corner and with the models loaded once per deck.
-A flop of another drive has the same units and searches as pomx_dfbbp_1.
-pomx_dfrtp_4 and pomx_dfstp_4 have one asynchronous input, so 130 units and
-56 searches, about 37 s and 340 s.
-
-======================================================  =====  =======
-Cells                                                   Count  ngspice
-======================================================  =====  =======
-pomx_inv_2, pomx_inv_8, pomx_buf_16                     3      36 s
-pomx_nand2_2 (two arcs)                                 1      13 s
-pomx_dfbbp_1, pomx_dfbbp_2, pomx_dfbbp_4, pomx_dfbbp_8  4      2580 s
-pomx_dfrtp_4, pomx_dfstp_4                              2      754 s
-leakage deck                                            1      15 s
-total per corner                                               3398 s
-======================================================  =====  =======
-
-Both corners take about 6800 s of ngspice, or about 57 minutes on 2 cores
-when the decks are split evenly. That is more than the 18 minutes that the
-architecture gives both characterisation stages on 2 cores, and more than the
-whole CI budget. The central cells alone fit (about 11 minutes on 2 cores),
-but the other flops cannot be characterised on every landing at this cost.
-The searches spend most of their time in the 4.7 ns that each transient
-takes to set and settle the start state before the searched edge, and in
-tries that a tighter seed would save.
+The whole library of architecture section 2 is projected from these measured
+stages in the README's budget table by poise/study/budget.py. Its
+characterisation stays the largest stage after the changes, because each flop
+of another drive repeats the searches of pomx_dfbbp_1.
 
 9. Hand calculation
 ===================

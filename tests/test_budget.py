@@ -35,6 +35,9 @@ def test_stages_and_flow_sum(tmp_path):
     log.write_text(LOG)
     stages, cores = read_stages(log)
     assert cores == 2 and stages["block"] == 105 and stages["characterise"] == 600
+    log.write_text(LOG.replace("stage block_checks", "stage block                    110 s\n"
+                               "stage block_checks"))
+    assert read_stages(log)[0]["block"] == 110
 
 
 @pytest.mark.parametrize("change, message", [

@@ -64,9 +64,11 @@ def read_stages(path):
             raise BudgetError(f"{path}: no stage {name}")
     if cores is None:
         raise BudgetError(f"{path}: no core count")
-    stages["block"] = sum(value for key, value in stages.items() if key.startswith(FLOW))
-    if not stages["block"]:
+    flows = sum(value for key, value in stages.items() if key.startswith(FLOW))
+    if not flows:
         raise BudgetError(f"{path}: no flow stage")
+    # the block stage holds the platform's assembly beside the flow's stages
+    stages.setdefault("block", flows)
     return stages, cores
 
 
@@ -239,6 +241,8 @@ def main(argv=None):
         print(f"budget: {error}", file=sys.stderr)
         return 1
     print(f"budget: on {cores} cores")
+    for name, seconds in sorted(benches.items()):
+        print(f"bench {name:14s} {seconds:6.0f} s of ngspice over its corners or points")
     for name, measured, projected, basis in rows:
         shown = "" if measured is None else f"{measured:.0f} s"
         print(f"{name:20s} {shown:>8s} {projected:8.0f} s  {basis}")

@@ -176,41 +176,78 @@ list holds a row.
 ## 5. CI budget
 
 CI must end within 60 minutes on a 2-core machine, with 50 minutes as the
-budget. The table gives the planned time of each stage and the time that
-`.ci/run` printed on fresh clones on 2026-12-21, with pomx_tap, pomx_fill_1,
-pomx_inv_2, pomx_buf_16 and pomx_dfbbp_1 and the block counter16_core. The
-8-core column is from commit 9d1e8cf and the 2-core column from commit
-0a383d5, limited to two cores by `taskset -c 0,1`. Other runs of the project
-shared the machine's remaining cores in both, so the figures are high rather
-than low. The first row is the install, the virtual environment and the
-build of every view. The characterisation stage extracts the cells and
-characterises them at tt and ss, the flop's constraint searches included,
-and the row below it holds the second readings of `make constraint-check`.
-The place-and-route row holds the platform assembly, the six stages of the
-flow for counter16_core, its gate-level simulation and its OpenSTA report.
-The sign-off stage includes the routed check, the liberty, logic and arcs
-checks of both Liberty files, the truth, divide-by-two, clock-to-Q and energy
-benches at five corners, the margins bench at 20 points and the nine fault
-entries.
+budget (architecture section 10). The table gives the planned time of each
+stage and the times that `.ci/run` printed on fresh clones on 2026-12-21 with
+the five central cells and counter16_core, before the characterisation
+changes of doc/characterisation.rst, sections 5 and 10 (commit f0fc5a4), and
+after them (commit 88f8905). The 2-core runs were limited by `taskset -c 0,1`
+with no other run on the machine. The 8-core run at f0fc5a4 is the fresh-clone
+check made before the last landing, and the one at 88f8905 had the machine to
+itself. The characterisation stage extracts the cells and
+characterises them at tt and ss, the flop's constraint searches included. The
+block stage holds the platform assembly and the six stages of the flow. The
+sign-off stage holds every check of `signoff run signoff/pomx_core.toml`: the
+truth, divide-by-two, clock-to-Q and energy benches at five corners, the
+margins bench at 20 points and the nine fault entries among them. The last
+column projects the whole library of architecture section 2 on 2 cores, as
+described below.
 
-| Stage                                         | Plan, 8 cores | Plan, 2 cores | Measured, 8 cores | Measured, 2 cores |
-|-----------------------------------------------|---------------|---------------|-------------------|-------------------|
-| install, build and extract every cell         | 2 min         | 4 min         | 93 s              | 57 s              |
-| characterise the central cells, tt and ss     | 3 min         | 8 min         | 211 s             | 457 s             |
-| constraint second readings                    |               |               | 48 s              | 54 s              |
-| characterise the other cells, tt and ss       | 4 min         | 10 min        | not built         | not built         |
-| place and route both blocks                   | 3 min         | 6 min         | 195 s (counter16_core) | 144 s (counter16_core) |
-| pytest                                        | 1 min         | 2 min         | 184 s             | 131 s             |
-| datasheets of the central cells               |               |               | 30 s              | 19 s              |
-| signoff run pomx_core                         | 5 min         | 10 min        | 415 s             | 655 s             |
-| signoff run pomx_extra                        | 5 min         | 10 min        | not built         | not built         |
-| total                                         | 23 min        | 50 min        | 1176 s            | 1517 s            |
+| Stage                  | Plan, 8 cores | Plan, 2 cores | 8 cores, before | 8 cores, after | 2 cores, before | 2 cores, after | Whole library, 2 cores |
+|------------------------|---------------|---------------|-----------------|----------------|-----------------|----------------|------------------------|
+| install                |               |               | 7 s             | 8 s           | 9 s             | 8 s            | 8 s                    |
+| venv                   |               |               | 54 s            | 58 s          | 52 s            | 54 s           | 54 s                   |
+| build                  | 2 min, with the two above | 4 min, with the two above | 44 s            | 47 s          | 33 s            | 43 s           | 258 s                  |
+| characterise           | 3 min, and 4 min for the other cells | 8 min, and 10 min for the other cells | 162 s           | 147 s         | 613 s           | 470 s          | 2432 s                 |
+| constraint_check       |               |               | 42 s            | 42 s             | 66 s            | 73 s           | 438 s                  |
+| block                  | 3 min         | 6 min         | 143 s           | 176 s         | 149 s           | 163 s          | 326 s                  |
+| block_checks           |               |               | 0 s             | 0 s           | 1 s             | 1 s            | 2 s                    |
+| pytest                 | 1 min         | 2 min         | 71 s            | 68 s          | 64 s            | 71 s           | 71 s                   |
+| datasheets             |               |               | 31 s            | 34 s          | 30 s            | 32 s           | 90 s                   |
+| signoff_pomx_core      | 5 min         | 10 min        | 439 s           | 491 s             | 999 s           | 1068 s         | 1068 s                 |
+| signoff_pomx_extra     | 5 min         | 10 min        | not built       | not built      | not built       | not built      | 2275 s                 |
+| total                  | 23 min        | 50 min        | 993 s           | 1072 s        | 2016 s          | 1983 s         | 7022 s (117 min)       |
 
-The central cells' characterisation runs 960 transients and two leakage
-decks at the two corners, 860 of them for pomx_dfbbp_1, and 152 constraint
-searches of pomx_dfbbp_1 in 22 decks. doc/characterisation.rst gives the time
-of each deck and an estimate for the whole library, which at this cost would
-not fit the 2-core budget (pending row miss:budget:library_characterisation).
+The whole library's column comes from `.venv/bin/python -m poise.study.budget`
+on the 2-core run at 88f8905 (its stage times, the check times of its
+`signoff run` report and the ngspice seconds of its characterisation). Each
+stage is scaled by what it repeats for the other cells: the build by the six
+flops' placement searches, the characterisation by the ngspice seconds of
+the nine further cells (a flop of another drive as pomx_dfbbp_1, pomx_dfrtp_4
+and pomx_dfstp_4 by their fewer side states and searches, pomx_inv_8 as
+pomx_inv_2 and pomx_nand2_2 as two of it), the second readings by the six
+flops, the block stage by counter16 as long again, and the datasheets by the
+cell count. `signoff run signoff/pomx_extra.toml` is taken from the checks of
+pomx_core: drc, lvs, pex, lef, original, rebuilt and liberty by the cell
+count, abutment by the 171 pairs that hold a new cell against 25, logic and
+arcs by the five new flops, the spec stage by the margins bench on those five
+flops, and no fault entries. The projection is over the budget, so the
+pending row miss:budget:library_characterisation stays with it.
+
+The changes cut the characterisation stage by 23% on 2 cores and 9% on 8,
+but the stage totals moved little, because the sign-off stage, which holds
+most of the time and is mostly signoff's own checks and the faults' rebuilds,
+varied by more between runs (999 s and 1068 s on 2 cores) than the cut.
+
+The benches that `signoff run` runs are timed from the times of their command
+and log files in build/signoff/pomx_core/spec, summed over their corners
+(five) or points (20), on the same 2-core runs.
+
+| Bench   | Runs at each corner or point                                      | Before | After |
+|---------|-------------------------------------------------------------------|--------|-------|
+| truth   | one 152 ns run of every truth-table row                           | 73 s   | 95 s  |
+| divide  | ten runs: 500 MHz, the failing bracket and eight bisection steps  | 446 s  | 455 s |
+| tcq     | one 9 ns run beside the kit flop                                  | 20 s   | 25 s  |
+| energy  | one 41 ns run of four flops                                       | 189 s  | 195 s |
+| margins | four cases of 14 transients at each of 20 points                  | 129 s  | 140 s |
+
+No bench was cut. Half the ngspice time is the divide bench, whose ten
+transients each simulate both dividers and both setup flops over 16 cycles of
+the slower period; its judged figures (16 dividing cycles at each bisection
+step, eight steps of both brackets) fix that work, and splitting the setup
+flops into a circuit of their own would load the models a second time. The
+energy bench is one 41 ns run of four flops, the truth and clock-to-Q benches
+are single runs, and a margins point spends about half its time loading the
+models.
 
 The flop's search, over shared orders and rows placed on their own, routed
 1856 placements in 34.8 s on an idle 8-core machine (doc/reports/density.rst,
