@@ -6,13 +6,19 @@ PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 CELLS  := pomx_tap pomx_fill_1 pomx_inv_2 pomx_buf_16 pomx_dfbbp_1
+EXTRA_CELLS := pomx_fill_4 pomx_conb_1 pomx_inv_8 pomx_nand2_2
+ALL_CELLS := $(CELLS) $(EXTRA_CELLS)
 TIMED  := pomx_inv_2 pomx_buf_16 pomx_dfbbp_1
 SITE   := pomx_tall
 CORE   := pomx_core
+EXTRA  := pomx_extra
 CORNERS := tt ss
 LIBS   := lib/$(CORE)__tt_025C_1v80.lib lib/$(CORE)__ss_100C_1v60.lib
+EXTRA_LIBS := lib/$(EXTRA)__tt_025C_1v80.lib lib/$(EXTRA)__ss_100C_1v60.lib
 JOBS   ?= $(shell nproc)
-BLOCK  := counter16_core
+BLOCK  ?= counter16_core
+BLOCK_DIR ?= block/$(BLOCK)
+TIE_BLOCK := tie_block
 BLOCK_WORK := build/block/$(BLOCK)
 BLOCK_RESULTS := $(BLOCK_WORK)/results/pomx/$(BLOCK)/base
 FLOW_STAGES := synth floorplan place cts route finish
@@ -21,7 +27,7 @@ FLOW_STAGES := synth floorplan place cts route finish
 timed = start=$$(date +%s); $(2); status=$$?; \
 	printf 'stage %-24s %5d s\n' $(1) $$(( $$(date +%s) - start )); exit $$status
 
-.PHONY: all views layout extract char char-report liberty update platform block gatesim block-report \
+.PHONY: all views layout extract char char-report liberty update platform block tie-block gatesim block-report \
 	block-check margins-report pictures constraint-check constraint-sweep datasheets \
 	datasheets-update kit-comparison collect test signoff check clean
 
@@ -43,10 +49,11 @@ $(VENV)/.installed: pyproject.toml
 # The specify blocks of the Verilog come from the committed tt Liberty.
 views: $(VENV)/.installed
 	$(PY) -m poise build $(CELLS) --liberty $(word 1,$(LIBS))
+	$(PY) -m poise build $(EXTRA_CELLS) --liberty $(word 1,$(EXTRA_LIBS))
 
 # GDS and LEF alone, for faults that break LVS, which signoff extract refuses
 layout: $(VENV)/.installed
-	$(PY) -m poise build --only layout $(CELLS)
+	$(PY) -m poise build --only layout $(ALL_CELLS)
 
 # ============================================================================
 # Characterisation and Liberty
@@ -55,11 +62,15 @@ layout: $(VENV)/.installed
 # Extraction reads the GDS that make views wrote.
 extract: $(VENV)/.installed
 	signoff extract signoff/$(CORE).toml
+	signoff extract signoff/$(EXTRA).toml
 
 char: extract
 	$(PY) -m poise characterise $(CELLS) $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
 	echo "make char at $$(git describe --always --dirty) on $$(date +%F) with $(JOBS) processes" \
 		> build/char/$(CORE).run
+	$(PY) -m poise characterise $(EXTRA_CELLS) $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
+	echo "make char at $$(git describe --always --dirty) on $$(date +%F) with $(JOBS) processes" \
+		> build/char/$(EXTRA).run
 
 # Transients, side states and search tries of the last make char, beside
 # the figures of the run before this method (doc/reports/char_before.json)
@@ -84,14 +95,16 @@ constraint-pulses-%:
 # Liberty alone, from the results already in build/char
 liberty: $(VENV)/.installed
 	$(PY) -m poise liberty $(CELLS) --library $(CORE) $(addprefix --corner ,$(CORNERS))
+	$(PY) -m poise liberty $(EXTRA_CELLS) --library $(EXTRA) $(addprefix --corner ,$(CORNERS))
 
 # committed views from the built ones; the Verilog is built again from the
 # new Liberty, because its specify blocks read the committed tt file
 update: views
-	cp build/lib/$(CORE)__*.lib lib/
-	cp build/char/$(CORE).run lib/
+	cp build/lib/$(CORE)__*.lib build/lib/$(EXTRA)__*.lib lib/
+	cp build/char/$(CORE).run build/char/$(EXTRA).run lib/
 	$(PY) -m poise build $(CELLS) --liberty $(word 1,$(LIBS))
-	for cell in $(CELLS); do \
+	$(PY) -m poise build $(EXTRA_CELLS) --liberty $(word 1,$(EXTRA_LIBS))
+	for cell in $(ALL_CELLS); do \
 		cp build/views/$$cell/$$cell.cdl build/views/$$cell/$$cell.lef \
 			build/views/$$cell/$$cell.v cells/$$cell/; \
 	done
@@ -107,10 +120,12 @@ update: views
 datasheets: $(VENV)/.installed
 	$(PY) -m poise datasheets $(CELLS) --library $(CORE) $(addprefix --corner ,$(CORNERS)) \
 		--out build/datasheets
+	$(PY) -m poise datasheets $(EXTRA_CELLS) --library $(EXTRA) $(addprefix --corner ,$(CORNERS)) \
+		--out build/datasheets
 
 datasheets-update: datasheets
 	mkdir -p doc/datasheets
-	for cell in $(CELLS); do cp build/datasheets/$$cell.rst doc/datasheets/; done
+	for cell in $(ALL_CELLS); do cp build/datasheets/$$cell.rst doc/datasheets/; done
 
 # The central cells beside the kit's, from the same committed files
 kit-comparison: $(VENV)/.installed
@@ -146,7 +161,7 @@ pictures: views
 # wrote.
 platform: views
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set (OpenROAD-flow-scripts)" >&2; exit 1; }
-	$(PY) -m poise platform $(CELLS) --library $(CORE) \
+	$(PY) -m poise platform $(ALL_CELLS) --library $(CORE) --library $(EXTRA) \
 		--corner tt_025C_1v80 --corner ss_100C_1v60 --flow-home $(FLOW_HOME)
 
 # Each stage runs from a fresh run folder, so no result of an earlier run
@@ -158,7 +173,7 @@ block: platform
 	@for stage in $(FLOW_STAGES); do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory -C $(BLOCK_WORK) -f $(FLOW_HOME)/Makefile \
-			DESIGN_CONFIG=$(CURDIR)/block/$(BLOCK)/config.mk \
+			DESIGN_CONFIG=$(CURDIR)/$(BLOCK_DIR)/config.mk \
 			PLATFORM_DIR=$(CURDIR)/build/platform WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
 			NUM_CORES=$(JOBS) $$stage > $(BLOCK_WORK)/$$stage.log 2>&1; \
 		status=$$?; \
@@ -166,6 +181,11 @@ block: platform
 			| tee -a $(BLOCK_WORK)/stages.txt; \
 		if [ $$status -ne 0 ]; then tail -30 $(BLOCK_WORK)/$$stage.log; exit $$status; fi; \
 	done
+
+# A block whose cell inputs are tied high and low, which the flow must map to
+# pomx_conb_1 (tests/test_tie_block.py reads its routed netlist)
+tie-block:
+	$(MAKE) --no-print-directory block BLOCK=$(TIE_BLOCK) BLOCK_DIR=tests/cases/$(TIE_BLOCK)
 
 # gate-level simulation of the routed netlist
 gatesim: $(VENV)/.installed
@@ -189,6 +209,7 @@ test: $(VENV)/.installed
 
 signoff: views
 	signoff run signoff/pomx_core.toml
+	signoff run signoff/pomx_extra.toml
 
 check:
 	@$(call timed,venv,$(MAKE) --no-print-directory $(VENV)/.installed)
@@ -196,10 +217,12 @@ check:
 	@$(call timed,characterise,$(MAKE) --no-print-directory char liberty)
 	@$(call timed,constraint_check,$(MAKE) --no-print-directory constraint-check)
 	@$(call timed,block,$(MAKE) --no-print-directory block)
+	@$(call timed,tie_block,$(MAKE) --no-print-directory tie-block)
 	@$(call timed,block_checks,$(MAKE) --no-print-directory gatesim block-check)
 	@$(call timed,pytest,$(MAKE) --no-print-directory test)
 	@$(call timed,datasheets,$(MAKE) --no-print-directory datasheets)
 	@$(call timed,signoff_pomx_core,signoff run signoff/pomx_core.toml)
+	@$(call timed,signoff_pomx_extra,signoff run signoff/pomx_extra.toml)
 
 clean:
 	rm -rf build

@@ -9,26 +9,26 @@ export PROCESS = 130
 # ============================================================================
 
 export TECH_LEF     = $(PLATFORM_DIR)/lef/pomx_tall.tlef
-export SC_LEF       = $(PLATFORM_DIR)/lef/pomx_core.lef
+export SC_LEF       = $(PLATFORM_DIR)/lef/pomx.lef
 export GDS_FILES    = $(sort $(wildcard $(PLATFORM_DIR)/gds/*.gds))
-export CDL_FILE     = $(PLATFORM_DIR)/cdl/pomx_core.cdl
+export CDL_FILE     = $(PLATFORM_DIR)/cdl/pomx.cdl
 
 # Synthesis and the single-corner steps read the slow corner, because the
 # clock period is chosen for it.
-export LIB_FILES    = $(PLATFORM_DIR)/lib/pomx_core__ss_100C_1v60.lib
+export LIB_FILES    = $(PLATFORM_DIR)/lib/pomx_core__ss_100C_1v60.lib \
+                      $(PLATFORM_DIR)/lib/pomx_extra__ss_100C_1v60.lib
 export CORNERS      = tt ss
-export TT_LIB_FILES = $(PLATFORM_DIR)/lib/pomx_core__tt_025C_1v80.lib
-export SS_LIB_FILES = $(PLATFORM_DIR)/lib/pomx_core__ss_100C_1v60.lib
+export TT_LIB_FILES = $(PLATFORM_DIR)/lib/pomx_core__tt_025C_1v80.lib \
+                      $(PLATFORM_DIR)/lib/pomx_extra__tt_025C_1v80.lib
+export SS_LIB_FILES = $(PLATFORM_DIR)/lib/pomx_core__ss_100C_1v60.lib \
+                      $(PLATFORM_DIR)/lib/pomx_extra__ss_100C_1v60.lib
 
 # ============================================================================
 # Synthesis
 # ============================================================================
 
-# pomx_conb_1 is not drawn yet. A block with no constants never maps a tie,
-# and a constant would stop synthesis at its mapped-cell check.
 export TIEHI_CELL_AND_PORT    = pomx_conb_1 HI
 export TIELO_CELL_AND_PORT    = pomx_conb_1 LO
-export SKIP_REPAIR_TIE_FANOUT = 1
 
 export MIN_BUF_CELL_AND_PORTS = pomx_buf_16 A X
 export ABC_DRIVER_CELL        = pomx_inv_2
@@ -49,7 +49,7 @@ export IO_PLACER_V    ?= met2
 export PDN_TCL        ?= $(PLATFORM_DIR)/pdn.tcl
 export TAP_CELL_NAME   = pomx_tap
 export TAPCELL_TCL    ?= $(PLATFORM_DIR)/tapcell.tcl
-export FILL_CELLS     ?= pomx_fill_1
+export FILL_CELLS     ?= pomx_fill_4 pomx_fill_1
 export CTS_BUF_LIST   ?= pomx_buf_16
 export PLACE_DENSITY  ?= 0.60
 export MATCH_CELL_FOOTPRINT = 1

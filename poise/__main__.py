@@ -139,7 +139,7 @@ def main(argv=None):
 
     command = commands.add_parser("platform", help="the block flow's platform folder")
     command.add_argument("cells", nargs="+")
-    command.add_argument("--library", required=True)
+    command.add_argument("--library", action="append", required=True)
     command.add_argument("--corner", action="append", required=True,
                          help="Liberty corner name, such as tt_025C_1v80")
     command.add_argument("--flow-home", default=os.environ.get("FLOW_HOME", ""))

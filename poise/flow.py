@@ -15,6 +15,9 @@ KIT_VIEWS = ("gds", "lib", "cdl", "sky130_fd_sc_hd_merged.lef", "sky130_fd_sc_hd
 # the overlay's own files, copied over the kit's
 OVERLAY_FILES = ("pdn.tcl", "tapcell.tcl")
 
+# name of the merged LEF and CDL of every library
+PLATFORM_LIBRARY = "pomx"
+
 
 class PlatformError(Exception):
     pass
@@ -85,12 +88,13 @@ def merged_cdl(paths):
 # Assembly
 # ============================================================================
 
-def library_files(root, cells, library, corners):
+def library_files(root, cells, libraries, corners):
     files = {
         "site": root / "lef" / "pomx_tall.site.lef",
         "lef": [root / "cells" / cell / f"{cell}.lef" for cell in cells],
         "cdl": [root / "cells" / cell / f"{cell}.cdl" for cell in cells],
-        "lib": [root / "lib" / f"{library}__{corner}.lib" for corner in corners],
+        "lib": [root / "lib" / f"{library}__{corner}.lib" for library in libraries
+                for corner in corners],
         "gds": [root / "build" / "gds" / f"{cell}.gds" for cell in cells],
     }
     for path in [files["site"], *files["lef"], *files["cdl"], *files["lib"], *files["gds"]]:
@@ -115,13 +119,15 @@ def config_text(overlay, dont_use):
     return "\n".join(lines) + "\n"
 
 
-def assemble(out, flow_home, root, cells, library, corners):
+def assemble(out, flow_home, root, cells, libraries, corners):
     out, root = Path(out), Path(root)
+    if isinstance(libraries, str):
+        libraries = [libraries]
     kit = Path(flow_home) / "platforms" / KIT_PLATFORM
     overlay = root / "flow"
     if not kit.is_dir():
         raise PlatformError(f"{kit}: missing")
-    files = library_files(root, cells, library, corners)
+    files = library_files(root, cells, libraries, corners)
     dont_use = kit_cells(kit)
     kit_lef = kit / "lef" / "sky130_fd_sc_hd.tlef"
     technology = technology_lef(read_text(kit_lef), site_block(read_text(files["site"]), files["site"]),
@@ -139,8 +145,8 @@ def assemble(out, flow_home, root, cells, library, corners):
     for folder in ("lef", "lib", "gds", "cdl"):
         (out / folder).mkdir(exist_ok=True)
     (out / "lef" / "pomx_tall.tlef").write_text(technology)
-    (out / "lef" / f"{library}.lef").write_text(merged_lef(files["lef"]))
-    (out / "cdl" / f"{library}.cdl").write_text(merged_cdl(files["cdl"]))
+    (out / "lef" / f"{PLATFORM_LIBRARY}.lef").write_text(merged_lef(files["lef"]))
+    (out / "cdl" / f"{PLATFORM_LIBRARY}.cdl").write_text(merged_cdl(files["cdl"]))
     for path in files["lib"] + files["gds"]:
         shutil.copyfile(path, out / path.suffix[1:] / path.name)
     for name in OVERLAY_FILES:

@@ -15,7 +15,9 @@ ROOT      = Path(__file__).resolve().parents[1]
 # The machine sets both; a test run without them fails at collection.
 FLOW_HOME = Path(os.environ["FLOW_HOME"])
 PDK_ROOT  = Path(os.environ["PDK_ROOT"])
-CELLS     = ["pomx_tap", "pomx_fill_1", "pomx_inv_2", "pomx_buf_16", "pomx_dfbbp_1"]
+CELLS     = ["pomx_tap", "pomx_fill_1", "pomx_inv_2", "pomx_buf_16", "pomx_dfbbp_1",
+             "pomx_fill_4", "pomx_conb_1", "pomx_inv_8", "pomx_nand2_2"]
+LIBRARIES = ["pomx_core", "pomx_extra"]
 CORNERS   = ["tt_025C_1v80", "ss_100C_1v60"]
 
 
@@ -38,7 +40,7 @@ def project(tmp_path):
 
 
 def build(root):
-    return assemble(root / "build" / "platform", FLOW_HOME, root, CELLS, "pomx_core", CORNERS)
+    return assemble(root / "build" / "platform", FLOW_HOME, root, CELLS, LIBRARIES, CORNERS)
 
 
 def dont_use(config):
@@ -54,8 +56,9 @@ def dont_use(config):
 def test_assembled_platform(project):
     out = build(project)
     for path in ["config.mk", "pdn.tcl", "tapcell.tcl", "make_tracks.tcl", "sky130hd.lyt",
-                 "lef/pomx_tall.tlef", "lef/pomx_core.lef", "cdl/pomx_core.cdl",
+                 "lef/pomx_tall.tlef", "lef/pomx.lef", "cdl/pomx.cdl",
                  "lib/pomx_core__tt_025C_1v80.lib", "lib/pomx_core__ss_100C_1v60.lib",
+                 "lib/pomx_extra__tt_025C_1v80.lib", "lib/pomx_extra__ss_100C_1v60.lib",
                  *[f"gds/{cell}.gds" for cell in CELLS]]:
         assert (out / path).is_file(), path
     assert not (out / "gds" / "sky130_fd_sc_hd.gds").exists()
@@ -83,6 +86,8 @@ def test_config_lists_every_kit_cell_as_dont_use(project):
     "cells/pomx_dfbbp_1/pomx_dfbbp_1.lef",
     "lib/pomx_core__ss_100C_1v60.lib",
     "lib/pomx_core__tt_025C_1v80.lib",
+    "lib/pomx_extra__ss_100C_1v60.lib",
+    "cells/pomx_conb_1/pomx_conb_1.lef",
     "build/gds/pomx_buf_16.gds",
     "lef/pomx_tall.site.lef",
 ])
@@ -96,7 +101,7 @@ def test_missing_library_file_is_named(project, path):
 def test_missing_kit_platform_fails(project, tmp_path):
     with pytest.raises(PlatformError, match="sky130hd: missing"):
         assemble(project / "build" / "platform", tmp_path / "noflow", project, CELLS,
-                 "pomx_core", CORNERS)
+                 LIBRARIES, CORNERS)
 
 
 # ============================================================================
@@ -111,7 +116,7 @@ def test_technology_lef_holds_the_site_once(project):
 
 
 def test_merged_lef_holds_every_macro(project):
-    text = (build(project) / "lef" / "pomx_core.lef").read_text()
+    text = (build(project) / "lef" / "pomx.lef").read_text()
     assert re.findall(r"^MACRO (\S+)", text, re.MULTILINE) == CELLS
     assert text.count("END LIBRARY") == 1
 
