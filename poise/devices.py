@@ -168,7 +168,12 @@ def diffusion_run(rules, kind, width, items, x0=0, y0=0, column=None):
             least = right + to_gate + half
             centre = on_column(least, column)
             if aligned:
-                centre = max(centre, centres[-1] + gate.span * column)
+                # A span counts from the column of an outer strap, which itself
+                # sits inboard of it, so the strips after it stay on the grid.
+                base = centres[-1]
+                if previous.outer:
+                    base -= (base - column // 2) % column
+                centre = max(centre, base + gate.span * column)
             if previous.contacted or aligned:
                 shift = snap_down((centre - least) // 2)
                 left, right = left + shift, right + shift

@@ -102,6 +102,17 @@ def test_area_goal(built, name):
     assert ratio <= goal, f"{name} is {ratio:.3f} times the area of {kit}"
 
 
+@pytest.mark.parametrize("name", LOGIC)
+def test_licons_under_their_li1(rules, name):
+    # Strips pushed off the column grid once left their licons partly
+    # outside the li1 straps that the router draws on the grid.
+    cell = build(rules, parameters(name))
+    li1 = [rect for rect in cell.shapes if rect.layer == "li1"]
+    for licon in (rect for rect in cell.shapes if rect.layer == "licon"):
+        assert any(rect.net == licon.net and rect.x0 <= licon.x0 and licon.x1 <= rect.x1
+                   and rect.y0 <= licon.y0 and licon.y1 <= rect.y1 for rect in li1), licon
+
+
 def test_inverter_fingers(rules):
     cell = build(rules, parameters("pomx_inv_8"))
     runs = {run.kind: run for run in cell.choice.placement.runs}
