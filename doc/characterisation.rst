@@ -446,3 +446,75 @@ written waveforms by poise/characterise/sweepread.py (``make
 constraint-check``). On 2026-12-21, on the flop of 58 sites, the sweep gave
 240.0 ps against the bisection's 237.7 ps for the setup, and 195.0 ps against
 191.2 ps for the removal, each within the sweep's step.
+
+11. The pomx_extra cells
+========================
+
+pomx_fill_4, pomx_conb_1, pomx_inv_8 and pomx_nand2_2 form the library
+pomx_extra, whose Liberty files are lib/pomx_extra__tt_025C_1v80.lib and
+lib/pomx_extra__ss_100C_1v60.lib. They are made by the same commands, grid,
+thresholds and decks as pomx_core, and lib/pomx_extra.run names the run.
+
+Each cell kind is characterised as listed below.
+
+=============  ==========  ============================================  ============
+Cell           Kind        Units and states                              Leakage
+=============  ==========  ============================================  ============
+pomx_fill_4    supply      none, the Liberty holds the area and the      none
+                           supply pins only
+pomx_conb_1    tie         none, it has no input and no timing arc       one state
+pomx_inv_8     logic       A to Y, 25 units                              two states
+pomx_nand2_2   logic       A to Y with B high, B to Y with A high, 25    four states
+                           units each
+=============  ==========  ============================================  ============
+
+A logic cell with no input is a tie cell. Its outputs carry the functions
+"1" and "0" and no timing group, which is how yosys (hilomap), OpenROAD
+(repair_tie_fanout and its tie cell search) and OpenSTA recognise the
+constant outputs. The cell must not be marked dont_use or dont_touch, and it
+is neither. Its one leakage state has no when condition, so the Liberty
+gives it as a leakage_power group without one, equal to the cell figure.
+Each output must show its level within 10% of the supply in that state, or
+the cell fails. The max_capacitance of HI and LO is the largest load of the
+grid at drive 1 (0.12 pF), although the cell is not loaded in any run.
+
+A NAND2 input has one side state, the other input high, so the side-state
+choice of section 5 does not run, and each arc's 25 units go into the
+cell's first deck. The Liberty writer checks every result file against the
+cell: its arcs, their timing type, sense and edges, its input pins and its
+leakage states must be exactly the cell's, in the cell's order, so a result
+that lost or exchanged an arc or a state stops the run with the cell's name.
+
+The run on 2026-12-21 took 18 s on four processes for both corners: 25
+transients of pomx_inv_8 in 9 s of ngspice, 50 of pomx_nand2_2 in 11 s and
+one leakage deck of seven states in 9 s, at each corner. The commands were
+these, from the worktree with a scratch configuration that lists the four
+cells and includes signoff/pomx_extra.limits.toml:
+
+- ``.venv/bin/python -m poise build pomx_fill_4 pomx_conb_1 pomx_inv_8 pomx_nand2_2``
+- ``signoff extract CONFIG``
+- ``.venv/bin/python -m poise characterise pomx_fill_4 pomx_conb_1 pomx_inv_8 pomx_nand2_2 --corner tt --corner ss --jobs 4``
+- ``.venv/bin/python -m poise liberty pomx_fill_4 pomx_conb_1 pomx_inv_8 pomx_nand2_2 --library pomx_extra --corner tt --corner ss``
+
+The kit's cells use the high-Vt pfet (sky130_fd_pr__pfet_01v8_hvt), and the
+library's cells the standard one. A second run at tt, on copies of the
+extracted netlists of pomx_inv_8 and pomx_nand2_2 with every pfet changed
+to the high-Vt device (``--netlists`` and ``--out`` naming the copies), gives
+the part of each figure that the threshold causes. It is compared below at
+the middle point of the tables, 0.15 ns and 20 fF times the drive.
+
+===============================  ==========  ==========  ==========
+Figure at tt                     Standard    High-Vt     Kit
+===============================  ==========  ==========  ==========
+pomx_inv_8 A to Y rise delay     179.4 ps    229.3 ps    245.6 ps
+pomx_inv_8 rising edge energy    309.5 fJ    306.8 fJ    308.4 fJ
+pomx_inv_8 leakage               1.348 nW    0.0188 nW   0.00605 nW
+pomx_nand2_2 B to Y rise delay   190.2 ps    244.1 ps    233.3 ps
+pomx_nand2_2 B to Y rise energy  84.6 fJ     84.0 fJ     75.9 fJ
+pomx_nand2_2 leakage             0.339 nW    0.0068 nW   0.00246 nW
+===============================  ==========  ==========  ==========
+
+The threshold gives the leakage and most of the rising delay, and hardly
+moves the energy of the NAND2. The kit comparison of these cells, with the
+cause of every figure behind the kit, is in doc/reports/kit_comparison_extra.rst
+(``python -m poise.views.comparison --library pomx_extra``).

@@ -8,6 +8,7 @@ import re
 
 import pytest
 
+from conftest import ROOT
 from poise.__main__ import main
 from poise.characterise.arcs import ArcError, cell_model
 from poise.characterise.deck import leakage_deck
@@ -404,3 +405,21 @@ def test_tie_verilog_assigns_constants():
 def test_garbled_tie_verilog_fails(function, message):
     with pytest.raises(ArcError, match=re.escape(message)):
         to_verilog(function, [])
+
+
+# ============================================================================
+# Committed files
+# ============================================================================
+
+@pytest.mark.parametrize("liberty_name", ["tt_025C_1v80", "ss_100C_1v60"])
+def test_committed_extra_liberty_holds_the_four_cells(liberty_name):
+    text = (ROOT / "lib" / f"{LIBRARY}__{liberty_name}.lib").read_text()
+    library = read_liberty(text)
+    assert library.args == [f"{LIBRARY}__{liberty_name}"]
+    assert [cell.args[0] for cell in library.find("cell")] == list(CELLS)
+    tie = library.one("cell", "pomx_conb_1")
+    assert [(pin.args[0], pin.attributes["function"], pin.find("timing"))
+            for pin in tie.find("pin")] == [("HI", "1", []), ("LO", "0", [])]
+    output = library.one("cell", "pomx_nand2_2").one("pin", "Y")
+    assert [timing.attributes["related_pin"] for timing in output.find("timing")] == ["A", "B"]
+    assert len((ROOT / "lib" / f"{LIBRARY}.run").read_text().splitlines()) == 1

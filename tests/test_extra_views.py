@@ -326,3 +326,7 @@ def test_comparison_command_stops_without_reasons(library, monkeypatch, capsys):
     assert run_comparison(library) == 1
     assert "has no written reason" in capsys.readouterr().err
     assert not (library / "comparison.rst").exists()
+
+
+def test_every_extra_reason_names_an_extra_cell():
+    assert {cell for cell, _ in EXTRA.reasons} <= set(EXTRA_CELLS)

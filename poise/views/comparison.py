@@ -73,7 +73,54 @@ REASONS = {
     ("pomx_buf_16", "leakage, cell figure"): TT_LEAKAGE_LIKE,
 }
 
+# The kit's cells use high-Vt pfets (sky130_fd_pr__pfet_01v8_hvt) and ours
+# standard ones. A second characterisation of pomx_inv_8 and pomx_nand2_2 at
+# tt with every pfet of the extracted netlist changed to the high-Vt device
+# separates what the threshold causes from what the layout causes.
+HVT_LEAKAGE = ("The pfets are the standard sky130_fd_pr__pfet_01v8, and the kit cell's are "
+               "sky130_fd_pr__pfet_01v8_hvt. Two off fingers of 1.0 um leak 564 pA against "
+               "6.6 pA in the kit's tt models at 1.8 V and 25 C, and with every pfet of the "
+               "extracted netlist changed to the high-Vt device the cell figure at tt falls "
+               "to {hvt}.")
+
 EXTRA_REASONS = {
+    ("pomx_fill_4", "area"):
+        "The 16-track row is twice as tall as the kit's, so four sites hold twice the kit "
+        "cell's area.",
+    ("pomx_conb_1", "area"):
+        "The 16-track row is twice as tall as the kit's, so three sites hold twice the kit "
+        "cell's area.",
+    ("pomx_inv_8", "area"):
+        "The 16-track row is twice as tall as the kit's, so the five sites hold 1.11 times "
+        "the area of the kit's nine.",
+    ("pomx_nand2_2", "area"):
+        "The 16-track row is twice as tall as the kit's, so the four sites hold 1.60 times "
+        "the area of the kit's five.",
+    ("pomx_inv_8", "A to Y energy"):
+        "The standard-Vt pfets conduct over more of the input ramp than the kit's high-Vt "
+        "ones. With high-Vt pfets the rising edge takes 306.8 fJ at tt, below the kit's "
+        "308.4 fJ, and at ss the cell is already below the kit.",
+    ("pomx_nand2_2", "A to Y energy"):
+        "The series nfets are one finger each, so Y carries the whole 1.3 um drain of the "
+        "A nfet (0.364 um2 in the extracted netlist) and the stack node nb a whole strip as "
+        "well, and Y's li1 and met1 cross the channel. The threshold is not the cause, "
+        "because high-Vt pfets change the energy by less than 1 fJ.",
+    ("pomx_nand2_2", "B to Y energy"):
+        "As for A, Y and nb carry unshared single-finger drains and Y crosses the channel, "
+        "and high-Vt pfets change the energy by less than 1 fJ.",
+    ("pomx_inv_8", "input capacitance of A"):
+        "The devices have the kit cell's total widths (5.2 and 8.0 um), and the gate poly "
+        "and the pin's li1 cross the channel to the contact, which adds to the pin.",
+    ("pomx_nand2_2", "input capacitance of A"):
+        "A drives the nfet whose drain is Y, so its gate-drain capacitance is raised by the "
+        "output swing, and the 0.21 fF that the extracted netlist gives between the A and Y "
+        "wires adds to it. The gate poly and the pin's li1 cross the channel as in "
+        "pomx_inv_2.",
+    ("pomx_nand2_2", "input capacitance of B"):
+        "B has the kit cell's total widths (1.3 and 2.0 um), and its gate poly and the pin's "
+        "li1 cross the channel to the contact.",
+    ("pomx_inv_8", "leakage, cell figure"): HVT_LEAKAGE.format(hvt="0.0188 nW"),
+    ("pomx_nand2_2", "leakage, cell figure"): HVT_LEAKAGE.format(hvt="0.0068 nW"),
 }
 
 

@@ -95,6 +95,14 @@ Verilog specify blocks take their delays and timing checks ($setuphold,
 $recrem, $width) from the tt Liberty. The method and the criterion of each
 arc are in doc/characterisation.rst.
 
+The other cells (pomx_fill_4, pomx_conb_1, pomx_inv_8 and pomx_nand2_2) have
+their own Liberty files, lib/pomx_extra__tt_025C_1v80.lib and
+lib/pomx_extra__ss_100C_1v60.lib, made in the same way. pomx_conb_1 is the
+tie cell. Its outputs HI and LO carry the functions "1" and "0" and no
+timing arc, so the block flow maps constants to it. Their datasheets are in
+doc/datasheets, and doc/reports/kit_comparison_extra.rst sets them beside
+their kit cells with the cause of every figure where they are behind.
+
 The energy bench runs the extracted pomx_dfbbp_1 and sky130_fd_sc_hd__dfbbp_1
 side by side, each on its own supply, dividing by two at 500 MHz and with the
 clock alone. In the signoff run at 99c31a1 the flop drew 234.7 fJ a cycle
@@ -133,6 +141,7 @@ and pytest and install the package into it.
 | `make datasheets` | writes the datasheets of the central cells into `build/datasheets` from the committed Liberty, parameters and reports beside the kit's Liberty, with delay pictures |
 | `make datasheets-update` | builds the datasheets and copies their text into doc/datasheets |
 | `make kit-comparison` | writes doc/reports/kit_comparison.rst, the central cells beside their kit cells, from the same committed files |
+| `.venv/bin/python -m poise.views.comparison --library pomx_extra` | writes doc/reports/kit_comparison_extra.rst, the pomx_extra cells beside their kit cells |
 | `make -C study/sizing -j3` | reruns the flop's sizing sweeps on its schematic into `build/sizing` |
 | `make -C study/steps` | reruns the time-step study of the characterisation into `build/steps` |
 | `make -C study/leakage` | prints the off current of pomx_inv_2's fingers in the kit's tt models into `build/leakage`, the second reading behind the leakage in doc/reports/kit_comparison.rst |
@@ -270,7 +279,7 @@ The folders follow the flow.
 | rules/          | `sky130_tall.toml`, the row template and design rules      |
 | poise/          | the generator, the characteriser, templates and view writers |
 | cells/CELL/     | generator parameters and the committed CDL, LEF and Verilog |
-| lib/            | the Liberty files of pomx_core at tt and ss, and pomx_core.run naming the run that made them |
+| lib/            | the Liberty files of pomx_core and pomx_extra at tt and ss, and a .run file of each naming the run that made them |
 | lef/            | the site LEF                                               |
 | block/NAME/     | the block's netlist, testbench, flow configuration and SDC |
 | flow/           | the platform overlay of the block flow                     |
