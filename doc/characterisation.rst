@@ -474,6 +474,9 @@ A logic cell with no input is a tie cell. Its outputs carry the functions
 constant outputs. The cell must not be marked dont_use or dont_touch, and it
 is neither. Its one leakage state has no when condition, so the Liberty
 gives it as a leakage_power group without one, equal to the cell figure.
+Both devices are on in that state and no path joins the rails, so the figure
+(below 1e-7 nW) is the residue of the DC solution and moves between runs
+with the other states of the deck. It is not a measured leakage.
 Each output must show its level within 10% of the supply in that state, or
 the cell fails. The max_capacitance of HI and LO is the largest load of the
 grid at drive 1 (0.12 pF), although the cell is not loaded in any run.
@@ -485,9 +488,9 @@ cell: its arcs, their timing type, sense and edges, its input pins and its
 leakage states must be exactly the cell's, in the cell's order, so a result
 that lost or exchanged an arc or a state stops the run with the cell's name.
 
-The run on 2026-12-21 took 18 s on four processes for both corners: 25
-transients of pomx_inv_8 in 9 s of ngspice, 50 of pomx_nand2_2 in 11 s and
-one leakage deck of seven states in 9 s, at each corner. The commands were
+The run on 2026-12-21 took 20 s on four processes for both corners: 25
+transients of pomx_inv_8 in 10 s of ngspice, 50 of pomx_nand2_2 in 10 to 11 s
+and one leakage deck of seven states in about 10 s, at each corner. The commands were
 these, from the worktree with a scratch configuration that lists the four
 cells and includes signoff/pomx_extra.limits.toml:
 
@@ -509,8 +512,8 @@ Figure at tt                     Standard    High-Vt     Kit
 pomx_inv_8 A to Y rise delay     179.4 ps    229.3 ps    245.6 ps
 pomx_inv_8 rising edge energy    309.5 fJ    306.8 fJ    308.4 fJ
 pomx_inv_8 leakage               1.348 nW    0.0188 nW   0.00605 nW
-pomx_nand2_2 B to Y rise delay   190.2 ps    244.1 ps    233.3 ps
-pomx_nand2_2 B to Y rise energy  84.6 fJ     84.0 fJ     75.9 fJ
+pomx_nand2_2 B to Y rise delay   190.1 ps    244.0 ps    233.3 ps
+pomx_nand2_2 B to Y rise energy  84.5 fJ     83.9 fJ     75.9 fJ
 pomx_nand2_2 leakage             0.339 nW    0.0068 nW   0.00246 nW
 ===============================  ==========  ==========  ==========
 
