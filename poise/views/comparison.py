@@ -227,7 +227,7 @@ def kit_area(name, sources, corner):
 
 
 def energy_figures(name, model, sources, corner):
-    """Internal energy of each logic arc at our middle point in fJ, worse edge, beside the kit's."""
+    """Internal energy of each logic arc in fJ at our middle point, worse edge, and the kit's."""
     ours_cell = sources.ours[corner].cell(name)
     kit_cell = sources.kit[corner].cell(KIT_NAMES[name])
     found = {}
