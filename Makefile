@@ -130,6 +130,7 @@ datasheets-update: datasheets
 # The central cells beside the kit's, from the same committed files
 kit-comparison: $(VENV)/.installed
 	$(PY) -m poise.views.comparison
+	$(PY) -m poise.views.comparison --library $(EXTRA)
 
 # The spec figures of the last signoff run, committed for the datasheets
 collect: $(VENV)/.installed
