@@ -388,7 +388,7 @@ def report(work, design, out, root=Path(".")):
         if not path.is_file():
             raise ReportError(f"{path}: missing")
     metrics_path = work / "logs" / "pomx" / design / "base" / "6_report.json"
-    lef_path = root / "build" / "platform" / "lef" / "pomx_core.lef"
+    lef_path = root / "build" / "platform" / "lef" / "pomx.lef"
     technology_path = root / "build" / "platform" / "lef" / "pomx_tall.tlef"
     for path in (metrics_path, lef_path, technology_path):
         if not path.is_file():

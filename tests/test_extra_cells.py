@@ -59,11 +59,13 @@ def variant(tmp_path, name, section, key, value):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     # The views name their parameter file by the path it was read from, so
-    # the cells are built from the repository root as make views does.
+    # the cells are built from the repository root as make views does, with
+    # the specify blocks of the committed tt Liberty.
     out = tmp_path_factory.mktemp("extra")
     with pytest.MonkeyPatch.context() as patch:
         patch.chdir(ROOT)
         assert main(["build", *CELLS, "--out", str(out),
+                     "--liberty", "lib/pomx_extra__tt_025C_1v80.lib",
                      "--placements", str(out / "placements")]) == 0
     return out
 

@@ -11,4 +11,9 @@ module pomx_inv_8 (A, VGND, VPWR, Y);
   inout VPWR;
   output Y;
   assign Y = ~A;
+
+  // middle point of the tt Liberty: 0.15 ns input transition, 20 fF times the drive
+  specify
+    (A -=> Y) = (0.179, 0.123);
+  endspecify
 endmodule

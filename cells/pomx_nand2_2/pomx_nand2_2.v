@@ -12,4 +12,10 @@ module pomx_nand2_2 (A, B, VGND, VPWR, Y);
   inout VPWR;
   output Y;
   assign Y = ~(A & B);
+
+  // middle point of the tt Liberty: 0.15 ns input transition, 20 fF times the drive
+  specify
+    (A -=> Y) = (0.184, 0.163);
+    (B -=> Y) = (0.190, 0.161);
+  endspecify
 endmodule

@@ -14,9 +14,9 @@ export SDC_FILE        = $(BLOCK_HOME)/constraint.sdc
 # Floorplan
 # ============================================================================
 
-# a core a few rows tall around four cells and the taps
-export DIE_AREA  = 0 0 40 40
-export CORE_AREA = 4 4 36 36
+# the smallest square whose core holds the met4 and met5 straps of pdn.tcl
+export DIE_AREA  = 0 0 100 100
+export CORE_AREA = 10 10 90 90
 
 # ============================================================================
 # Netlist kept as drawn

@@ -11,8 +11,9 @@ the project's own ngspice runs, and a datasheet.
 ## 1. Cells
 
 The table below gives the state of each cell under `signoff run
-signoff/pomx_core.toml`. Every part not built yet stands as a row in
-`signoff/pending`.
+signoff/pomx_core.toml` (the central cells) and `signoff run
+signoff/pomx_extra.toml` (the others). Every part not built yet stands as a
+row in `signoff/pending`.
 
 | Cell         | Function                          | Width um | State                                          |
 |--------------|-----------------------------------|----------|------------------------------------------------|
@@ -20,6 +21,10 @@ signoff/pomx_core.toml`. Every part not built yet stands as a row in
 | pomx_fill_1  | fill of one site                  | 0.46     | drc, abutment, lvs, pex, lef, liberty pass     |
 | pomx_inv_2   | Y = !A                            | 1.38     | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass |
 | pomx_buf_16  | X = A                             | 6.44     | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass |
+| pomx_fill_4  | fill of four sites                | 1.84     | @extra_fill |
+| pomx_conb_1  | HI = 1, LO = 0                    | 1.38     | @extra_conb |
+| pomx_inv_8   | Y = !A                            | 2.30     | @extra_inv |
+| pomx_nand2_2 | Y = !(A&B)                        | 1.84     | @extra_nand |
 | pomx_dfbbp_1 | flip-flop with SET_B and RESET_B  | 24.38    | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass, setup, hold, recovery and removal included; truth_table and divide_by_two pass at five corners; write_margin and hold_margin pass at 20 points |
 
 The logic cells and the flop are generated from their CDL. The placer groups
@@ -140,8 +145,8 @@ and pytest and install the package into it.
 | `make collect` | copies the spec figures of the last `signoff run signoff/pomx_core.toml` into doc/reports/pomx_core_values.csv, under a line that names the run |
 | `make datasheets` | writes the datasheets of the central cells into `build/datasheets` from the committed Liberty, parameters and reports beside the kit's Liberty, with delay pictures |
 | `make datasheets-update` | builds the datasheets and copies their text into doc/datasheets |
-| `make kit-comparison` | writes doc/reports/kit_comparison.rst, the central cells beside their kit cells, from the same committed files |
-| `.venv/bin/python -m poise.views.comparison --library pomx_extra` | writes doc/reports/kit_comparison_extra.rst, the pomx_extra cells beside their kit cells |
+| `make kit-comparison` | writes doc/reports/kit_comparison.rst, the central cells beside their kit cells, and doc/reports/kit_comparison_extra.rst, the pomx_extra cells beside theirs, from the same committed files |
+| `make tie-block` | routes tests/cases/tie_block, whose cell inputs are tied high and low, through the same flow into `build/block/tie_block` |
 | `make -C study/sizing -j3` | reruns the flop's sizing sweeps on its schematic into `build/sizing` |
 | `make -C study/steps` | reruns the time-step study of the characterisation into `build/steps` |
 | `make -C study/leakage` | prints the off current of pomx_inv_2's fingers in the kit's tt models into `build/leakage`, the second reading behind the leakage in doc/reports/kit_comparison.rst |
@@ -181,6 +186,13 @@ edited. The last line of its output is the verdict, and only `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, each row with its reason, and no release is cut while the
 list holds a row.
+
+`signoff run signoff/pomx_extra.toml` judges the other cells against
+`signoff/pomx_extra.limits.toml`, also locked. signoff abuts only cells of its
+configuration, so the central cells are named there as cells too and judged
+again from their own Liberty files beside the pomx_extra ones. Its routed
+check reads tie_block until counter16 is built. CI runs it after pomx_core
+and fails when either fails.
 
 ## 5. CI budget
 
