@@ -488,16 +488,12 @@ cell: its arcs, their timing type, sense and edges, its input pins and its
 leakage states must be exactly the cell's, in the cell's order, so a result
 that lost or exchanged an arc or a state stops the run with the cell's name.
 
-The run on 2026-12-21 took 20 s on four processes for both corners: 25
-transients of pomx_inv_8 in 10 s of ngspice, 50 of pomx_nand2_2 in 10 to 11 s
-and one leakage deck of seven states in about 10 s, at each corner. The commands were
-these, from the worktree with a scratch configuration that lists the four
-cells and includes signoff/pomx_extra.limits.toml:
-
-- ``.venv/bin/python -m poise build pomx_fill_4 pomx_conb_1 pomx_inv_8 pomx_nand2_2``
-- ``signoff extract CONFIG``
-- ``.venv/bin/python -m poise characterise pomx_fill_4 pomx_conb_1 pomx_inv_8 pomx_nand2_2 --corner tt --corner ss --jobs 4``
-- ``.venv/bin/python -m poise liberty pomx_fill_4 pomx_conb_1 pomx_inv_8 pomx_nand2_2 --library pomx_extra --corner tt --corner ss``
+``make char`` characterises them after the central cells, in a run of their
+own on the netlists that ``signoff extract signoff/pomx_extra.toml`` writes,
+so the decks of the central cells do not change with them. A run on
+2026-12-21 took 20 s on four processes for both corners: 25 transients of
+pomx_inv_8 in 10 s of ngspice, 50 of pomx_nand2_2 in 10 to 11 s and one
+leakage deck of seven states in about 10 s, at each corner.
 
 The kit's cells use the high-Vt pfet (sky130_fd_pr__pfet_01v8_hvt), and the
 library's cells the standard one. A second run at tt, on copies of the

@@ -74,9 +74,15 @@ def test_input_tied_low_by_conb(routed):
     assert tie_of(routed, "b_low", "B") == "LO"
 
 
-def test_every_new_cell_is_placed(routed):
+def test_flop_inputs_tied_high(routed):
+    assert tie_of(routed, "stage", "SET_B") == "HI"
+    assert tie_of(routed, "stage", "RESET_B") == "HI"
+
+
+def test_every_logic_cell_is_placed(routed):
     cells = {cell for cell, _, _ in instances(routed)}
-    assert {"pomx_conb_1", "pomx_nand2_2", "pomx_inv_8"} <= cells
+    assert {"pomx_conb_1", "pomx_nand2_2", "pomx_inv_8", "pomx_inv_2", "pomx_buf_16",
+            "pomx_dfbbp_1"} <= cells
 
 
 # ============================================================================

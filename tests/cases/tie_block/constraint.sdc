@@ -1,12 +1,11 @@
 # ----------------------------------------------------------------------------
-# constraint.sdc  Port budgets of tie_block
+# constraint.sdc  Clock and port budgets of tie_block
 # ----------------------------------------------------------------------------
 
 current_design tie_block
 
-# no register: a virtual clock bounds the paths from A to the outputs
 set clock_period 4.0
-create_clock -name clk -period $clock_period
+create_clock -name clk -period $clock_period [get_ports CLK]
 
 set_input_delay  [expr {$clock_period * 0.2}] -clock clk [get_ports A]
 set_output_delay [expr {$clock_period * 0.2}] -clock clk [all_outputs]

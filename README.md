@@ -21,10 +21,10 @@ row in `signoff/pending`.
 | pomx_fill_1  | fill of one site                  | 0.46     | drc, abutment, lvs, pex, lef, liberty pass     |
 | pomx_inv_2   | Y = !A                            | 1.38     | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass |
 | pomx_buf_16  | X = A                             | 6.44     | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass |
-| pomx_fill_4  | fill of four sites                | 1.84     | @extra_fill |
-| pomx_conb_1  | HI = 1, LO = 0                    | 1.38     | @extra_conb |
-| pomx_inv_8   | Y = !A                            | 2.30     | @extra_inv |
-| pomx_nand2_2 | Y = !(A&B)                        | 1.84     | @extra_nand |
+| pomx_fill_4  | fill of four sites                | 1.84     | drc, abutment, lvs, pex, lef, liberty pass (pomx_extra); in counter16_core's fills |
+| pomx_conb_1  | HI = 1, LO = 0                    | 1.38     | drc, abutment, lvs, pex, lef, original, logic, liberty pass (pomx_extra); the block flow's tie cell |
+| pomx_inv_8   | Y = !A                            | 2.30     | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass (pomx_extra) |
+| pomx_nand2_2 | Y = !(A&B)                        | 1.84     | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass (pomx_extra) |
 | pomx_dfbbp_1 | flip-flop with SET_B and RESET_B  | 24.38    | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs pass, setup, hold, recovery and removal included; truth_table and divide_by_two pass at five corners; write_margin and hold_margin pass at 20 points |
 
 The logic cells and the flop are generated from their CDL. The placer groups
@@ -99,6 +99,17 @@ CLK, SET_B and RESET_B pulses are given as min_pulse_width attributes. The
 Verilog specify blocks take their delays and timing checks ($setuphold,
 $recrem, $width) from the tt Liberty. The method and the criterion of each
 arc are in doc/characterisation.rst.
+
+pomx_inv_8 has four fingers of 1.3 and 2.0 um in five sites, and
+pomx_nand2_2 one finger for each device in four, its series nfets and
+parallel pfets at the kit cell's total widths. pomx_conb_1 drives HI from a
+pfet whose gate is LO and LO from an nfet whose gate is HI, so no gate is tied
+to a rail. Each logic cell's CDL is also simulated switch by switch in Icarus
+Verilog against its Verilog model for every input vector
+(tests/test_switchsim.py). tie_block (tests/cases/tie_block), whose cell
+inputs are tied high and low, is routed by `make tie-block` with the tie
+cell that the flow maps, and its routed check passes in
+`signoff run signoff/pomx_extra.toml`.
 
 The other cells (pomx_fill_4, pomx_conb_1, pomx_inv_8 and pomx_nand2_2) have
 their own Liberty files, lib/pomx_extra__tt_025C_1v80.lib and
