@@ -127,10 +127,9 @@ datasheets-update: datasheets
 	mkdir -p doc/datasheets
 	for cell in $(ALL_CELLS); do cp build/datasheets/$$cell.rst doc/datasheets/; done
 
-# The central cells beside the kit's, from the same committed files
+# Every cell beside the kit's, from the same committed files
 kit-comparison: $(VENV)/.installed
-	$(PY) -m poise.views.comparison
-	$(PY) -m poise.views.comparison --library $(EXTRA)
+	$(PY) -m poise.views.comparison --library $(CORE) --library $(EXTRA)
 
 # The spec figures of the last signoff run, committed for the datasheets
 collect: $(VENV)/.installed

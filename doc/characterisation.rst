@@ -515,5 +515,5 @@ pomx_nand2_2 leakage             0.339 nW    0.0068 nW   0.00246 nW
 
 The threshold gives the leakage and most of the rising delay, and hardly
 moves the energy of the NAND2. The kit comparison of these cells, with the
-cause of every figure behind the kit, is in doc/reports/kit_comparison_extra.rst
-(``python -m poise.views.comparison --library pomx_extra``).
+cause of every figure behind the kit, is in doc/reports/kit_comparison.rst, sections 4 and 5
+(``make kit-comparison``).

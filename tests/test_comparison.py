@@ -58,3 +58,15 @@ def test_input_without_capacitance_stops():
         capacitance(cell, "D")
     cell.pins["D"].capacitance = 0.0016
     assert capacitance(cell, "D") == pytest.approx(1.6)
+
+
+def test_further_library_continues_the_numbering(monkeypatch):
+    from dataclasses import replace
+    from poise.views.comparison import EXTRA, render_more
+    item = figure((2.0, 1.0), (1.0, 1.0))
+    subject = replace(EXTRA, written={(item.cell, item.label): "because of the row height"})
+    text = render_more([item], ["tt", "ss"], {"liberty": "make char of the fixture"}, subject, 4)
+    assert text.startswith("4. The pomx_extra cells beside the kit\n")
+    assert "\n5. Where the pomx_extra cells are behind\n" in text
+    assert f"- {item.cell}, {item.label}: because of the row height" in text
+    assert "make char of the fixture" in text

@@ -18,13 +18,15 @@ CELLS = ("pomx_inv_2", "pomx_buf_16", "pomx_dfbbp_1")
 EXTRA_CELLS = ("pomx_fill_4", "pomx_conb_1", "pomx_inv_8", "pomx_nand2_2")
 
 # Why a figure is behind the kit's; a figure behind at either corner must have one.
-TT_LEAKAGE = ("The kit's own tt models give 3.8 pA for the two 0.65 um nfet fingers and 564 pA "
-              "for the two 1.0 um pfet fingers held off at 1.8 V and 25 C, 0.511 nW as the mean "
-              "of the two states (make -C study/leakage of 2026-12-21), which is the figure "
-              "here, so the kit's Liberty lies about 120 times below its own models at tt.")
+TT_LEAKAGE = ("The pfets are the standard sky130_fd_pr__pfet_01v8, and the kit cell's are "
+              "sky130_fd_pr__pfet_01v8_hvt. The kit's tt models give 3.8 pA for the two 0.65 um "
+              "nfet fingers and 564 pA for the two 1.0 um standard pfet fingers held off at "
+              "1.8 V and 25 C, 0.511 nW as the mean of the two states (make -C study/leakage "
+              "of 2026-12-21), which is the figure here. High-Vt pfets of the same size leak "
+              "6.6 pA in the same models (doc/characterisation.rst, section 11).")
 
-TT_LEAKAGE_LIKE = ("The pfets that are off leak as in pomx_inv_2, whose figure equals the kit's "
-                   "tt models (study/leakage), and the kit's Liberty lies far below them at tt.")
+TT_LEAKAGE_LIKE = ("The pfets that are off are standard-Vt devices, as in pomx_inv_2, where the "
+                   "kit cell's are high-Vt.")
 
 REASONS = {
     ("pomx_inv_2", "area"):
@@ -169,7 +171,7 @@ of the worse edge is given for each. The kit's figures come from its Liberty
 files, and the area of its fill from its LEF, because its Liberty holds no
 fill. The fill and the tie cell have no timing arc, so only their area and
 leakage are compared.""",
-    "doc/reports/kit_comparison_extra.rst", True, EXTRA_REASONS)
+    "build/reports/kit_comparison_extra.rst", True, EXTRA_REASONS)
 
 SUBJECTS = {subject.library: subject for subject in (CORE, EXTRA)}
 
@@ -340,13 +342,8 @@ def number(value, unit):
     return f"{value:.2f}" if unit in ("um2", "fF") else f"{value:.1f}"
 
 
-def render(figures, corners, runs, subject=None):
-    """The report text; runs maps each run key to the sentence that names it.
-
-    Without a subject the report is the central cells', with the reasons of
-    REASONS.
-    """
-    subject = subject or CORE
+def figure_rows(figures, corners):
+    """The header and rows of the figure table, ours beside the kit's at each corner."""
     header = ["Cell", "Figure", "Unit"]
     for corner in corners:
         header += [corner, f"Kit {corner}"]
@@ -359,6 +356,17 @@ def render(figures, corners, runs, subject=None):
             cells += [number(ours, item.unit), number(kit, item.unit)]
         cells.append(item.run)
         body.append(cells)
+    return header, body
+
+
+def render(figures, corners, runs, subject=None):
+    """The report text; runs maps each run key to the sentence that names it.
+
+    Without a subject the report is the central cells', with the reasons of
+    REASONS.
+    """
+    subject = subject or CORE
+    header, body = figure_rows(figures, corners)
     run_rows = [(key, text) for key, text in runs.items()]
     behind = reasons_for(figures, subject.reasons)
     sentences = "\n".join(f"- {item.cell}, {item.label}: {reason}" for item, reason in behind)
@@ -396,36 +404,78 @@ cause.
 """
 
 
+def render_more(figures, corners, runs, subject, first):
+    """A further library's figures as sections of a report, numbered from first."""
+    header, body = figure_rows(figures, corners)
+    behind = reasons_for(figures, subject.reasons)
+    sentences = "\n".join(f"- {item.cell}, {item.label}: {reason}" for item, reason in behind)
+    title = f"{first}. {subject.title}"
+    later = f"{first + 1}. Where the {subject.library} cells are behind"
+    return f"""\
+{title}
+{"=" * len(title)}
+
+{subject.opening}
+
+The last column of the table names the run of each figure as below.
+
+{table(("Run", "Made by"), list(runs.items()))}
+
+In every row a larger figure is worse.
+
+{table(header, body)}
+
+{later}
+{"=" * len(later)}
+
+Each figure that is larger than the kit's at either corner is listed with its
+cause.
+
+{sentences}
+"""
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m poise.views.comparison")
-    parser.add_argument("--library", choices=sorted(SUBJECTS), default=CORE.library)
+    parser.add_argument("--library", choices=sorted(SUBJECTS), action="append",
+                        help="the libraries, in the report's order; the central cells' alone "
+                             "by default")
     parser.add_argument("--lib-dir", default="lib")
     parser.add_argument("--cells-dir", default="cells")
     parser.add_argument("--values", default="doc/reports/pomx_core_values.csv")
     parser.add_argument("--margins", default="doc/reports/margins.rst")
     parser.add_argument("--kit-liberty", help="kit Liberty with {corner} for the corner name")
     parser.add_argument("--kit-lef", help="kit LEF; the kit's under PDK_ROOT by default")
-    parser.add_argument("--out", help="the report; the library's own report by default")
+    parser.add_argument("--out", help="the report; the first library's own report by default")
     arguments = parser.parse_args(argv)
-    subject = SUBJECTS[arguments.library]
-    out = arguments.out or subject.out
+    subjects = [SUBJECTS[name] for name in arguments.library or [CORE.library]]
+    out = arguments.out or subjects[0].out
     try:
-        sources = load_sources(list(subject.cells), subject.library, ["tt", "ss"],
-                               lib_dir=arguments.lib_dir, cells_dir=arguments.cells_dir,
-                               margins=arguments.margins, values=arguments.values,
-                               kit_liberty=arguments.kit_liberty, kit_lef=arguments.kit_lef)
-        figures = [item for name in subject.cells
-                   for item in cell_figures(name, sources, subject.detail)]
-        files = " and ".join(f"lib/{subject.library}__{corner.liberty_name}.lib"
-                             for corner in sources.corners)
-        runs = {"liberty": f"{sources.names['liberty_run']}, in {files}"}
-        if sources.values is not None:
-            runs["signoff"] = (f"the energy bench of {sources.values[1]}, copied into "
-                               f"{sources.values[0]}")
-        text = render(figures, [corner.name for corner in sources.corners], runs, subject)
+        parts = []
+        for subject in subjects:
+            sources = load_sources(list(subject.cells), subject.library, ["tt", "ss"],
+                                   lib_dir=arguments.lib_dir, cells_dir=arguments.cells_dir,
+                                   margins=arguments.margins, values=arguments.values,
+                                   kit_liberty=arguments.kit_liberty,
+                                   kit_lef=arguments.kit_lef)
+            figures = [item for name in subject.cells
+                       for item in cell_figures(name, sources, subject.detail)]
+            files = " and ".join(f"lib/{subject.library}__{corner.liberty_name}.lib"
+                                 for corner in sources.corners)
+            runs = {"liberty": f"{sources.names['liberty_run']}, in {files}"}
+            if sources.values is not None and subject.library == CORE.library:
+                runs["signoff"] = (f"the energy bench of {sources.values[1]}, copied into "
+                                   f"{sources.values[0]}")
+            corners = [corner.name for corner in sources.corners]
+            if not parts:
+                parts.append(render(figures, corners, runs, subject))
+            else:
+                parts.append(render_more(figures, corners, runs, subject, 2 * len(parts) + 2))
+        text = "\n".join(parts)
     except (RuleError, OSError) as error:
         print(f"comparison: {error}", file=sys.stderr)
         return 1
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     print(f"comparison: wrote {out}")
     return 0

@@ -116,7 +116,7 @@ their own Liberty files, lib/pomx_extra__tt_025C_1v80.lib and
 lib/pomx_extra__ss_100C_1v60.lib, made in the same way. pomx_conb_1 is the
 tie cell. Its outputs HI and LO carry the functions "1" and "0" and no
 timing arc, so the block flow maps constants to it. Their datasheets are in
-doc/datasheets, and doc/reports/kit_comparison_extra.rst sets them beside
+doc/datasheets, and doc/reports/kit_comparison.rst (sections 4 and 5) sets them beside
 their kit cells with the cause of every figure where they are behind.
 
 The energy bench runs the extracted pomx_dfbbp_1 and sky130_fd_sc_hd__dfbbp_1
@@ -156,7 +156,7 @@ and pytest and install the package into it.
 | `make collect` | copies the spec figures of the last `signoff run signoff/pomx_core.toml` into doc/reports/pomx_core_values.csv, under a line that names the run |
 | `make datasheets` | writes the datasheets of the central cells into `build/datasheets` from the committed Liberty, parameters and reports beside the kit's Liberty, with delay pictures |
 | `make datasheets-update` | builds the datasheets and copies their text into doc/datasheets |
-| `make kit-comparison` | writes doc/reports/kit_comparison.rst, the central cells beside their kit cells, and doc/reports/kit_comparison_extra.rst, the pomx_extra cells beside theirs, from the same committed files |
+| `make kit-comparison` | writes doc/reports/kit_comparison.rst, the central cells and then the pomx_extra cells beside their kit cells, from the same committed files |
 | `make tie-block` | routes tests/cases/tie_block, whose cell inputs are tied high and low, through the same flow into `build/block/tie_block` |
 | `make -C study/sizing -j3` | reruns the flop's sizing sweeps on its schematic into `build/sizing` |
 | `make -C study/steps` | reruns the time-step study of the characterisation into `build/steps` |
