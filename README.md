@@ -209,35 +209,42 @@ and fails when either fails.
 
 CI must end within 60 minutes on a 2-core machine, with 50 minutes as the
 budget (architecture section 10). The table gives the planned time of each
-stage and the times that `.ci/run` printed on fresh clones on 2026-12-21 with
-the five central cells and counter16_core, before the characterisation
-changes of doc/characterisation.rst, sections 5 and 10 (commit f0fc5a4), and
-after them (commit 88f8905). The 2-core runs were limited by `taskset -c 0,1`
-with no other run on the machine. The 8-core run at f0fc5a4 is the fresh-clone
-check made before the last landing, and the one at 88f8905 had the machine to
-itself. The characterisation stage extracts the cells and
+stage and the times that `.ci/run` printed on fresh clones on 2026-12-21: with
+the five central cells and counter16_core before the characterisation changes
+of doc/characterisation.rst, sections 5 and 10 (commit f0fc5a4) and after them
+(commit 88f8905), and then with pomx_fill_4, pomx_conb_1, pomx_inv_8 and
+pomx_nand2_2, tie_block and `signoff run signoff/pomx_extra.toml` (commits
+a376b78 and d6c9e28, which differ only in the kit comparison's layout and
+documents). The 2-core runs were limited by `taskset -c 0,1` with no other run
+on the machine. The 8-core run at f0fc5a4 is the fresh-clone check made before
+the last landing, and the one at 88f8905 had the machine to itself. During the
+one at a376b78 a pytest of one module (74 s, one core) ran beside its
+characterisation stage. The characterisation stage extracts the cells and
 characterises them at tt and ss, the flop's constraint searches included. The
 block stage holds the platform assembly and the six stages of the flow. The
 sign-off stage holds every check of `signoff run signoff/pomx_core.toml`: the
 truth, divide-by-two, clock-to-Q and energy benches at five corners, the
-margins bench at 20 points and the nine fault entries among them. The last
-column projects the whole library of architecture section 2 on 2 cores, as
-described below.
+margins bench at 20 points and the nine fault entries among them. The tie_block stage routes tests/cases/tie_block with its platform, and the
+pomx_extra sign-off judges the four new cells and, because signoff abuts only
+cells of its configuration, the central cells again. The last column projects
+the whole library of architecture section 2 on 2 cores from the run at
+88f8905, as described below.
 
-| Stage                  | Plan, 8 cores | Plan, 2 cores | 8 cores, before | 8 cores, after | 2 cores, before | 2 cores, after | Whole library, 2 cores |
-|------------------------|---------------|---------------|-----------------|----------------|-----------------|----------------|------------------------|
-| install                |               |               | 7 s             | 8 s           | 9 s             | 8 s            | 8 s                    |
-| venv                   |               |               | 54 s            | 58 s          | 52 s            | 54 s           | 54 s                   |
-| build                  | 2 min, with the two above | 4 min, with the two above | 44 s            | 47 s          | 33 s            | 43 s           | 258 s                  |
-| characterise           | 3 min, and 4 min for the other cells | 8 min, and 10 min for the other cells | 162 s           | 147 s         | 613 s           | 470 s          | 2432 s                 |
-| constraint_check       |               |               | 42 s            | 42 s             | 66 s            | 73 s           | 438 s                  |
-| block                  | 3 min         | 6 min         | 143 s           | 176 s         | 149 s           | 163 s          | 326 s                  |
-| block_checks           |               |               | 0 s             | 0 s           | 1 s             | 1 s            | 2 s                    |
-| pytest                 | 1 min         | 2 min         | 71 s            | 68 s          | 64 s            | 71 s           | 71 s                   |
-| datasheets             |               |               | 31 s            | 34 s          | 30 s            | 32 s           | 90 s                   |
-| signoff_pomx_core      | 5 min         | 10 min        | 439 s           | 491 s             | 999 s           | 1068 s         | 1068 s                 |
-| signoff_pomx_extra     | 5 min         | 10 min        | not built       | not built      | not built       | not built      | 2275 s                 |
-| total                  | 23 min        | 50 min        | 993 s           | 1072 s        | 2016 s          | 1983 s         | 7022 s (117 min)       |
+| Stage | Plan, 8 cores | Plan, 2 cores | 8 cores, f0fc5a4 | 8 cores, 88f8905 | 8 cores, a376b78 | 2 cores, f0fc5a4 | 2 cores, 88f8905 | 2 cores, d6c9e28 | Whole library, 2 cores |
+|---|---|---|---|---|---|---|---|---|---|
+| install |  |  | 7 s | 8 s | 9 s | 9 s | 8 s | 5 s | 8 s |
+| venv |  |  | 54 s | 58 s | 61 s | 52 s | 54 s | 37 s | 54 s |
+| build | 2 min, with the two above | 4 min, with the two above | 44 s | 47 s | 54 s | 33 s | 43 s | 30 s | 258 s |
+| characterise | 3 min, and 4 min for the other cells | 8 min, and 10 min for the other cells | 162 s | 147 s | 163 s | 613 s | 470 s | 381 s | 2432 s |
+| constraint_check |  |  | 42 s | 42 s | 43 s | 66 s | 73 s | 61 s | 438 s |
+| block | 3 min | 6 min | 143 s | 176 s | 152 s | 149 s | 163 s | 125 s | 326 s |
+| tie_block |  |  | not built | not built | 138 s | not built | not built | 101 s |  |
+| block_checks |  |  | 0 s | 0 s | 1 s | 1 s | 1 s | 0 s | 2 s |
+| pytest | 1 min | 2 min | 71 s | 68 s | 78 s | 64 s | 71 s | 53 s | 71 s |
+| datasheets |  |  | 31 s | 34 s | 50 s | 30 s | 32 s | 37 s | 90 s |
+| signoff_pomx_core | 5 min | 10 min | 439 s | 491 s | 402 s | 999 s | 1068 s | 740 s | 1068 s |
+| signoff_pomx_extra | 5 min | 10 min | not built | not built | 26 s | not built | not built | 85 s | 2275 s |
+| total | 23 min | 50 min | 993 s | 1072 s | 1178 s | 2016 s | 1983 s | 1655 s | 7022 s (117 min) |
 
 The whole library's column comes from `.venv/bin/python -m poise.study.budget`
 on the 2-core run at 88f8905 (its stage times, the check times of its
@@ -258,7 +265,13 @@ pending row miss:budget:library_characterisation stays with it.
 The changes cut the characterisation stage by 23% on 2 cores and 9% on 8,
 but the stage totals moved little, because the sign-off stage, which holds
 most of the time and is mostly signoff's own checks and the faults' rebuilds,
-varied by more between runs (999 s and 1068 s on 2 cores) than the cut.
+varied by more between runs (999 s and 1068 s on 2 cores) than the cut. The
+2-core run at d6c9e28 was faster in every stage than the two before it on
+the same machine (sign-off 740 s, the characterisation of both libraries
+381 s), so runs of one commit differ by a fifth or more here, and a figure of
+the table is one run. The pomx_extra sign-off took 85 s on 2 cores with the
+four new cells and the central cells judged again, against the 2275 s that
+the projection gives it for five more flops.
 
 The benches that `signoff run` runs are timed from the times of their command
 and log files in build/signoff/pomx_core/spec, summed over their corners
