@@ -38,6 +38,28 @@ SLOPE_LOAD = 4.0
 # Kit fixture in the kit's layout
 # ============================================================================
 
+# the opening of every invented kit Liberty, up to its delay and power templates
+KIT_HEAD = """library ("kit_fixture") {
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1mA";
+    capacitive_load_unit(1.0000000000, "pf");
+    nom_voltage : 1.8;
+    lu_table_template ("del_1_3_3") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3");
+    }
+    power_lut_template ("power_outputs_1") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3");
+    }"""
+
+
 def grid(base, slope_1, slope_2, index_1, index_2):
     rows = []
     for first in map(float, index_1.split(",")):
@@ -152,25 +174,7 @@ def kit_text():
         }}
     }}"""
     return f"""/* Invented figures in the layout of the kit's Liberty, for the datasheet tests */
-library ("kit_fixture") {{
-    time_unit : "1ns";
-    voltage_unit : "1V";
-    leakage_power_unit : "1nW";
-    current_unit : "1mA";
-    capacitive_load_unit(1.0000000000, "pf");
-    nom_voltage : 1.8;
-    lu_table_template ("del_1_3_3") {{
-        variable_1 : "input_net_transition";
-        variable_2 : "total_output_net_capacitance";
-        index_1 ("1, 2, 3");
-        index_2 ("1, 2, 3");
-    }}
-    power_lut_template ("power_outputs_1") {{
-        variable_1 : "input_transition_time";
-        variable_2 : "total_output_net_capacitance";
-        index_1 ("1, 2, 3");
-        index_2 ("1, 2, 3");
-    }}
+{KIT_HEAD}
     lu_table_template ("vio_3_3_1") {{
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";

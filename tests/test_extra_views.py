@@ -9,6 +9,7 @@ from dataclasses import replace
 import pytest
 
 from conftest import ROOT
+from test_datasheet import KIT_HEAD
 from test_extra_liberty import CELLS, FILL, INVERTER, NAND, TIE, folders, result_of  # noqa: F401
 from poise.__main__ import main as poise_main
 from poise.characterise.arcs import cell_model
@@ -97,25 +98,7 @@ def kit_text():
         }}
     }}"""
     return f"""/* Invented figures in the layout of the kit's Liberty */
-library ("kit_fixture") {{
-    time_unit : "1ns";
-    voltage_unit : "1V";
-    leakage_power_unit : "1nW";
-    current_unit : "1mA";
-    capacitive_load_unit(1.0000000000, "pf");
-    nom_voltage : 1.8;
-    lu_table_template ("del_1_3_3") {{
-        variable_1 : "input_net_transition";
-        variable_2 : "total_output_net_capacitance";
-        index_1 ("1, 2, 3");
-        index_2 ("1, 2, 3");
-    }}
-    power_lut_template ("power_outputs_1") {{
-        variable_1 : "input_transition_time";
-        variable_2 : "total_output_net_capacitance";
-        index_1 ("1, 2, 3");
-        index_2 ("1, 2, 3");
-    }}{tie}{kit_logic("sky130_fd_sc_hd__inv_8", ["A"], "!A", 0.1)}{
+{KIT_HEAD}{tie}{kit_logic("sky130_fd_sc_hd__inv_8", ["A"], "!A", 0.1)}{
     kit_logic("sky130_fd_sc_hd__nand2_2", ["A", "B"], "!(A&B)", 0.12)}
 }}
 """
