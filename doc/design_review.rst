@@ -357,6 +357,13 @@ and 7). The findings and their rules are listed below.
        keeper gate. The density report, section 3, gives the keeper's
        columns in each row of the built flop beside the count of section
        4.1.
+   * - 26
+     - The flop's datasheet gave no separation of the SET_B and RESET_B
+       releases, and its CLK min_pulse_width_low read as keeping the tabled
+       CLK to Q.
+     - moderate
+     - The datasheet states both (sections 1 and 5).
+     - tests/test_datasheet.py
 
 Until its part is built and passes, each rule is carried by a row of the
 pending list in signoff/pending. The rows are given below.

@@ -593,6 +593,10 @@ def test_flop_datasheet_states_the_asynchronous_rules(files):
     assert re.search(r"^x +x +0 +0 +1 +1$", text, re.MULTILINE)
     assert "Q and Q_N are both 1" in text
     assert "leaves the state undefined" in text
+    flat = " ".join(text.split())
+    assert "must therefore stay low for at least its own min_pulse_width_low" in flat
+    assert "which the Verilog model does not show" in flat
+    assert "CLK to Q can then be far longer than the delay tables give" in flat
     assert "MNmf0" in text and "MPsb1" in text
     assert "!CLK&!D&!SET_B&RESET_B&Q&!Q_N" in text
 

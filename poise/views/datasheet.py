@@ -688,7 +688,7 @@ def not_measured(kind, tie=False):
                  "mismatch, because every figure is of the nominal devices",
                  "current-source and noise models"]
     if kind == "flop":
-        items += ["the separation of the SET_B and RESET_B releases, which the kit states "
+        items += ["the least separation of the SET_B and RESET_B releases, which the kit states "
                   "as non_seq_setup_rising and non_seq_hold_rising arcs",
                   f"the shortest pulses at transitions other than {PULSE_EDGE_NS:g} ns"]
     lines = []
